@@ -1,0 +1,35 @@
+# Molvex build and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BLOCKS := ota1 ota2 comparator dac input_switch
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+PYTHON ?= python3
+JOBS ?= 8
+
+.PHONY: all netlists convert test pytest signoff sweep clean
+
+all: convert
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# convert +/-0.2 V at typical and print the ones density
+convert: netlists
+	signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 -j 2 --out build/convert | tee build/convert.log
+	@grep -E "^ *(ones|density|error_mv)" build/convert.log || { echo "no ones density in the run"; exit 1; }
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/molvex.toml -j $(JOBS)
+
+test: netlists pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who read only the
+specification and the plan. Each finding below is a case they could show to fail, with the fix that
+is now in the design and the run that covers it. A second reading of the plan, done without
+simulation, added S1 and S2. A covering run marked *later* belongs to a part that is not built yet
+and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard pfet_01v8 input pairs need about 1.2 V of source-gate voltage at ss_cold. At a 0.4 V
+       input common mode the tail has no headroom at 1.62 V, and OTA2 has none even at tt.
+     - high
+     - pfet_01v8_lvt input pairs. OTA1's output common mode is 0.6 V, so OTA2's virtual ground sits
+       near 0.5 V.
+     - loop1, loop2 and dc at every corner (operating point printed)
+   * - R2
+     - A half-period retiming delay leaves the direct-path compensation (a resistor ratio) untracked
+       over the kit's RC spread. SQNR at -6 dBFS falls to 74 dB at the low-RC corner.
+     - high
+     - Retiming delay of about 0.1 T from a res_high_po and MIM RC. Coefficients chosen for the best
+       worst case over RC 0.72 to 1.34 with the delay spread.
+     - model/loop.py sweep test; dc at ff_cold records OTA1's swing; model.sndr_db *later*
+   * - R3
+     - A loop-gain probe at the OTA input finds no crossing because the integrators have no DC
+       feedback, and a common-mode probe there misses the CMFB loop.
+     - high
+     - The DC point is held by bench inductors. Tian probes sit between each OTA's outputs and all
+       they drive, including its CMFB sense resistors, which have their own ports for this. The
+       1 kHz loop gain and the operating point are printed.
+     - loop1 and loop2 at every corner
+   * - R4
+     - Inductors across the integration capacitors alone drag both virtual grounds to VOCM, and
+       .noise then linearises a starved OTA.
+     - high
+     - A DC source in series with each inductor equal to VOCM minus that virtual ground's running
+       level. The operating point is printed and no figure is given when it is more than 20 mV off.
+     - noise and loop benches at every corner
+   * - R5
+     - Signed figures judged against a lone maximum fail by their sign alone.
+     - high
+     - Judged names carry magnitudes. Signed values are printed under other names.
+     - dc (error_mv, supply_ma); selftest *later*
+   * - R6
+     - At zero input the loop settles into short limit cycles, so a test-mode co-simulation cannot see
+       a settle or window count that is off by an even number of clocks.
+     - high
+     - The co-simulation converts 0.13 V in normal mode, and done is checked at its exact clock.
+     - cosim and selftest *later*
+   * - R7
+     - The offset bench nulls through the input pins, so the integrator's input offset is twice
+       OTA1's. A large low-offset pair loads C1 and lowers the feedback factor.
+     - medium
+     - Offset budgeted at OTA1 (about 2.2 mV 3 sigma). The allocation includes the pair's capacitance.
+     - offset1 at 40 samples; loop1 at ss_hot
+   * - R8
+     - res_high_po at 2 um width gives a ratio 3 sigma of 0.42 to 0.50 %.
+     - medium
+     - Matched resistors at least 4 um wide in few long units. model/allocate.py prints the expected 3
+       sigma.
+     - ratio1 at 40 samples
+   * - R9
+     - A 100 ohm series input switch gives HD3 of about -76 dBc at ss_cold.
+     - medium
+     - Series NMOS sized for at most 10 ohm at ss_cold.
+     - input switch Ron at 0.2, 0.4 and 0.6 V; model HD3 *later*
+   * - R10
+     - The whole-modulator transients and mismatch runs overrun the CI time.
+     - medium
+     - The tt dc run is timed first and budgets count runs. CI prints each bench's time.
+     - the recorded time of the whole sign-off run
+   * - S1
+     - At ff_cold OTA1's outputs swing to about 0.15 V, where the NMOS output device leaves saturation
+       and the gain collapses at each peak. A model with one DC gain cannot see it.
+     - high
+     - Stage 1 is scaled so its outputs peak at no more than 0.35 V a side at the low-RC corner (above
+       0.25 V). The model will take gain against output voltage.
+     - dc at ff_cold prints OTA1's output extremes; model *later*
+   * - S2
+     - Stage-2 resistors of a few hundred kilohm drawn 4 um wide carry about 2 pF to substrate, which
+       delays their current by about a clock period. End-lumped capacitance shows none of it.
+     - high
+     - R2 and Rdac2 are 0.35 um wide and simulated as ten series sections, each with the kit's own
+       body capacitance.
+     - dc and loop2 at every corner; model delay term *later*

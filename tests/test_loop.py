@@ -1,0 +1,119 @@
+# Loop coefficient and SQNR tests
+
+import math
+import tomllib
+
+import numpy as np
+import pytest
+
+import loop
+from conftest import ROOT
+
+
+def design_loop():
+    with open(ROOT / "model" / "allocation.toml", "rb") as handle:
+        return tomllib.load(handle)["loop"]
+
+
+@pytest.mark.parametrize("delay, expected", [(0.5, (1.0, 2.0, 0.875)), (0.1, (1.0, 1.6, 0.155))])
+def test_pulse_invariant_values(delay, expected):
+    k = loop.pulse_invariant(delay)
+    print(f"\ndelay {delay}: k = {k}")
+    for got, want in zip(k, expected):
+        assert got == pytest.approx(want, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.25, 0.7, 0.95])
+def test_pulse_invariant_matches_impulse_response(delay):
+    # sampled response of (2z - 1)/(z - 1)^2 is 0, 2, 3, 4, ...
+    k = np.array(loop.pulse_invariant(delay))
+    samples = np.arange(1, 30)
+    response = loop.dac_pulse_responses(delay, samples) @ k
+    assert response == pytest.approx(samples + 1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [1.0, -0.1, float("nan")])
+def test_pulse_invariant_rejects_delay(delay):
+    with pytest.raises(ValueError):
+        loop.pulse_invariant(delay)
+
+
+@pytest.mark.parametrize("rho", [1.0, 0.72, 1.34])
+def test_simulation_matches_loop_filter(rho):
+    # force one DAC pulse and compare the sampled x2 with the continuous-time L(s)
+    tau1, tau2, delay = 3.0, 1.5, 0.1
+    dac2_ratio, zero_ratio = loop.stage2_ratios(1.6, 0.155, tau1, tau2)
+    pulse = np.zeros(40)
+    pulse[5] = 1.0
+    runs = [loop.simulate(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=rho, amplitude=0.0,
+                          clocks=20, settle=20, forced=forced)["sampled"][0]
+            for forced in (pulse, np.zeros(40))]
+    k2, k3 = loop.loop_coefficients(tau1, tau2, dac2_ratio, zero_ratio, rho=rho)
+    basis = loop.dac_pulse_responses(delay, np.arange(0, 15))
+    expected = basis @ np.array([1.0, k2, k3]) * loop.VREF / (rho**2 * tau1 * tau2)
+    assert -(runs[0] - runs[1])[5:20] == pytest.approx(expected, abs=1e-9)
+    assert k2 == pytest.approx(1.6 * rho) and k3 == pytest.approx(0.155 * rho**2)
+
+
+def test_sqnr_two_tones():
+    count = 2**15
+    n = np.arange(count)
+    signal = 0.4 * np.sin(2 * np.pi * 23 * n / count + 0.3)
+    spur = 0.4e-3 * np.sin(2 * np.pi * 61 * n / count + 1.1)
+    outside = 0.1 * np.sin(2 * np.pi * 400 * n / count)
+    value = float(loop.sqnr_db(signal + spur + outside + 0.05, 23))
+    print(f"\ntwo tones: {value:.3f} dB, expected 60.000 dB")
+    assert value == pytest.approx(60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("amplitude, sigma", [(1.0, 1e-3), (0.5, 2e-3)])
+def test_sqnr_sine_in_white_noise(amplitude, sigma):
+    count = 2**15
+    rng = np.random.default_rng(7)
+    n = np.arange(count)
+    x = amplitude * np.sin(2 * np.pi * 101 * n / count) + rng.normal(0.0, sigma, count)
+    bandwidth = loop.FS / 4
+    expected = 10 * math.log10(amplitude**2 / 2 / (sigma**2 * 2 * bandwidth / loop.FS))
+    value = float(loop.sqnr_db(x, 101, bandwidth=bandwidth))
+    print(f"\nA = {amplitude}, sigma = {sigma}: {value:.2f} dB, expected {expected:.2f} dB")
+    assert value == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("samples", [np.array([]), np.full(1024, np.nan), np.full(1024, np.inf),
+                                     np.ones(10), "abc"])
+def test_sqnr_rejects_bad_input(samples):
+    with pytest.raises(ValueError):
+        loop.sqnr_db(samples, 23)
+
+
+def test_sqnr_rejects_nan_among_samples():
+    x = np.sin(2 * np.pi * 23 * np.arange(2**15) / 2**15)
+    x[100] = np.nan
+    with pytest.raises(ValueError):
+        loop.sqnr_db(x, 23)
+
+
+def test_worst_case_both_orders():
+    assert loop.worst_case([85.0, 81.0], ["a", "b"]) == (81.0, "b")
+    assert loop.worst_case([81.0, 85.0], ["b", "a"]) == (81.0, "b")
+    with pytest.raises(ValueError):
+        loop.worst_case([], [])
+    with pytest.raises(ValueError):
+        loop.worst_case([80.0, float("nan")], ["a", "b"])
+
+
+def test_sweep_rc_and_delay():
+    design = design_loop()
+    rows = loop.sweep(design["tau1"], design["tau2"], design["dac2_ratio"], design["zero_ratio"])
+    print("\n   rho  delay/T   SQNR dB   x1 peak/side V   x2 peak diff V")
+    for rho, delay, sqnr, peak1, peak2 in rows:
+        print(f"  {rho:4.2f}   {delay:6.4f}   {sqnr:7.2f}      {peak1 / 2:6.3f}          {peak2:6.3f}")
+    value, where = loop.worst_case([r[2] for r in rows], [(r[0], r[1]) for r in rows])
+    print(f"worst {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T")
+    assert value >= 80.0, f"worst SQNR {value:.2f} dB at rho = {where[0]}, delay = {where[1]:.4f} T"
+
+    # swing targets
+    fast = max(r[3] for r in rows if r[0] == 0.72)
+    nominal = [r for r in rows if r[0] == 1.0 and abs(r[1] - loop.NOMINAL_DELAY) < 1e-12][0]
+    assert fast / 2 <= loop.SWING1_LIMIT + 0.005
+    assert nominal[4] == pytest.approx(loop.SWING2_TARGET, rel=0.1)

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 110 100 110 {}
+L 4 -100 -10 -100 110 {}
+L 4 100 -10 100 110 {}
+T {@symname} -40 120 0 0 0.3 0.3 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=VDD dir=inout}
+L 4 -120 10 -100 10 {}
+T {VDD} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VSS dir=inout}
+L 4 -120 30 -100 30 {}
+T {VSS} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=VREF dir=inout}
+L 4 -120 50 -100 50 {}
+T {VREF} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=CLK dir=in}
+L 4 -120 70 -100 70 {}
+T {CLK} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=D dir=in}
+L 4 -120 90 -100 90 {}
+T {D} -95 84 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=BIT dir=out}
+L 4 100 10 120 10 {}
+T {BIT} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=DAC1P dir=out}
+L 4 100 30 120 30 {}
+T {DAC1P} 95 24 0 1 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=DAC1N dir=out}
+L 4 100 50 120 50 {}
+T {DAC1N} 95 44 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=DAC2P dir=out}
+L 4 100 70 120 70 {}
+T {DAC2P} 95 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=DAC2N dir=out}
+L 4 100 90 120 90 {}
+T {DAC2N} 95 84 0 1 0.2 0.2 {}
