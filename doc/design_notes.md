@@ -1,0 +1,73 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+Figures name the run that made them and come from the schematic unless they say otherwise.
+
+## Loop and sizing
+
+**Stage 2 swung to ±0.68 V a side at the low-RC corner.** The first coefficient run scaled
+stage 2 to 0.5 V differential at nominal RC. Its peak grows 2.7 times at RC 0.72 (`python3
+model/loop.py`), which would take OTA2's outputs to 0.12 V at ff_cold. The nominal target is
+now 0.25 V differential, so the low-RC peak is 0.68 V differential (±0.34 V a side).
+
+**The noise-optimal stage 2 was too slow.** With C2 at its 0.5 pF floor the allocation chose
+R2 = 538 kΩ and Rdac2 = 1.56 MΩ. Drawn 0.35 µm wide, Rdac2 is 1.6 mm long, and its body
+capacitance delays its current by RC/6, about 0.14 T, on top of the 0.1 T retiming delay.
+model/allocate.py now raises C2 until the longest stage-2 resistor stays within 0.02 T
+(`stage2_delay` in model/allocation.toml). C2 is 1.35 pF, R2 200 kΩ and Rdac2 581 kΩ. Each
+is simulated as ten sections, so the kit's own body capacitance is spread along it.
+
+## OTAs
+
+**Load flicker noise.** With 4 µm long NMOS loads, OTA1's noise from 100 Hz to 40 kHz was
+9.4 µVrms at its input, mostly load flicker. The loads are now 12 µm long (4.4 µVrms at
+85 C, block bench).
+
+**OTA1 gain at ff, 1.62 V, 85 C.** With a standard-threshold output NMOS the first-stage
+output sat low enough to push the input pair towards triode, and the gain fell to 58.6 dB.
+The output devices are now nfet_01v8_lvt (70.5 dB there).
+
+**OTA2 CMFB headroom at ss_cold.** A narrow CMFB pair left its tail out of saturation and the
+output common mode fell to 0.715 V. The pair was widened. The tail margin is still only
+37 mV at ss_cold (block bench), which is the first thing to improve in OTA2.
+
+**CMFB loop could not be probed.** The sense resistors sat on the output pins inside the OTA,
+so a probe at the pins broke only the differential loop. Each OTA now has SENSEP and SENSEN
+ports. The integrators tie them to the load side of the outputs, and the loop benches put
+their Tian probes between the OTA's outputs and everything they drive, sense resistors
+included.
+
+## Comparator and DAC
+
+**Latch load gave offset.** The SR latch's state-dependent gate load on the StrongARM outputs
+gave several millivolts of offset, and every ±1 mV decision came out low. A pair of
+inverters on each StrongARM output now isolates the latch.
+
+**Delay detector drift.** With both devices of the detector inverter at L = 1 µm, its
+switching point drifted so that the retiming delay ran 15 to 20 % slow against the RC
+product at ss_cold. A short PMOS and a narrow long NMOS keep the switching point at 0.51 to
+0.58 VDD, and the delay follows the RC product within 11 % at every corner and crossing.
+
+**Kit model fault.** nfet_01v8_lvt with W = 4 µm in two fingers stops ngspice at ff with
+"Pclm is not positive" (bin 24). The comparator uses single fingers of 2 µm there.
+
+## Benches
+
+**Latched operating point.** The inductor holds of the loop and noise benches also allow a
+state with both virtual grounds near VDD, and the op found it. The benches now start from
+nodesets at the running levels, and the stopped DAC latch gets its state the same way.
+
+**Start-up read as 49.6 µs.** The comparator's kickback puts spikes of about 30 mV, a few
+nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
+until the end of the run. The dc bench now averages each common-mode error over about a
+clock period before the 20 mV test. At tt the start-up is 2.0 µs.
+
+**Offset bench moved the VCM ladder.** Tying the DAC2 nodes to VCM drew stage 2's DC current
+from the ladder and lifted the first virtual ground by 43 mV. The DAC2 nodes now sit at the
+DAC's mean level from a bench source.
+
+## Run time
+
+The dc bench (the whole modulator from the supply ramp to 576 clocks after it, about 57 µs)
+took 1 min 45 s at tt on one core (`signoff sim signoff/molvex.toml dc --corner tt`), with
+a 1 ns maximum step and only the measured nodes saved.
