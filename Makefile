@@ -6,7 +6,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists convert test pytest signoff sweep clean
+.PHONY: all netlists convert allocation coefficients test pytest signoff clean
 
 all: convert
 
@@ -21,7 +21,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # convert +/-0.2 V at typical and print the ones density
 convert: netlists
 	signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 -j 2 --out build/convert | tee build/convert.log
-	@grep -E "^ *(ones|density|error_mv)" build/convert.log || { echo "no ones density in the run"; exit 1; }
+	@grep -q "density=" build/convert.log || { echo "no ones density in the run"; exit 1; }
+
+# print the resistor and capacitor allocation
+allocation:
+	$(PYTHON) model/allocate.py model/allocation.toml
+
+# rerun the loop coefficient search (about 25 s)
+coefficients:
+	$(PYTHON) model/loop.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
