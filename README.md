@@ -73,7 +73,33 @@ Estimated wire loads live in `spice/wires/`, one file a block.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/molvex.toml` on commit f5a14a6, simulated
+on the schematics (no layout is drawn yet) at the four sign-off corners: tt (1.8 V, 27 °C),
+ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the
+passives at their matching corners. Each figure is the worst over those corners and over the
+row's inputs, and the mismatch rows use 40 fixed-seed samples at tt. The noise figure is a
+.noise estimate of the loop filter with its DC points held, because ngspice has no periodic
+noise analysis.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Ones-density error at ±0.2 V, typical | at most 16 mV | 1.19 mV | tt, +0.2 V |
+| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.37 mV | ss_cold, +0.2 V |
+| Start-up from the supply ramp | at most 6.25 µs | 2.13 µs | ss_hot, -0.2 V |
+| Supply current | at most 1.0 mA | 0.478 mA | tt |
+| First-integrator loop phase margin | at least 55° | 69.2° | ff_cold |
+| First-integrator common-mode phase margin | at least 45° | 58.3° | ff_cold |
+| Second-integrator loop phase margin | at least 55° | 71.3° | ff_cold |
+| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold |
+| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -2.14 to 2.45 mV | tt, 40 samples |
+| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.09 to 0.19 % | tt, 40 samples |
+| Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot |
+
+The model rows (SNDR and its agreement with the transistors), the self-test logic, its
+co-simulation and its flow are not built yet. They stand in `signoff/pending`, so the
+sign-off ends `SIGNOFF OPEN`. The behavioural loop alone (`python3 model/loop.py`, ideal
+integrators, 2^15 clocks) gives a worst SQNR of 83.6 dB at -6 dBFS over the RC and delay
+spread. That is not the SNDR row, which needs the model with the corner's block parameters.
 
 ## Running
 

@@ -28,8 +28,19 @@ output sat low enough to push the input pair towards triode, and the gain fell t
 The output devices are now nfet_01v8_lvt (70.5 dB there).
 
 **OTA2 CMFB headroom at ss_cold.** A narrow CMFB pair left its tail out of saturation and the
-output common mode fell to 0.715 V. The pair was widened. The tail margin is still only
-37 mV at ss_cold (block bench), which is the first thing to improve in OTA2.
+output common mode fell to 0.715 V. The pair was widened, and later given L = 0.35 µm for a
+lower source-gate voltage. The tail margin at ss_cold is 135 mV (block bench).
+
+**OTA2 added a sixth of a clock of loop delay.** The first OTA2 crossed over at about 10 MHz in
+place, roughly the clock rate. The direct path through Rz2 needs OTA2 to follow each DAC step
+within a small part of a period, so its bandwidth added about 0.15 T to the 0.1 T retiming
+delay. In the first sign-off run (whole modulator, ff_cold, -0.2 V) the stage-2 outputs swung
+from 0 V to 1.17 V and clipped, and the common modes were still moving at 52 µs. The
+behavioural loop (`model/loop.py`, RC 0.72) shows the same swings with a total delay of
+0.25 T. OTA2 now has twice the input-pair and output currents and a 0.59 pF Miller capacitor.
+Its loop crosses over at 42 MHz at ss_hot with 75 degrees of margin (loop2 bench), and the
+modulator draws 0.48 mA at tt. OTA1's own bandwidth (16 MHz at ss_hot) still adds delay to the
+stage-1 path, and the model will take both bandwidths.
 
 **CMFB loop could not be probed.** The sense resistors sat on the output pins inside the OTA,
 so a probe at the pins broke only the differential loop. Each OTA now has SENSEP and SENSEN
@@ -54,8 +65,18 @@ product at ss_cold. A short PMOS and a narrow long NMOS keep the switching point
 ## Benches
 
 **Latched operating point.** The inductor holds of the loop and noise benches also allow a
-state with both virtual grounds near VDD, and the op found it. The benches now start from
-nodesets at the running levels, and the stopped DAC latch gets its state the same way.
+state with both virtual grounds near VDD and the input pairs cut off. The op found it at tt
+first, and at ff_cold even from nodesets at the running levels. Diode clamps did not help:
+weak ones left the latch in place at ff_cold, and strong ones leaked enough at 85 C to add
+4 µVrms of noise. The benches now have square-law current clamps that draw nothing within
+80 mV above each running level, together with the nodesets.
+
+**DAC state in the loop benches.** The loop benches measure both loops with the DAC holding a
+one and then a zero. With its clock stopped, the DAC's slave latch takes its state only from
+nodesets. At tt and ss_cold both states are reached. At ss_hot and ff_cold the op lands with a
+one both times, so only that state is measured there. The two states differ only in which
+switch (13 Ω or 38 Ω at tt) ties each DAC node, and where both are reached their phases
+agree to the printed seven digits.
 
 **Start-up read as 49.6 µs.** The comparator's kickback puts spikes of about 30 mV, a few
 nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
@@ -70,4 +91,7 @@ DAC's mean level from a bench source.
 
 The dc bench (the whole modulator from the supply ramp to 576 clocks after it, about 57 µs)
 took 1 min 45 s at tt on one core (`signoff sim signoff/molvex.toml dc --corner tt`), with
-a 1 ns maximum step and only the measured nodes saved.
+a 1 ns maximum step and only the measured nodes saved. With the faster OTA2, the whole
+`signoff run` on 8 cores spent 206 s on its rows. Its eight dc runs took 1032 s of ngspice
+time together, the longest 206 s (as ngspice reports in each run's log). The loop, noise,
+offset and ratio runs take seconds each.
