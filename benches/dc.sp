@@ -68,8 +68,14 @@ CVCM VCM 0 2p
 .meas tran sum1_level avg par('(v(xmod.sum1p)+v(xmod.sum1n))/2') from={tcount} to={tend}
 .meas tran sum2_level avg par('(v(xmod.sum2p)+v(xmod.sum2n))/2') from={tcount} to={tend}
 .meas tran out1p_min min v(xmod.x1p) from={tcount} to={tend}
+.meas tran out1n_min min v(xmod.x1n) from={tcount} to={tend}
 .meas tran out1p_max max v(xmod.x1p) from={tcount} to={tend}
+.meas tran out1n_max max v(xmod.x1n) from={tcount} to={tend}
 .meas tran out2p_min min v(xmod.x2p) from={tcount} to={tend}
+.meas tran out2n_min min v(xmod.x2n) from={tcount} to={tend}
 .meas tran out2p_max max v(xmod.x2p) from={tcount} to={tend}
+.meas tran out2n_max max v(xmod.x2n) from={tcount} to={tend}
+.meas tran out1_min param='min(out1p_min,out1n_min)'
+.meas tran out2_min param='min(out2p_min,out2n_min)'
 
 .end
