@@ -77,19 +77,23 @@ and is listed in ``signoff/pending``.
    * - R10
      - The whole-modulator transients and mismatch runs overrun the CI time.
      - medium
-     - The tt dc run is timed first and budgets count runs. CI prints each bench's time.
-     - the recorded time of the whole sign-off run
+     - The tt dc run was timed first (1 min 45 s on one core) and budgets count runs. The sign-off
+       prints the time of its rows, and the design notes keep each bench's time from the last run.
+     - the recorded time of the whole sign-off run (design notes)
    * - S1
      - At ff_cold OTA1's outputs swing to about 0.15 V, where the NMOS output device leaves saturation
        and the gain collapses at each peak. A model with one DC gain cannot see it.
      - high
      - Stage 1 is scaled so its outputs peak at no more than 0.35 V a side at the low-RC corner (above
-       0.25 V). The model will take gain against output voltage.
-     - dc at ff_cold prints OTA1's output extremes; model *later*
+       0.25 V). OTA1's output devices are low-threshold and keep over 70 dB of gain at 0.245 V. The
+       model will take gain against output voltage.
+     - the project's rows stage1_swing and stage2_swing (lowest OTA output while converting, at
+       least 0.2 V at every corner); model *later*
    * - S2
      - Stage-2 resistors of a few hundred kilohm drawn 4 um wide carry about 2 pF to substrate, which
        delays their current by about a clock period. End-lumped capacitance shows none of it.
      - high
      - R2 and Rdac2 are 0.35 um wide and simulated as ten series sections, each with the kit's own
        body capacitance.
-     - dc and loop2 at every corner; model delay term *later*
+     - model/allocate.py test of the delay limit; dc and loop2 at every corner; model delay term
+       *later*

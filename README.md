@@ -73,7 +73,7 @@ Estimated wire loads live in `spice/wires/`, one file a block.
 
 ## Results
 
-All figures below come from `signoff run signoff/molvex.toml` on commit f5a14a6, simulated
+All figures below come from `signoff run signoff/molvex.toml` on commit 52433cd, simulated
 on the schematics (no layout is drawn yet) at the four sign-off corners: tt (1.8 V, 27 °C),
 ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the
 passives at their matching corners. Each figure is the worst over those corners and over the
@@ -94,8 +94,11 @@ noise analysis.
 | First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -2.14 to 2.45 mV | tt, 40 samples |
 | Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.09 to 0.19 % | tt, 40 samples |
 | Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot |
+| Lowest OTA1 output while converting (own row) | at least 0.2 V | 0.223 V | ff_cold, -0.2 V |
+| Lowest OTA2 output while converting (own row) | at least 0.2 V | 0.326 V | ff_cold, -0.2 V |
 
-The model rows (SNDR and its agreement with the transistors), the self-test logic, its
+The last two rows are the project's own. They keep each OTA's output devices out of triode,
+where the gain would collapse at the swing peaks. The model rows (SNDR and its agreement with the transistors), the self-test logic, its
 co-simulation and its flow are not built yet. They stand in `signoff/pending`, so the
 sign-off ends `SIGNOFF OPEN`. The behavioural loop alone (`python3 model/loop.py`, ideal
 integrators, 2^15 clocks) gives a worst SQNR of 83.6 dB at -6 dBFS over the RC and delay
