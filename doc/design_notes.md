@@ -67,9 +67,10 @@ product at ss_cold. A short PMOS and a narrow long NMOS keep the switching point
 **Latched operating point.** The inductor holds of the loop and noise benches also allow a
 state with both virtual grounds near VDD and the input pairs cut off. The op found it at tt
 first, and at ff_cold even from nodesets at the running levels. Diode clamps did not help:
-weak ones left the latch in place at ff_cold, and strong ones leaked enough at 85 C to add
-4 µVrms of noise. The benches now have square-law current clamps that draw nothing within
-80 mV above each running level, together with the nodesets.
+weak ones left the latch in place at ff_cold, and strong ones leaked enough at 85 C to raise
+the ss_hot noise estimate from 16.7 to 21.2 µVrms (noise bench). The benches now have
+square-law current clamps that draw nothing within 80 mV above each running level, together
+with the nodesets.
 
 **DAC state in the loop benches.** The loop benches measure both loops with the DAC holding a
 one and then a zero. With its clock stopped, the DAC's slave latch takes its state only from
