@@ -2,6 +2,9 @@
 
 Each entry is a failure met while designing, with its cause and the fix now in the design.
 Figures name the run that made them and come from the schematic unless they say otherwise.
+A "block bench" is a block's own scratch testbench, run at design time on the xschem netlist
+and not kept in the repository, so CI does not reproduce those figures. "Sign-off run" means
+`signoff run signoff/molvex.toml` on the commit named in the README.
 
 ## Loop and sizing
 
@@ -20,15 +23,15 @@ is simulated as ten sections, so the kit's own body capacitance is spread along 
 ## OTAs
 
 **Load flicker noise.** With 4 µm long NMOS loads, OTA1's noise from 100 Hz to 40 kHz was
-9.4 µVrms at its input, mostly load flicker. The loads are now 12 µm long (4.4 µVrms at
+9.4 µVrms at its input, mostly load flicker (block bench, .noise at 85 C). The loads are now 12 µm long (4.4 µVrms at
 85 C, block bench).
 
 **OTA1 gain at ff, 1.62 V, 85 C.** With a standard-threshold output NMOS the first-stage
-output sat low enough to push the input pair towards triode, and the gain fell to 58.6 dB.
-The output devices are now nfet_01v8_lvt (70.5 dB there).
+output sat low enough to push the input pair towards triode, and the gain fell to 58.6 dB
+(block bench). The output devices are now nfet_01v8_lvt (70.5 dB there, block bench).
 
 **OTA2 CMFB headroom at ss_cold.** A narrow CMFB pair left its tail out of saturation and the
-output common mode fell to 0.715 V. The pair was widened, and later given L = 0.35 µm for a
+output common mode fell to 0.715 V (block bench). The pair was widened, and later given L = 0.35 µm for a
 lower source-gate voltage. The tail margin at ss_cold is 135 mV (block bench).
 
 **OTA2 added a sixth of a clock of loop delay.** The first OTA2 crossed over at about 10 MHz in
@@ -39,7 +42,7 @@ from 0 V to 1.17 V and clipped, and the common modes were still moving at 52 µs
 behavioural loop (`model/loop.py`, RC 0.72) shows the same swings with a total delay of
 0.25 T. OTA2 now has twice the input-pair and output currents and a 0.59 pF Miller capacitor.
 Its loop crosses over at 42 MHz at ss_hot with 75 degrees of margin (loop2 bench), and the
-modulator draws 0.48 mA at tt. OTA1's own bandwidth (16 MHz at ss_hot) still adds delay to the
+modulator draws 0.48 mA at tt. OTA1's own bandwidth (16 MHz loop crossover at ss_hot, loop1 bench) still adds delay to the
 stage-1 path, and the model will take both bandwidths.
 
 **CMFB loop could not be probed.** The sense resistors sat on the output pins inside the OTA,
@@ -51,16 +54,17 @@ included.
 ## Comparator and DAC
 
 **Latch load gave offset.** The SR latch's state-dependent gate load on the StrongARM outputs
-gave several millivolts of offset, and every ±1 mV decision came out low. A pair of
+gave several millivolts of offset, and every ±1 mV decision came out low (block bench). A pair of
 inverters on each StrongARM output now isolates the latch.
 
 **Delay detector drift.** With both devices of the detector inverter at L = 1 µm, its
 switching point drifted so that the retiming delay ran 15 to 20 % slow against the RC
-product at ss_cold. A short PMOS and a narrow long NMOS keep the switching point at 0.51 to
-0.58 VDD, and the delay follows the RC product within 11 % at every corner and crossing.
+product at ss_cold (block bench). A short PMOS and a narrow long NMOS keep the switching
+point at 0.51 to 0.58 VDD, and the delay follows the RC product within 11 % at every corner
+and crossing (block bench).
 
 **Kit model fault.** nfet_01v8_lvt with W = 4 µm in two fingers stops ngspice at ff with
-"Pclm is not positive" (bin 24). The comparator uses single fingers of 2 µm there.
+"Pclm is not positive" (bin 24, comparator block bench). The comparator uses single fingers of 2 µm there.
 
 ## Benches
 
@@ -74,18 +78,18 @@ with the nodesets.
 
 **DAC state in the loop benches.** The loop benches measure both loops with the DAC holding a
 one and then a zero. With its clock stopped, the DAC's slave latch takes its state only from
-nodesets. At tt and ss_cold both states are reached. At ss_hot and ff_cold the op lands with a
+nodesets. In the sign-off run, both states are reached at tt and ss_cold. At ss_hot and ff_cold the op lands with a
 one both times, so only that state is measured there. The two states differ only in which
-switch (13 Ω or 38 Ω at tt) ties each DAC node, and where both are reached their phases
+switch (13 Ω or 38 Ω at tt, DAC block bench) ties each DAC node, and where both are reached their phases
 agree to the printed seven digits.
 
-**Start-up read as 49.6 µs.** The comparator's kickback puts spikes of about 30 mV, a few
+**Start-up read as 49.6 µs** (first dc run, tt, +0.2 V). The comparator's kickback puts spikes of about 30 mV, a few
 nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
 until the end of the run. The dc bench now averages each common-mode error over about a
-clock period before the 20 mV test. At tt the start-up is 2.0 µs.
+clock period before the 20 mV test. At tt the start-up is 2.0 µs (sign-off run).
 
 **Offset bench moved the VCM ladder.** Tying the DAC2 nodes to VCM drew stage 2's DC current
-from the ladder and lifted the first virtual ground by 43 mV. The DAC2 nodes now sit at the
+from the ladder and lifted the first virtual ground by 43 mV (offset1, tt). The DAC2 nodes now sit at the
 DAC's mean level from a bench source.
 
 ## Run time
@@ -93,6 +97,6 @@ DAC's mean level from a bench source.
 The dc bench (the whole modulator from the supply ramp to 576 clocks after it, about 57 µs)
 took 1 min 45 s at tt on one core (`signoff sim signoff/molvex.toml dc --corner tt`), with
 a 1 ns maximum step and only the measured nodes saved. With the faster OTA2, the whole
-`signoff run` on 8 cores spent 206 s on its rows. Its eight dc runs took 1032 s of ngspice
+`signoff run` on 8 cores (commit f5a14a6) spent 206 s on its rows. Its eight dc runs took 1032 s of ngspice
 time together, the longest 206 s (as ngspice reports in each run's log). The loop, noise,
 offset and ratio runs take seconds each.
