@@ -37,7 +37,7 @@ and is listed in ``signoff/pending``.
      - The DC point is held by bench inductors. Tian probes sit between each OTA's outputs and all
        they drive, including its CMFB sense resistors, which have their own ports for this. The
        1 kHz loop gain and the operating point are printed.
-     - loop1 and loop2 at every corner, both DAC states at tt and ss_cold (one state elsewhere, see
+     - loop1 and loop2 at every corner, both DAC states at ss_cold and ss_hot (one state elsewhere, see
        the design notes)
    * - R4
      - Inductors across the integration capacitors alone drag both virtual grounds to VOCM, and

@@ -36,6 +36,8 @@ Order Δ-Σ Modulators* (Section 2). `model/loop.py` chooses the loop coefficien
 worst-case SQNR over the kit's RC spread (0.72 to 1.34 of nominal) and the delay spread, and
 `model/allocate.py` turns them into component values.
 
+The values below are the ones `make allocation` prints.
+
 | Element | Value | Drawn as |
 |---|---|---|
 | Rin (with the 1 kΩ source and the switch) | 46.53 kΩ | 4 units, 4 µm × 138.77 µm |

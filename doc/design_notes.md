@@ -78,10 +78,11 @@ with the nodesets.
 
 **DAC state in the loop benches.** The loop benches measure both loops with the DAC holding a
 one and then a zero. With its clock stopped, the DAC's slave latch takes its state only from
-nodesets. In the sign-off run, both states are reached at tt and ss_cold. At ss_hot and ff_cold the op lands with a
-one both times, so only that state is measured there. The two states differ only in which
-switch (13 Ω or 38 Ω at tt, DAC block bench) ties each DAC node, and where both are reached their phases
-agree to the printed seven digits.
+nodesets. In the sign-off run both states are reached at ss_cold and ss_hot. At tt and
+ff_cold the op lands with a one both times, so only that state is measured there. Which
+corners reach both states has changed with each OTA2 revision. The two states differ only in
+which switch (13 Ω or 38 Ω at tt, DAC block bench) ties each DAC node, and where both are
+reached their phases agree to the printed seven digits.
 
 **Start-up read as 49.6 µs** (first dc run, tt, +0.2 V). The comparator's kickback puts spikes of about 30 mV, a few
 nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
