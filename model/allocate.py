@@ -38,6 +38,9 @@ SCHEMA = {
                  "field_capacitance": "positive"},
 }
 
+# widths that the layout generator draws, checked apart from the numeric keys
+DRAWN_WIDTHS_KEY = "resistor.drawn_widths"
+
 
 class AllocationError(ValueError):
     pass
@@ -75,6 +78,12 @@ def check_config(raw, source="configuration"):
                 raise AllocationError(f"{source}: {name} must be a whole number >= 1")
             config[section][key] = value
 
+    config["resistor"]["drawn_widths"] = check_widths(raw["resistor"].get("drawn_widths"), source)
+    if not any(abs(config["resistor"]["stage2_width"] - w) < 1e-9
+               for w in config["resistor"]["drawn_widths"]):
+        raise AllocationError(f"{source}: resistor.stage2_width "
+                              f"{config['resistor']['stage2_width']} is not one of {DRAWN_WIDTHS_KEY}")
+
     band = config["band"]
     if band["low_edge"] >= band["bandwidth"]:
         raise AllocationError(f"{source}: band.low_edge must lie below band.bandwidth")
@@ -87,6 +96,20 @@ def check_config(raw, source="configuration"):
         raise AllocationError(f"{source}: loop.k2 and loop.k3 ({loop['k2']}, {loop['k3']}) do not "
                               f"follow from tau1, tau2 and the stage-2 ratios ({k2:.4f}, {k3:.4f})")
     return config
+
+
+def check_widths(value, source):
+    if value is None:
+        raise AllocationError(f"{source}: missing key {DRAWN_WIDTHS_KEY}")
+    if not isinstance(value, list) or not value:
+        raise AllocationError(f"{source}: {DRAWN_WIDTHS_KEY} must be a list of widths, got {value!r}")
+    widths = []
+    for width in value:
+        if isinstance(width, bool) or not isinstance(width, (int, float)) \
+                or not math.isfinite(width) or width <= 0.0:
+            raise AllocationError(f"{source}: {DRAWN_WIDTHS_KEY} holds {width!r}, not a positive width")
+        widths.append(float(width))
+    return sorted(widths)
 
 
 def load(path):
@@ -192,15 +215,16 @@ def ratio_sigma(first, second, units, width, config):
 
 
 def matched_array(first, second, config):
-    """Narrowest width from the matched minimum, in 0.5 um steps, that meets the ratio budget."""
+    """Narrowest drawn width, at least the matched minimum, that meets the ratio budget."""
     resistor = config["resistor"]
     units = int(resistor["matched_units"])
-    width = resistor["matched_width"]
-    while ratio_sigma(first, second, units, width, config) * 3.0 > resistor["ratio_budget"]:
-        width += 0.5
-        if width > 50.0:
-            raise AllocationError("no width up to 50 um meets the ratio budget")
-    return units, width, 3.0 * ratio_sigma(first, second, units, width, config)
+    for width in resistor["drawn_widths"]:
+        if width < resistor["matched_width"]:
+            continue
+        sigma = ratio_sigma(first, second, units, width, config)
+        if sigma * 3.0 <= resistor["ratio_budget"]:
+            return units, width, 3.0 * sigma
+    raise AllocationError("no drawn width at or above the matched minimum meets the ratio budget")
 
 
 def distributed_delay(resistance, width, config):

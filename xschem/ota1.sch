@@ -150,12 +150,12 @@ C {lab_pin.sym} 780 600 0 1 {name=l58 lab=FN}
 C {lab_pin.sym} 820 630 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
 T {lvt and wide, Vgs low for pair Vsd at ff hot, Vdsat under 0.1 V} 740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RZP W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RZP W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l61 lab=FP}
 C {lab_pin.sym} 1200 630 0 0 {name=l62 lab=ZP}
 C {lab_pin.sym} 1180 600 0 1 {name=l63 lab=VSS}
 T {nulling resistor, above 1/gm of M2} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RZN W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RZN W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l64 lab=FN}
 C {lab_pin.sym} 1600 630 0 0 {name=l65 lab=ZN}
 C {lab_pin.sym} 1580 600 0 1 {name=l66 lab=VSS}
