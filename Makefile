@@ -6,7 +6,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists convert allocation coefficients test pytest signoff clean
+.PHONY: all netlists convert allocation coefficients sine crossings test pytest signoff clean
 
 all: convert
 
@@ -27,9 +27,18 @@ convert: netlists
 allocation:
 	$(PYTHON) model/allocate.py model/allocation.toml
 
-# rerun the loop coefficient search (about 25 s)
+# rerun the loop coefficient search (about a minute)
 coefficients:
 	$(PYTHON) model/loop.py
+
+# convert a -6 dBFS sine on transistors at tt and ff_cold, about an hour a corner
+sine: netlists
+	@mkdir -p build
+	signoff sim sweeps/sine.toml sine -j 2 --out build/sine | tee build/sine.log
+
+# run the shortest benches at the crossings of the supply, temperature and process ranges
+crossings: netlists
+	signoff run signoff/crossings.toml -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

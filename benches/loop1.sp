@@ -2,8 +2,8 @@
 .include held_filter.spice
 
 * running virtual-ground levels: VCM for stage 1; for stage 2, VOCM1 and the
-* DAC's mid level weighted by the conductances of R2 and Rdac2 (R2/Rdac2 = 0.3443)
-.param sum1_design={0.5*vref} sum2_design={vref*(0.75+0.5*0.3443)/(1+0.3443)}
+* DAC's mid level weighted by the conductances of R2 and Rdac2 (R2/Rdac2 = 0.3371)
+.param sum1_design={0.5*vref} sum2_design={vref*(0.75+0.5*0.3371)/(1+0.3371)}
 .param hold1={0.75*vref-sum1_design} hold2={vref-sum2_design} dacbit=1
 .param vprobep=0 vproben=0 iprobep=0 iproben=0
 

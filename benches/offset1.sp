@@ -10,8 +10,8 @@ IBIAS 0 IBIAS {ibias}
 
 XBIAS VDD 0 IBIAS VREF VCM VOCM1 IB1 IB2 bias
 
-* stage 2's running virtual-ground level (R2/Rdac2 = 0.3443)
-.param sum2_design={vref*(0.75+0.5*0.3443)/(1+0.3443)}
+* stage 2's running virtual-ground level (R2/Rdac2 = 0.3371)
+.param sum2_design={vref*(0.75+0.5*0.3371)/(1+0.3371)}
 
 * DAC1 nodes at VCM through the switch resistance. DAC2 nodes sit at the
 * DAC's mean level from the bench, because their current would pull the VCM ladder.

@@ -20,9 +20,19 @@ DELAY_SPREAD = (0.85, 1.0, 1.15)
 
 SWING1_LIMIT = 0.35
 
+# Stage 1 keeps the drawn core's time constant and stage 2 its R2 C2, so the
+# search moves only Rdac2 and Rz2.
+TAU1 = 4.35615
+TAU2 = 2.7552
+
+# In-place loop crossovers of OTA1 and OTA2 (Hz), from the loop1 and loop2 benches on
+# the schematics: the fastest pair (ff_cold) and the slowest (ss_hot). A crossing of
+# slow transistors with fast passives puts the slow pair at the lowest RC product.
+OTA_CROSSOVERS = {"fast": (23.5e6, 56.1e6), "slow": (15.6e6, 36.1e6)}
+
 # Stage 2 peaks 2.7 times higher at the low-RC corner than at nominal, so its
-# nominal target is kept low enough for OTA2's outputs to stay above 0.45 V there.
-SWING2_TARGET = 0.25
+# swing is held under this limit (differential) there.
+SWING2_LIMIT = 0.75
 
 
 # pulse-invariant mapping
@@ -156,6 +166,98 @@ def simulate(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=1.0, amplitude=AMPLI
     return {"bits": bits, "peak1": peak1, "peak2": peak2, "sampled": sampled}
 
 
+# loop with OTA bandwidth
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series, for a batch of matrices."""
+    matrix = np.asarray(matrix, dtype=float)
+    norm = np.max(np.abs(matrix).sum(axis=-1))
+    squarings = max(0, int(np.ceil(np.log2(max(norm, 1e-300)))) + 1)
+    scaled = matrix / 2.0**squarings
+    result = np.broadcast_to(np.eye(matrix.shape[-1]), matrix.shape).copy()
+    term = result.copy()
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def lagged_system(tau1, tau2, dac2_ratio, zero_ratio, rho, lag1, lag2, omega, amplitude):
+    """State matrix of the loop with each OTA's in-place response as a first-order lag.
+
+    States: sine, cosine, stage-1 integral x1, OTA1 output y1, stage-2 integral w, OTA2
+    output y2, and the DAC level v, held between updates. lag1 and lag2 are the OTA
+    crossovers in radians per clock period.
+    """
+    count = np.size(lag1)
+    a = np.zeros((count, 7, 7))
+    t1, t2 = rho * tau1, rho * tau2
+    a[:, 0, 1] = omega
+    a[:, 1, 0] = -omega
+    a[:, 2, 0] = amplitude / t1
+    a[:, 2, 6] = -1.0 / t1
+    a[:, 3, 2] = lag1
+    a[:, 3, 3] = -lag1
+    a[:, 4, 3] = 1.0 / t2
+    a[:, 4, 6] = -dac2_ratio / t2
+    a[:, 5, 4] = lag2
+    a[:, 5, 3] = lag2 * zero_ratio
+    a[:, 5, 6] = -lag2 * zero_ratio * dac2_ratio
+    a[:, 5, 5] = -lag2
+    return a
+
+
+def simulate_lagged(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=1.0, crossover1=np.inf,
+                    crossover2=np.inf, amplitude=AMPLITUDE, signal_bin=SIGNAL_BIN,
+                    clocks=CLOCKS, settle=SETTLE):
+    """Clock-by-clock run of the loop with a first-order lag on each OTA's output.
+
+    The crossovers are in Hz and do not scale with the RC product. An infinite crossover
+    is taken as a lag a thousand times faster than the clock. The comparator samples
+    OTA2's output at each clock edge and the DAC follows delay periods later.
+    """
+    arrays = np.broadcast_arrays(*(np.atleast_1d(np.asarray(a, dtype=float)) for a in
+                                   (tau1, tau2, dac2_ratio, zero_ratio, delay, rho,
+                                    crossover1, crossover2, amplitude)))
+    tau1, tau2, dac2_ratio, zero_ratio, delay, rho, crossover1, crossover2, amplitude = arrays
+    if np.any(delay < 0.0) or np.any(delay >= 1.0):
+        raise ValueError("DAC delay must lie in [0, 1) of a period")
+    if np.any(crossover1 <= 0.0) or np.any(crossover2 <= 0.0) or np.any(np.isnan(crossover1 + crossover2)):
+        raise ValueError("OTA crossovers must be positive")
+    lag1 = np.where(np.isinf(crossover1), 2.0 * np.pi * 1e3, 2.0 * np.pi * crossover1 / FS)
+    lag2 = np.where(np.isinf(crossover2), 2.0 * np.pi * 1e3, 2.0 * np.pi * crossover2 / FS)
+    omega = 2.0 * np.pi * signal_bin / clocks
+    system = lagged_system(tau1, tau2, dac2_ratio, zero_ratio, rho, lag1, lag2, omega, amplitude)
+    before = expm(system * delay[:, None, None])
+    after = expm(system * (1.0 - delay)[:, None, None])
+    total = settle + clocks
+
+    # start the sine at zero phase, all integrators empty
+    state = np.zeros((delay.size, 7))
+    state[:, 1] = 1.0
+    state[:, 6] = -VREF
+    bits = np.empty((delay.size, clocks), dtype=np.int8)
+    peak1 = np.zeros(delay.size)
+    peak2 = np.zeros(delay.size)
+
+    for n in range(total):
+        new = np.where(state[:, 5] >= 0.0, VREF, -VREF)
+        if n >= settle:
+            bits[:, n - settle] = np.where(new > 0.0, 1, -1)
+        state = np.einsum("bij,bj->bi", before, state)
+        if n >= settle:
+            peak1 = np.maximum(peak1, np.abs(state[:, 3]))
+            peak2 = np.maximum(peak2, np.abs(state[:, 5]))
+        state[:, 6] = new
+        state = np.einsum("bij,bj->bi", after, state)
+        if n >= settle:
+            peak1 = np.maximum(peak1, np.abs(state[:, 3]))
+            peak2 = np.maximum(peak2, np.abs(state[:, 5]))
+    return {"bits": bits, "peak1": peak1, "peak2": peak2}
+
+
 # spectrum
 
 def sqnr_db(samples, signal_bin, fs=FS, bandwidth=BANDWIDTH, signal_halfwidth=1, dc_bins=2):
@@ -204,53 +306,59 @@ def coherent_bin(clocks):
     return bin_ if bin_ % 2 else bin_ + 1
 
 def corner_grid(nominal_delay=NOMINAL_DELAY):
-    return [(rho, nominal_delay * rho * spread) for rho in RHO_VALUES for spread in DELAY_SPREAD]
+    """(rho, delay, OTA pair) points: RC spread, delay spread and both OTA speeds."""
+    return [(rho, nominal_delay * rho * spread, pair) for rho in RHO_VALUES
+            for spread in DELAY_SPREAD for pair in OTA_CROSSOVERS]
+
+
+def grid_arrays(grid, repeat=1):
+    rho = np.tile([g[0] for g in grid], repeat)
+    delay = np.tile([g[1] for g in grid], repeat)
+    crossover1 = np.tile([OTA_CROSSOVERS[g[2]][0] for g in grid], repeat)
+    crossover2 = np.tile([OTA_CROSSOVERS[g[2]][1] for g in grid], repeat)
+    return rho, delay, crossover1, crossover2
 
 
 def sweep(tau1, tau2, dac2_ratio, zero_ratio, clocks=CLOCKS, grid=None):
-    """Simulate one design over the RC and delay grid, return rows of (rho, delay, SQNR, peaks)."""
+    """Simulate one design over the corner grid, return rows of (rho, delay, pair, SQNR, peaks)."""
     grid = corner_grid() if grid is None else grid
-    rho = np.array([g[0] for g in grid])
-    delay = np.array([g[1] for g in grid])
+    rho, delay, crossover1, crossover2 = grid_arrays(grid)
     signal_bin = coherent_bin(clocks)
-    run = simulate(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=rho, clocks=clocks,
-                   signal_bin=signal_bin)
+    run = simulate_lagged(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=rho,
+                          crossover1=crossover1, crossover2=crossover2, clocks=clocks,
+                          signal_bin=signal_bin)
     sqnr = sqnr_db(run["bits"], signal_bin)
-    return [(rho[i], delay[i], float(sqnr[i]), float(run["peak1"][i]), float(run["peak2"][i]))
-            for i in range(len(grid))]
+    return [(grid[i][0], grid[i][1], grid[i][2], float(sqnr[i]), float(run["peak1"][i]),
+             float(run["peak2"][i])) for i in range(len(grid))]
 
 
-def search(k2_values, k3_values, clocks=CLOCKS):
-    """Worst SQNR over the corner grid for each (k2, k3) candidate at tau1 = tau2 = 1."""
+def search(k2_values, k3_values, tau1, tau2, clocks=CLOCKS):
+    """Worst SQNR over the corner grid for each (k2, k3) candidate with the given time constants.
+
+    A candidate whose OTA1 swing (per side) or stage-2 swing (differential) exceeds its
+    limit anywhere on the grid scores minus infinity.
+    """
     candidates = [(k2, k3) for k2 in k2_values for k3 in k3_values if k3 <= k2 * k2 / 4.0]
     grid = corner_grid()
     signal_bin = coherent_bin(clocks)
     worst = []
-    for start in range(0, len(candidates), 64):
-        chunk = candidates[start:start + 64]
+    for start in range(0, len(candidates), 32):
+        chunk = candidates[start:start + 32]
         k2 = np.repeat([c[0] for c in chunk], len(grid))
         k3 = np.repeat([c[1] for c in chunk], len(grid))
-        rho = np.tile([g[0] for g in grid], len(chunk))
-        delay = np.tile([g[1] for g in grid], len(chunk))
-        dac2_ratio, zero_ratio = stage2_ratios(k2, k3, 1.0, 1.0)
-        run = simulate(1.0, 1.0, dac2_ratio, zero_ratio, delay, rho=rho, clocks=clocks,
-                       signal_bin=signal_bin)
+        rho, delay, crossover1, crossover2 = grid_arrays(grid, len(chunk))
+        dac2_ratio, zero_ratio = stage2_ratios(k2, k3, tau1, tau2)
+        run = simulate_lagged(tau1, tau2, dac2_ratio, zero_ratio, delay, rho=rho,
+                              crossover1=crossover1, crossover2=crossover2, clocks=clocks,
+                              signal_bin=signal_bin)
         sqnr = sqnr_db(run["bits"], signal_bin).reshape(len(chunk), len(grid))
-        worst.extend(sqnr.min(axis=1))
+
+        # drop candidates whose swings leave the OTAs' output range
+        peak1 = run["peak1"].reshape(len(chunk), len(grid)).max(axis=1) / 2.0
+        peak2 = run["peak2"].reshape(len(chunk), len(grid)).max(axis=1)
+        inside = (peak1 <= SWING1_LIMIT) & (peak2 <= SWING2_LIMIT)
+        worst.extend(np.where(inside, sqnr.min(axis=1), -np.inf))
     return candidates, np.array(worst)
-
-
-def scale_design(k2, k3):
-    """Set tau1 from OTA1's swing at the fast-cold RC corner and tau2 from stage 2's at nominal."""
-    dac2_ratio, zero_ratio = stage2_ratios(k2, k3, 1.0, 1.0)
-    delays = [NOMINAL_DELAY * 0.72 * s for s in DELAY_SPREAD]
-    fast = simulate(1.0, 1.0, dac2_ratio, zero_ratio, delays, rho=0.72)
-    tau1 = float(fast["peak1"].max()) / (2.0 * SWING1_LIMIT)
-    dac2_ratio, zero_ratio = stage2_ratios(k2, k3, tau1, 1.0)
-    nominal = simulate(tau1, 1.0, dac2_ratio, zero_ratio, NOMINAL_DELAY)
-    tau2 = float(nominal["peak2"][0]) / SWING2_TARGET
-    dac2_ratio, zero_ratio = stage2_ratios(k2, k3, tau1, tau2)
-    return tau1, tau2, float(dac2_ratio), float(zero_ratio)
 
 
 def main(argv):
@@ -259,46 +367,47 @@ def main(argv):
         k = pulse_invariant(delay)
         print(f"pulse-invariant (1 - z^-1)^2, delay {delay:.2f} T: "
               f"k1 = {k[0]:.4f}, k2 = {k[1]:.4f}, k3 = {k[2]:.4f}")
+    print(f"stage 1 held at tau1 = {TAU1}, stage 2 at tau2 = {TAU2}; OTA crossovers "
+          + ", ".join(f"{name} {a / 1e6:.1f} and {b / 1e6:.1f} MHz"
+                      for name, (a, b) in OTA_CROSSOVERS.items()))
 
     # search coarse then fine
     fast = "--quick" in argv
     coarse_clocks = 2**13 if fast else 2**14
-    k2_values = np.round(np.arange(1.0, 2.41, 0.1), 3)
-    k3_values = np.round(np.arange(0.0, 0.81, 0.05), 3)
+    k2_values = np.round(np.arange(1.2, 2.21, 0.1), 3)
+    k3_values = np.round(np.arange(0.0, 0.61, 0.05), 3)
     print(f"coarse search: {len(k2_values)} x {len(k3_values)} candidates, {coarse_clocks} clocks")
-    candidates, worst = search(k2_values, k3_values, clocks=coarse_clocks)
+    candidates, worst = search(k2_values, k3_values, TAU1, TAU2, clocks=coarse_clocks)
     best = candidates[int(np.argmax(worst))]
     print(f"  best coarse k2 = {best[0]:.2f}, k3 = {best[1]:.3f}, worst {worst.max():.1f} dB")
 
     k2_values = np.round(best[0] + np.arange(-0.1, 0.101, 0.025), 4)
-    k3_values = np.round(np.maximum(best[1] + np.arange(-0.05, 0.051, 0.0125), 0.0), 4)
-    k3_values = np.unique(k3_values)
+    k3_values = np.unique(np.round(np.maximum(best[1] + np.arange(-0.1, 0.101, 0.025), 0.0), 4))
     print(f"fine search: {len(k2_values)} x {len(k3_values)} candidates, {CLOCKS} clocks")
-    candidates, worst = search(k2_values, k3_values, clocks=CLOCKS)
+    candidates, worst = search(k2_values, k3_values, TAU1, TAU2, clocks=CLOCKS)
     order = np.argsort(worst)[::-1]
     k2, k3 = candidates[int(order[0])]
     print(f"  chosen k2 = {k2:.4f}, k3 = {k3:.4f} (k1 = 1), worst {worst[order[0]]:.1f} dB")
 
-    tau1, tau2, dac2_ratio, zero_ratio = scale_design(k2, k3)
-    print(f"tau1 = R1 C1 fs = {tau1:.4f}, tau2 = R2 C2 fs = {tau2:.4f}")
-    print(f"R2/Rdac2 = {dac2_ratio:.5f}, Rz2/R2 = {zero_ratio:.5f}, "
+    dac2_ratio, zero_ratio = (float(x) for x in stage2_ratios(k2, k3, TAU1, TAU2))
+    print(f"R2/Rdac2 = {dac2_ratio:.6f}, Rz2/R2 = {zero_ratio:.6f}, "
           f"Rz2/Rdac2 = {zero_ratio * dac2_ratio:.6f}")
-    check = loop_coefficients(tau1, tau2, dac2_ratio, zero_ratio)
+    check = loop_coefficients(TAU1, TAU2, dac2_ratio, zero_ratio)
     print(f"check at nominal RC: k2 = {check[0]:.4f}, k3 = {check[1]:.4f}")
 
     # sweep the chosen design
     print("sweep, -6 dBFS, bin %d (%.1f kHz), %d clocks, Hann:" % (
         SIGNAL_BIN, SIGNAL_BIN * FS / CLOCKS / 1e3, CLOCKS))
-    print("   rho  delay/T   SQNR dB   x1 peak/side V   x2 peak diff V")
-    rows = sweep(tau1, tau2, dac2_ratio, zero_ratio)
-    for rho, delay, sqnr, peak1, peak2 in rows:
-        print(f"  {rho:4.2f}   {delay:6.4f}   {sqnr:7.2f}      {peak1 / 2:6.3f}          {peak2:6.3f}")
-    value, where = worst_case([r[2] for r in rows], [(r[0], r[1]) for r in rows])
-    print(f"worst SQNR {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T")
-    nominal = [r for r in rows if r[0] == 1.0 and abs(r[1] - NOMINAL_DELAY) < 1e-12][0]
-    fast_cold = max(r[3] for r in rows if r[0] == 0.72)
-    print(f"OTA1 swing per side: {nominal[3] / 2:.3f} V nominal, {fast_cold / 2:.3f} V at rho = 0.72")
-    print(f"stage 2 swing differential: {nominal[4]:.3f} V nominal")
+    print("   rho  delay/T  OTAs   SQNR dB   x1 peak/side V   x2 peak diff V")
+    rows = sweep(TAU1, TAU2, dac2_ratio, zero_ratio)
+    for rho, delay, pair, sqnr, peak1, peak2 in rows:
+        print(f"  {rho:4.2f}   {delay:6.4f}  {pair:4s}   {sqnr:7.2f}      {peak1 / 2:6.3f}"
+              f"          {peak2:6.3f}")
+    value, where = worst_case([r[3] for r in rows], [r[:3] for r in rows])
+    print(f"worst SQNR {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T, "
+          f"{where[2]} OTAs")
+    print(f"OTA1 swing per side: {max(r[4] for r in rows) / 2:.3f} V worst, "
+          f"stage 2 swing differential: {max(r[5] for r in rows):.3f} V worst")
     print(f"run time {time.time() - started:.0f} s")
     return 0
 

@@ -2,39 +2,39 @@
 .include wires/ota2.spice
 
 * Values from model/allocate.py on model/allocation.toml:
-*   R2 199.93 kohm, Rdac2 580.62 kohm (580.46 kohm drawn, with the DAC2 switch)
-*   Rz2 10.884 kohm, C2 1.346 pF
-*   stage-2 distributed delay: R2 0.0024 T, Rdac2 0.0200 T
+*   R2 195.74 kohm, Rdac2 580.62 kohm (580.46 kohm drawn, with the DAC2 switch)
+*   Rz2 21.770 kohm, C2 1.375 pF
+*   stage-2 distributed delay: R2 0.0023 T, Rdac2 0.0200 T
 
 .subckt integrator2 VDD VSS INP INN DAC2P DAC2N OUTP OUTN VOCM IB OTAP OTAN SUMP SUMN
 
 * OTA2, its CMFB sensing the load side
 XOTA VDD VSS SUMP SUMN OTAP OTAN VOCM IB OUTP OUTN ota2
 
-* R2, INP side: ten 20 kohm sections 0.35 um wide, so the body
+* R2, INP side: ten 19.6 kohm sections 0.35 um wide, so the body
 * capacitance is spread along the line and its delay shows in the loop
-XR2P1 INP R2P1 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P2 R2P1 R2P2 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P3 R2P2 R2P3 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P4 R2P3 R2P4 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P5 R2P4 R2P5 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P6 R2P5 R2P6 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P7 R2P6 R2P7 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P8 R2P7 R2P8 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P9 R2P8 R2P9 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P10 R2P9 SUMN VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
+XR2P1 INP R2P1 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P2 R2P1 R2P2 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P3 R2P2 R2P3 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P4 R2P3 R2P4 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P5 R2P4 R2P5 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P6 R2P5 R2P6 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P7 R2P6 R2P7 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P8 R2P7 R2P8 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P9 R2P8 R2P9 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2P10 R2P9 SUMN VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
 
 * R2, INN side
-XR2N1 INN R2N1 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N2 R2N1 R2N2 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N3 R2N2 R2N3 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N4 R2N3 R2N4 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N5 R2N4 R2N5 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N6 R2N5 R2N6 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N7 R2N6 R2N7 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N8 R2N7 R2N8 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N9 R2N8 R2N9 VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N10 R2N9 SUMP VSS sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
+XR2N1 INN R2N1 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N2 R2N1 R2N2 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N3 R2N2 R2N3 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N4 R2N3 R2N4 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N5 R2N4 R2N5 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N6 R2N5 R2N6 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N7 R2N6 R2N7 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N8 R2N7 R2N8 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N9 R2N8 R2N9 VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
+XR2N10 R2N9 SUMP VSS sky130_fd_pr__res_high_po W=0.35 L=18.68 mult=1 m=1
 
 * Rdac2, DAC2P into the sum that INP feeds: ten 58 kohm sections
 XRDACP1 DAC2P RDACP1 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
@@ -60,13 +60,13 @@ XRDACN8 RDACN7 RDACN8 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
 XRDACN9 RDACN8 RDACN9 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
 XRDACN10 RDACN9 SUMP VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
 
-* direct path: Rz2 in series with C2 (2 x 0.673 pF a side)
-XRZP SUMN ZP VSS sky130_fd_pr__res_high_po W=0.35 L=9.96 mult=1 m=1
-XC2P1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=18.34 L=18.34 MF=1 m=1
-XC2P2 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=18.34 L=18.34 MF=1 m=1
-XRZN SUMP ZN VSS sky130_fd_pr__res_high_po W=0.35 L=9.96 mult=1 m=1
-XC2N1 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=18.34 L=18.34 MF=1 m=1
-XC2N2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=18.34 L=18.34 MF=1 m=1
+* direct path: Rz2 in series with C2 (2 x 0.687 pF a side)
+XRZP SUMN ZP VSS sky130_fd_pr__res_high_po W=0.35 L=20.88 mult=1 m=1
+XC2P1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=18.54 L=18.54 MF=1 m=1
+XC2P2 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=18.54 L=18.54 MF=1 m=1
+XRZN SUMP ZN VSS sky130_fd_pr__res_high_po W=0.35 L=20.88 mult=1 m=1
+XC2N1 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=18.54 L=18.54 MF=1 m=1
+XC2N2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=18.54 L=18.54 MF=1 m=1
 
 * estimated wiring, dropped once drawn
 XOTAW VDD VSS SUMP SUMN OTAP OTAN VOCM IB OUTP OUTN ota2_wires

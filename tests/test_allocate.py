@@ -184,3 +184,49 @@ def test_stage2_delay_sets_c2():
     raw["capacitor"]["stage2_delay"] /= 16.0
     tighter = allocate.allocate(allocate.check_config(raw, "tighter"))
     assert looser["c2"] < result["c2"] < tighter["c2"]
+
+
+def test_matched_width_is_a_drawn_width():
+    config = allocate.load(DESIGN)
+    result = allocate.allocate(config)
+    print(f"\nmatched width {result['width']} um from {config['resistor']['drawn_widths']}")
+    assert result["width"] in config["resistor"]["drawn_widths"]
+    assert result["width"] == 5.73
+
+
+def test_matched_width_takes_next_drawn_width_in_both_orders():
+    # 2.85 um gives 0.27 % and 1.41 um 0.56 %, so a 2 um minimum and a 0.3 % budget
+    # pick 2.85 um whatever the order of the list
+    for widths in ([0.35, 0.69, 1.41, 2.85, 5.73], [5.73, 2.85, 1.41, 0.69, 0.35]):
+        raw = design_raw()
+        raw["resistor"]["matched_width"] = 2.0
+        raw["resistor"]["ratio_budget"] = 0.3e-2
+        raw["resistor"]["drawn_widths"] = widths
+        result = allocate.allocate(allocate.check_config(raw))
+        assert result["width"] == 2.85
+
+
+def test_no_drawn_width_meets_budget_fails():
+    raw = design_raw()
+    raw["resistor"]["ratio_budget"] = 1e-5
+    with pytest.raises(allocate.AllocationError, match="no drawn width"):
+        allocate.allocate(allocate.check_config(raw))
+
+
+@pytest.mark.parametrize("widths", [None, [], "5.73", [5.73, "wide"], [5.73, -1.0],
+                                    [5.73, float("nan")]])
+def test_garbled_drawn_widths_fail(widths):
+    raw = design_raw()
+    if widths is None:
+        del raw["resistor"]["drawn_widths"]
+    else:
+        raw["resistor"]["drawn_widths"] = widths
+    with pytest.raises(allocate.AllocationError, match=r"resistor\.drawn_widths"):
+        allocate.check_config(raw)
+
+
+def test_stage2_width_must_be_drawn():
+    raw = design_raw()
+    raw["resistor"]["stage2_width"] = 0.5
+    with pytest.raises(allocate.AllocationError, match=r"stage2_width"):
+        allocate.check_config(raw)

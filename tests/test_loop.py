@@ -102,18 +102,77 @@ def test_worst_case_both_orders():
         loop.worst_case([80.0, float("nan")], ["a", "b"])
 
 
-def test_sweep_rc_and_delay():
+def test_sweep_rc_delay_and_ota_speed():
     design = design_loop()
     rows = loop.sweep(design["tau1"], design["tau2"], design["dac2_ratio"], design["zero_ratio"])
-    print("\n   rho  delay/T   SQNR dB   x1 peak/side V   x2 peak diff V")
-    for rho, delay, sqnr, peak1, peak2 in rows:
-        print(f"  {rho:4.2f}   {delay:6.4f}   {sqnr:7.2f}      {peak1 / 2:6.3f}          {peak2:6.3f}")
-    value, where = loop.worst_case([r[2] for r in rows], [(r[0], r[1]) for r in rows])
-    print(f"worst {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T")
-    assert value >= 80.0, f"worst SQNR {value:.2f} dB at rho = {where[0]}, delay = {where[1]:.4f} T"
+    print("\n   rho  delay/T  OTAs   SQNR dB   x1 peak/side V   x2 peak diff V")
+    for rho, delay, pair, sqnr, peak1, peak2 in rows:
+        print(f"  {rho:4.2f}   {delay:6.4f}  {pair:4s}   {sqnr:7.2f}      {peak1 / 2:6.3f}"
+              f"          {peak2:6.3f}")
+    value, where = loop.worst_case([r[3] for r in rows], [r[:3] for r in rows])
+    print(f"worst {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T, {where[2]} OTAs")
+    assert value >= 82.0, f"worst SQNR {value:.2f} dB at {where}"
 
-    # swing targets
-    fast = max(r[3] for r in rows if r[0] == 0.72)
-    nominal = [r for r in rows if r[0] == 1.0 and abs(r[1] - loop.NOMINAL_DELAY) < 1e-12][0]
-    assert fast / 2 <= loop.SWING1_LIMIT + 0.005
-    assert nominal[4] == pytest.approx(loop.SWING2_TARGET, rel=0.1)
+    # swing limits
+    assert max(r[4] for r in rows) / 2 <= loop.SWING1_LIMIT
+    assert max(r[5] for r in rows) <= loop.SWING2_LIMIT
+
+
+def test_design_matches_search_constants():
+    design = design_loop()
+    assert design["tau1"] == loop.TAU1 and design["tau2"] == loop.TAU2
+
+
+def test_expm_known_values():
+    # rotation and decay have closed forms
+    angle = 0.7
+    rotation = loop.expm(np.array([[[0.0, angle], [-angle, 0.0]]]))[0]
+    assert rotation == pytest.approx(np.array([[math.cos(angle), math.sin(angle)],
+                                               [-math.sin(angle), math.cos(angle)]]), abs=1e-12)
+    decay = loop.expm(np.array([[[-40.0]]]))[0, 0, 0]
+    assert decay == pytest.approx(math.exp(-40.0), rel=1e-9)
+
+
+def test_lagged_loop_without_lag_matches_exact_loop():
+    design = design_loop()
+    args = (design["tau1"], design["tau2"], design["dac2_ratio"], design["zero_ratio"], 0.1)
+    exact = loop.simulate(*args, clocks=4096, signal_bin=loop.coherent_bin(4096))
+    lagged = loop.simulate_lagged(*args, clocks=4096, signal_bin=loop.coherent_bin(4096))
+    differ = int(np.sum(exact["bits"] != lagged["bits"]))
+    print(f"\n{differ} of 4096 bits differ")
+    assert differ <= 8
+    assert lagged["peak1"][0] == pytest.approx(exact["peak1"][0], rel=0.01)
+
+
+def test_lag_delays_step_response():
+    # one OTA1 lag of crossover fc delays stage 1's ramp by 1/(2 pi fc)
+    crossover = 20e6
+    lag = 2.0 * np.pi * crossover / loop.FS
+    system = loop.lagged_system(np.array([2.0]), np.array([1.0]), np.array([0.3]),
+                                np.array([0.1]), np.array([1.0]), np.array([lag]),
+                                np.array([1e4]), 0.0, np.array([0.0]))
+    state = np.zeros(7)
+    state[6] = -1.0
+    after = loop.expm(system * 5.0)[0] @ state
+    # x1 ramps at 1/tau1, y1 trails it by the lag's time constant
+    assert after[2] == pytest.approx(5.0 / 2.0)
+    assert after[2] - after[3] == pytest.approx(1.0 / (2.0 * lag), rel=1e-3)
+
+
+def test_slow_ota_lowers_sqnr_at_low_rc():
+    design = design_loop()
+    args = (design["tau1"], design["tau2"], design["dac2_ratio"], design["zero_ratio"], 0.072)
+    clocks = 2**14
+    signal_bin = loop.coherent_bin(clocks)
+    runs = [loop.simulate_lagged(*args, rho=0.72, crossover1=c1, crossover2=c2, clocks=clocks,
+                                 signal_bin=signal_bin) for c1, c2 in ((np.inf, np.inf), (3e6, 8e6))]
+    ideal, slow = (float(loop.sqnr_db(r["bits"], signal_bin)[0]) for r in runs)
+    print(f"\nideal {ideal:.1f} dB, slow OTAs {slow:.1f} dB")
+    assert slow < ideal - 3.0
+
+
+@pytest.mark.parametrize("crossover", [0.0, -1e6, float("nan")])
+def test_lagged_loop_rejects_crossover(crossover):
+    with pytest.raises(ValueError):
+        loop.simulate_lagged(1.0, 1.0, 0.3, 0.1, 0.1, crossover1=crossover, clocks=64, settle=0,
+                             signal_bin=1)

@@ -61,6 +61,7 @@ body_mismatch = 2.060e-2
 head_mismatch = 6.300e-2
 matched_width = 4.0
 matched_units = 4
+drawn_widths = [0.35, 0.69, 1.41, 2.85, 5.73]
 ratio_budget = 0.25e-2
 stage2_width = 0.35
 # poly over field oxide, F/um^2 (kit: 1.06e-4 pF/um^2)
