@@ -4,221 +4,312 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -500 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 -280 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -500 -260 0 0 {name=p3 lab=INP}
-C {ipin.sym} -500 -240 0 0 {name=p4 lab=INN}
-C {opin.sym} -500 -220 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -500 -200 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -500 -180 0 0 {name=p7 lab=VOCM}
-C {iopin.sym} -500 -160 0 0 {name=p8 lab=IB}
-C {iopin.sym} -500 -140 0 0 {name=p9 lab=SENSEP}
-C {iopin.sym} -500 -120 0 0 {name=p10 lab=SENSEN}
-T {CMFB sense, tied to the outputs on the load side so a probe can break both loops} -500 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB W=16 L=2 nf=4 mult=1
+T {OTA2, second integrator} -1180 -600 0 0 0.5 0.5 {}
+T {SENSEP and SENSEN are tied to the outputs on the load side,
+so a probe can break both loops.} 1220 -480 0 0 0.2 0.2 {}
+N -1180 -500 -1080 -500 {}
+N -1080 -500 -900 -500 {}
+N -900 -500 -640 -500 {}
+N -640 -500 0 -500 {}
+N 0 -500 640 -500 {}
+N 640 -500 1000 -500 {}
+N -1080 -500 -1080 -450 {}
+N -1080 -450 -1080 -420 {}
+N -900 -500 -900 -450 {}
+N -900 -450 -900 -420 {}
+N -640 -500 -640 -450 {}
+N -640 -450 -640 -420 {}
+N 0 -500 0 -450 {}
+N 0 -450 0 -420 {}
+N 640 -500 640 -450 {}
+N 640 -450 640 -420 {}
+N 1000 -500 1000 -450 {}
+N 1000 -450 1000 -420 {}
+N -1180 -350 -1120 -350 {}
+N -1120 -350 -1080 -350 {}
+N -1080 -350 -940 -350 {}
+N -940 -350 -680 -350 {}
+N -680 -350 -40 -350 {}
+N -40 -350 680 -350 {}
+N 680 -350 960 -350 {}
+N -1120 -350 -1120 -420 {}
+N -1080 -390 -1080 -350 {}
+N -940 -350 -940 -420 {}
+N -680 -350 -680 -420 {}
+N -40 -350 -40 -420 {}
+N 680 -350 680 -420 {}
+N 960 -350 960 -420 {}
+N -900 -390 -900 270 {}
+N -900 270 -900 300 {}
+N -900 300 -900 330 {}
+N -940 360 -940 300 {}
+N -940 300 -900 300 {}
+N -900 270 -80 270 {}
+N -80 270 80 270 {}
+N -80 270 -80 360 {}
+N 80 270 80 360 {}
+N 0 -390 0 -310 {}
+N -220 -310 0 -310 {}
+N 0 -310 220 -310 {}
+N -220 -310 -220 -280 {}
+N 220 -310 220 -280 {}
+N -220 -280 -220 -250 {}
+N 220 -280 220 -250 {}
+N -340 -250 -260 -250 {}
+N 260 -250 340 -250 {}
+N -220 -220 -220 -130 {}
+N -220 -130 -220 300 {}
+N -600 300 -320 300 {}
+N -320 300 -220 300 {}
+N -220 300 -120 300 {}
+N -320 300 -320 330 {}
+N -120 300 -120 330 {}
+N -600 300 -600 360 {}
+N 220 -220 220 -130 {}
+N 220 -130 220 300 {}
+N 120 300 220 300 {}
+N 220 300 320 300 {}
+N 320 300 600 300 {}
+N 120 300 120 330 {}
+N 320 300 320 330 {}
+N 600 300 600 360 {}
+N -640 -390 -640 0 {}
+N -640 0 -640 130 {}
+N -640 130 -640 330 {}
+N -720 0 -640 0 {}
+N 640 -390 640 0 {}
+N 640 0 640 130 {}
+N 640 130 640 330 {}
+N 640 0 720 0 {}
+N -460 -130 -220 -130 {}
+N -460 -130 -460 -90 {}
+N -460 -30 -460 30 {}
+N -460 90 -460 130 {}
+N -640 130 -460 130 {}
+N -480 -60 -520 -60 {}
+N 220 -130 460 -130 {}
+N 460 -130 460 -90 {}
+N 460 -30 460 30 {}
+N 460 90 460 130 {}
+N 460 130 640 130 {}
+N 480 -60 520 -60 {}
+N 1000 -390 1000 -310 {}
+N 900 -310 1000 -310 {}
+N 1000 -310 1100 -310 {}
+N 900 -310 900 -280 {}
+N 1100 -310 1100 -280 {}
+N 900 -280 900 -250 {}
+N 1100 -280 1100 -250 {}
+N 780 -250 860 -250 {}
+N 900 -220 900 300 {}
+N 900 300 900 330 {}
+N 860 360 860 300 {}
+N 860 300 900 300 {}
+N 1100 -220 1100 300 {}
+N 1100 300 1100 330 {}
+N 1140 360 1140 300 {}
+N 1140 300 1100 300 {}
+N 1140 -250 1260 -250 {}
+N 1260 -250 1400 -250 {}
+N 1400 -250 1600 -250 {}
+N 1600 -250 1740 -250 {}
+N 1260 -270 1260 -250 {}
+N 1400 -270 1400 -250 {}
+N 1600 -270 1600 -250 {}
+N 1740 -270 1740 -250 {}
+N 1220 -370 1260 -370 {}
+N 1260 -330 1260 -370 {}
+N 1400 -330 1400 -370 {}
+N 1260 -370 1400 -370 {}
+N 1600 -330 1600 -370 {}
+N 1740 -330 1740 -370 {}
+N 1600 -370 1740 -370 {}
+N 1740 -370 1780 -370 {}
+N -1180 460 -900 460 {}
+N -900 460 -640 460 {}
+N -640 460 -320 460 {}
+N -320 460 -120 460 {}
+N -120 460 120 460 {}
+N 120 460 320 460 {}
+N 320 460 640 460 {}
+N 640 460 900 460 {}
+N 900 460 1100 460 {}
+N 1100 460 1380 460 {}
+N 1380 460 1620 460 {}
+N -900 360 -900 390 {}
+N -900 390 -900 460 {}
+N -640 360 -640 390 {}
+N -640 390 -640 460 {}
+N -320 360 -320 390 {}
+N -320 390 -320 460 {}
+N -120 360 -120 390 {}
+N -120 390 -120 460 {}
+N 120 360 120 390 {}
+N 120 390 120 460 {}
+N 320 360 320 390 {}
+N 320 390 320 460 {}
+N 640 360 640 390 {}
+N 640 390 640 460 {}
+N 900 360 900 390 {}
+N 900 390 900 460 {}
+N 1100 360 1100 390 {}
+N 1100 390 1100 460 {}
+N 1380 -300 1380 460 {}
+N 1620 -300 1620 460 {}
+C {iopin.sym} -1180 -500 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1180 460 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -340 -250 0 0 {name=p3 lab=INP}
+C {ipin.sym} 340 -250 0 1 {name=p4 lab=INN}
+C {opin.sym} -720 0 0 1 {name=p5 lab=OUTP}
+C {opin.sym} 720 0 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} 780 -250 0 0 {name=p7 lab=VOCM}
+C {iopin.sym} -1180 -350 0 1 {name=p8 lab=IB}
+C {iopin.sym} 1220 -370 0 1 {name=p9 lab=SENSEP}
+C {iopin.sym} 1780 -370 0 0 {name=p10 lab=SENSEN}
+C {lab_wire.sym} -780 270 0 0 {name=l1 lab=NBIAS}
+C {lab_wire.sym} -120 -310 0 0 {name=l2 lab=TAIL}
+C {lab_wire.sym} -220 -180 0 0 {name=l3 lab=FP}
+C {lab_wire.sym} 220 -180 0 1 {name=l4 lab=FN}
+C {lab_wire.sym} -460 0 0 0 {name=l5 lab=ZP}
+C {lab_wire.sym} 460 0 0 1 {name=l6 lab=ZN}
+C {lab_wire.sym} 950 -310 0 0 {name=l7 lab=CMTAIL}
+C {lab_wire.sym} 900 0 0 0 {name=l8 lab=CMR}
+C {lab_wire.sym} 1100 0 0 1 {name=l9 lab=CMB}
+C {lab_wire.sym} 1500 -250 0 0 {name=l10 lab=SENSE}
+C {lab_pin.sym} -280 360 0 1 {name=l11 lab=CMB}
+C {lab_pin.sym} 280 360 0 0 {name=l12 lab=CMB}
+C {lab_pin.sym} -520 -60 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 520 -60 0 1 {name=l14 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -420 0 0 {name=MPB W=16 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IB}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {IB diode, 10 uA unit, Vov about 0.2 V, L 2 for matching} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPT W=64 L=2 nf=16 mult=1
+T {IB diode, 10 uA unit,
+Vov 0.2 V, L 2 for matching} -1160 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -920 -420 0 0 {name=MPF W=16 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l5 lab=TAIL}
-C {lab_pin.sym} 380 0 0 1 {name=l6 lab=IB}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-T {tail 40 uA, 4 units, sets gm of the input pair} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPOP W=96 L=2 nf=24 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l9 lab=OUTP}
-C {lab_pin.sym} 780 0 0 1 {name=l10 lab=IB}
-C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-T {output source 60 uA, 6 units, gm of M2 keeps the second pole far out} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPON W=96 L=2 nf=24 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=OUTN}
-C {lab_pin.sym} 1180 0 0 1 {name=l14 lab=IB}
-C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-T {output source 60 uA, 6 units, gm of M2 keeps the second pole far out} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPC W=32 L=2 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=CMTAIL}
-C {lab_pin.sym} 1580 0 0 1 {name=l18 lab=IB}
-C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VDD}
-T {CMFB tail 20 uA, 2 units} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPF W=16 L=2 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=NBIAS}
-C {lab_pin.sym} 1980 0 0 1 {name=l22 lab=IB}
-C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VDD}
-T {feeds the fixed load bias, 10 uA} 1940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNF W=8 L=4 nf=2 mult=1
+T {10 uA into the
+fixed-load bias} -880 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -920 360 0 0 {name=MNF W=8 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l25 lab=NBIAS}
-C {lab_pin.sym} -20 300 0 1 {name=l26 lab=NBIAS}
-C {lab_pin.sym} 20 330 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l28 lab=VSS}
-T {fixed load diode, 10 uA, 1:1 to the fixed loads} -60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M1P W=40 L=0.75 nf=8 mult=1
+T {fixed-load diode,
+10 uA, 1:1 to the
+fixed loads} -1100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -420 0 0 {name=MPOP W=96 L=2 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=l29 lab=FP}
-C {lab_pin.sym} 380 300 0 1 {name=l30 lab=INP}
-C {lab_pin.sym} 420 270 0 0 {name=l31 lab=TAIL}
-C {lab_pin.sym} 420 300 0 0 {name=l32 lab=TAIL}
-T {20 uA, W/L 53 for gm/Id near 12, 30 um2 for 9 mV 3 sigma offset} 340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M1N W=40 L=0.75 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 330 0 0 {name=l33 lab=FN}
-C {lab_pin.sym} 780 300 0 1 {name=l34 lab=INN}
-C {lab_pin.sym} 820 270 0 0 {name=l35 lab=TAIL}
-C {lab_pin.sym} 820 300 0 0 {name=l36 lab=TAIL}
-T {20 uA, W/L 53 for gm/Id near 12, 30 um2 for 9 mV 3 sigma offset} 740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MLP W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=FP}
-C {lab_pin.sym} 1180 300 0 1 {name=l38 lab=NBIAS}
-C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
-T {fixed load 10 uA, L 4, Vov about 0.2 V} 1140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MLN W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l41 lab=FN}
-C {lab_pin.sym} 1580 300 0 1 {name=l42 lab=NBIAS}
-C {lab_pin.sym} 1620 330 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=VSS}
-T {fixed load 10 uA, L 4, Vov about 0.2 V} 1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MCP W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l45 lab=FP}
-C {lab_pin.sym} 1980 300 0 1 {name=l46 lab=CMB}
-C {lab_pin.sym} 2020 330 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=VSS}
-T {CMFB-steered load, same unit as the fixed load} 1940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCN W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l49 lab=FN}
-C {lab_pin.sym} -20 600 0 1 {name=l50 lab=CMB}
-C {lab_pin.sym} 20 630 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
-T {CMFB-steered load, same unit as the fixed load} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M2P W=30 L=0.5 nf=6 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {60 uA, 6 units} -620 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 360 0 1 {name=M2P W=30 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 380 600 0 1 {name=l54 lab=FP}
-C {lab_pin.sym} 420 630 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
-T {60 uA, lvt and L 0.5 for gm about 1 mS with little gate load} 340 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M2N W=30 L=0.5 nf=6 mult=1
+T {60 uA, lvt at L 0.5 gives
+gm near 1 mS with little
+gate load, so the second
+pole stays far out.} -880 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -460 -60 0 0 {name=RZP W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor,
+2.3 kohm, twice 1/gm
+of M2 for phase lead} -370 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -460 60 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {0.6 pF Miller cap,
+42 MHz crossover
+at ss_hot} -420 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -420 0 0 {name=MPT W=64 L=2 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail 40 uA, 4 units,
+sets gm of the pair} 100 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -250 0 0 {name=M1P W=40 L=0.75 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 uA each, W/L 53 for
+gm/Id near 12, 30 um2 for
+9 mV 3-sigma offset} -200 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -250 0 1 {name=M1N W=40 L=0.75 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M1P} 100 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 360 0 1 {name=MLP W=8 L=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed load 10 uA,
+L 4, Vov 0.2 V} -200 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 360 0 1 {name=MCP W=8 L=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMFB-steered load,
+same unit as MNF} -460 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=MLN W=8 L=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matches MLP} 140 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=MCN W=8 L=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matches MCP} 340 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 360 0 0 {name=M2N W=30 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l57 lab=OUTN}
-C {lab_pin.sym} 780 600 0 1 {name=l58 lab=FN}
-C {lab_pin.sym} 820 630 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
-T {60 uA, lvt and L 0.5 for gm about 1 mS with little gate load} 740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RZP W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l61 lab=FP}
-C {lab_pin.sym} 1200 630 0 0 {name=l62 lab=ZP}
-C {lab_pin.sym} 1180 600 0 1 {name=l63 lab=VSS}
-T {nulling resistor, about 2.3 kohm, twice 1/gm of M2 for phase lead} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RZN W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l64 lab=FN}
-C {lab_pin.sym} 1600 630 0 0 {name=l65 lab=ZN}
-C {lab_pin.sym} 1580 600 0 1 {name=l66 lab=VSS}
-T {nulling resistor, about 2.3 kohm, twice 1/gm of M2 for phase lead} 1540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l67 lab=ZP}
-C {lab_pin.sym} 2000 630 0 0 {name=l68 lab=OUTP}
-T {0.6 pF Miller cap, about 42 MHz crossover in place at ss_hot} 1940 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l69 lab=ZN}
-C {lab_pin.sym} 0 930 0 0 {name=l70 lab=OUTN}
-T {0.6 pF Miller cap, about 42 MHz crossover in place at ss_hot} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=RSP W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 870 0 0 {name=l71 lab=SENSEP}
-C {lab_pin.sym} 400 930 0 0 {name=l72 lab=SENSE}
-C {lab_pin.sym} 380 900 0 1 {name=l73 lab=VSS}
-T {CM sense, about 400 kohm, light load} 340 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RSN W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 870 0 0 {name=l74 lab=SENSEN}
-C {lab_pin.sym} 800 930 0 0 {name=l75 lab=SENSE}
-C {lab_pin.sym} 780 900 0 1 {name=l76 lab=VSS}
-T {CM sense, about 400 kohm, light load} 740 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l77 lab=SENSEP}
-C {lab_pin.sym} 1200 930 0 0 {name=l78 lab=SENSE}
-T {bypasses the sense pole of the CM loop} 1140 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 0 {name=l79 lab=SENSEN}
-C {lab_pin.sym} 1600 930 0 0 {name=l80 lab=SENSE}
-T {bypasses the sense pole of the CM loop} 1540 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MCS W=40 L=0.35 nf=8 mult=1
+T {matches M2P} 700 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 -60 0 1 {name=RZN W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+T {matches RZP} 300 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 60 0 1 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {matches CCP} 300 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -420 0 1 {name=MPON W=96 L=2 nf=24 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches MPOP} 700 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -420 0 0 {name=MPC W=32 L=2 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CMFB tail 20 uA, 2 units} 1080 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -250 0 0 {name=MCR W=40 L=0.35 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 0 {name=l81 lab=CMB}
-C {lab_pin.sym} 1980 900 0 1 {name=l82 lab=SENSE}
-C {lab_pin.sym} 2020 870 0 0 {name=l83 lab=CMTAIL}
-C {lab_pin.sym} 2020 900 0 0 {name=l84 lab=CMTAIL}
-T {CMFB pair, lvt at L 0.35 for low Vsg, tail margin at ss_cold} 1940 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MCR W=40 L=0.35 nf=8 mult=1
+T {CMFB pair, lvt at L 0.35
+for low Vsg, keeps the
+tail in saturation at ss_cold} 920 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -250 0 1 {name=MCS W=40 L=0.35 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l85 lab=CMR}
-C {lab_pin.sym} -20 1200 0 1 {name=l86 lab=VOCM}
-C {lab_pin.sym} 20 1170 0 0 {name=l87 lab=CMTAIL}
-C {lab_pin.sym} 20 1200 0 0 {name=l88 lab=CMTAIL}
-T {CMFB pair, lvt at L 0.35 for low Vsg, tail margin at ss_cold} -60 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNCB W=8 L=4 nf=2 mult=1
+T {matches MCR} 1150 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 360 0 0 {name=MNCR W=8 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l89 lab=CMB}
-C {lab_pin.sym} 380 1200 0 1 {name=l90 lab=CMB}
-C {lab_pin.sym} 420 1230 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 420 1200 0 0 {name=l92 lab=VSS}
-T {CMFB diode, 1:1 to the steered loads} 340 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MNCR W=8 L=4 nf=2 mult=1
+T {dummy diode,
+balances the pair} 920 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 360 0 1 {name=MNCB W=8 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l93 lab=CMR}
-C {lab_pin.sym} 780 1200 0 1 {name=l94 lab=CMR}
-C {lab_pin.sym} 820 1230 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 820 1200 0 0 {name=l96 lab=VSS}
-T {dummy diode, balances the CMFB pair} 740 1250 0 0 0.2 0.2 {}
+T {CMFB diode, 1:1 to
+the steered loads} 1140 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {bypasses the
+sense pole} 1270 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RSP W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+T {CM sense, 400 kohm,
+light load} 1400 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 1 {name=RSN W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+T {matches RSP} 1640 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 1 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {matches CSP} 1760 -220 0 0 0.2 0.2 {}
