@@ -4,102 +4,143 @@ K {}
 V {}
 S {}
 E {}
-T {Input test switch} 40 -20 0 0 0.5 0.5 {}
-C {iopin.sym} 40 60 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 40 90 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 40 120 0 0 {name=p3 lab=INP}
-C {ipin.sym} 40 150 0 0 {name=p4 lab=INN}
-C {opin.sym} 40 180 0 0 {name=p5 lab=OUTP}
-C {opin.sym} 40 210 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} 40 240 0 0 {name=p7 lab=VCM}
-C {ipin.sym} 40 270 0 0 {name=p8 lab=TEST}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNTI W=1 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l1 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 420 170 0 1 {name=l2 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 420 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {static control, only leakage to supply} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 200 0 0 {name=MPTI W=2 L=0.15 nf=1 mult=1
+T {Input test switch} -560 -700 0 0 0.5 0.5 {}
+T {TEST high opens the series switches and shorts OUTP and OUTN to VCM.
+Bodies are tied to VDD (PMOS) or VSS (NMOS).} -560 -650 0 0 0.2 0.2 {}
+N -800 -700 -680 -700 {}
+N -680 -700 -680 -130 {}
+N -800 640 -680 640 {}
+N -680 130 -680 640 {}
+N -800 0 -720 0 {}
+N -720 -100 -720 0 {}
+N -720 0 -720 100 {}
+N -680 -70 -680 0 {}
+N -680 0 -680 70 {}
+N -680 0 -600 0 {}
+N -380 -490 -280 -490 {}
+N -140 -530 -140 -510 {}
+N -140 -510 -280 -510 {}
+N -140 -450 -140 -470 {}
+N -140 -470 -280 -470 {}
+N -280 -510 -280 -490 {}
+N -280 -490 -280 -470 {}
+N -140 -590 -140 -610 {}
+N -140 -610 -20 -610 {}
+N -140 -390 -140 -370 {}
+N -140 -370 -20 -370 {}
+N -20 -610 -20 -490 {}
+N -20 -490 -20 -370 {}
+N -20 -490 160 -490 {}
+N 160 -490 580 -490 {}
+N 300 -270 300 -250 {}
+N 300 -250 160 -250 {}
+N 300 -190 300 -210 {}
+N 300 -210 160 -210 {}
+N 160 -490 160 -250 {}
+N 160 -250 160 -210 {}
+N 300 -330 300 -350 {}
+N 300 -350 420 -350 {}
+N 300 -130 300 -110 {}
+N 300 -110 420 -110 {}
+N 420 -350 420 -230 {}
+N 420 -230 420 -110 {}
+N 420 -230 500 -230 {}
+N 500 -230 500 0 {}
+N 500 0 500 130 {}
+N 500 0 580 0 {}
+N 300 30 300 10 {}
+N 300 10 420 10 {}
+N 300 230 300 250 {}
+N 300 250 420 250 {}
+N 420 10 420 130 {}
+N 420 130 420 250 {}
+N 420 130 500 130 {}
+N 300 90 300 110 {}
+N 300 110 160 110 {}
+N 300 170 300 150 {}
+N 300 150 160 150 {}
+N 160 110 160 150 {}
+N 160 150 160 390 {}
+N -380 390 -280 390 {}
+N -140 350 -140 370 {}
+N -140 370 -280 370 {}
+N -140 430 -140 410 {}
+N -140 410 -280 410 {}
+N -280 370 -280 390 {}
+N -280 390 -280 410 {}
+N -140 290 -140 270 {}
+N -140 270 -20 270 {}
+N -140 490 -140 510 {}
+N -140 510 -20 510 {}
+N -20 270 -20 390 {}
+N -20 390 -20 510 {}
+N -20 390 160 390 {}
+N 160 390 580 390 {}
+C {iopin.sym} -800 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -800 640 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -380 -490 0 0 {name=p3 lab=INP}
+C {ipin.sym} -380 390 0 0 {name=p4 lab=INN}
+C {opin.sym} 580 -490 0 0 {name=p5 lab=OUTP}
+C {opin.sym} 580 390 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} 580 0 0 1 {name=p7 lab=VCM}
+C {ipin.sym} -800 0 0 0 {name=p8 lab=TEST}
+C {lab_pin.sym} -600 0 0 1 {name=l1 lab=test_b}
+C {lab_pin.sym} -180 -560 0 0 {name=l2 lab=test_b}
+C {lab_pin.sym} -180 -420 0 0 {name=l3 lab=TEST}
+C {lab_pin.sym} 260 -300 0 0 {name=l4 lab=TEST}
+C {lab_pin.sym} 260 -160 0 0 {name=l5 lab=test_b}
+C {lab_pin.sym} 260 60 0 0 {name=l6 lab=TEST}
+C {lab_pin.sym} 260 200 0 0 {name=l7 lab=test_b}
+C {lab_pin.sym} -180 320 0 0 {name=l8 lab=test_b}
+C {lab_pin.sym} -180 460 0 0 {name=l9 lab=TEST}
+C {sky130_fd_pr/pfet3_01v8.sym} -700 -100 0 0 {name=MPTI W=2 L=0.15 nf=1 mult=1 body=VDD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 200 0 0 {name=l5 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 840 170 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 230 0 1 {name=l7 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 840 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {static control, only leakage to supply} 680 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=MNSERP W=300 L=0.15 nf=60 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} -700 100 0 0 {name=MNTI W=1 L=0.15 nf=1 mult=1 body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static control,
+draws only leakage} -660 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -160 -560 0 0 {name=MNSERP W=300 L=0.15 nf=60 mult=1 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 200 0 0 {name=l9 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 1260 170 0 1 {name=l10 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1260 230 0 1 {name=l11 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1260 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {lvt NMOS, 6.3 ohm at ss_cold and 0.6 V, PMOS adds little below 0.6 V} 1100 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 200 0 0 {name=MPSERP W=20 L=0.35 nf=4 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -160 -420 0 0 {name=MPSERP W=20 L=0.35 nf=4 mult=1 body=VDD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1640 200 0 0 {name=l13 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 1680 170 0 1 {name=l14 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1680 230 0 1 {name=l15 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1680 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt NMOS, 6.3 ohm at ss_cold and 0.6 V, PMOS adds little below 0.6 V} 1520 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 200 0 0 {name=MNSHP W=10 L=0.15 nf=2 mult=1
+T {The lvt NMOS gives 6.3 ohm
+at ss_cold and 0.6 V. The
+PMOS adds little below 0.6 V.} 0 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 280 -300 0 0 {name=MNSHP W=10 L=0.15 nf=2 mult=1 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 200 0 0 {name=l17 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 2100 170 0 1 {name=l18 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2100 230 0 1 {name=l19 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2100 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {shunt to VCM, carries almost no current since VCM equals the virtual ground} 1940 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MPSHP W=10 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 280 -160 0 0 {name=MPSHP W=10 L=0.15 nf=2 mult=1 body=VDD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 200 0 0 {name=l21 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 2520 170 0 1 {name=l22 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2520 230 0 1 {name=l23 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2520 200 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {shunt to VCM, carries almost no current since VCM equals the virtual ground} 2360 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 460 0 0 {name=MNSERN W=300 L=0.15 nf=60 mult=1
+T {Shunt to VCM. It carries almost
+no current because VCM equals
+the virtual ground.} 180 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 280 60 0 0 {name=MNSHN W=10 L=0.15 nf=2 mult=1 body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 200 0 0 {name=MPSHN W=10 L=0.15 nf=2 mult=1 body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches the OUTP shunt} 180 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -160 320 0 0 {name=MNSERN W=300 L=0.15 nf=60 mult=1 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 460 0 0 {name=l25 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 420 430 0 1 {name=l26 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 490 0 1 {name=l27 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 420 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {lvt NMOS, 6.3 ohm at ss_cold and 0.6 V, PMOS adds little below 0.6 V} 260 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 460 0 0 {name=MPSERN W=20 L=0.35 nf=4 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -160 460 0 0 {name=MPSERN W=20 L=0.35 nf=4 mult=1 body=VDD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 460 0 0 {name=l29 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 840 430 0 1 {name=l30 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 840 490 0 1 {name=l31 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 840 460 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {lvt NMOS, 6.3 ohm at ss_cold and 0.6 V, PMOS adds little below 0.6 V} 680 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 460 0 0 {name=MNSHN W=10 L=0.15 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 460 0 0 {name=l33 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 1260 430 0 1 {name=l34 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1260 490 0 1 {name=l35 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1260 460 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {shunt to VCM, carries almost no current since VCM equals the virtual ground} 1100 505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 460 0 0 {name=MPSHN W=10 L=0.15 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1640 460 0 0 {name=l37 sig_type=std_logic lab=test_b}
-C {lab_pin.sym} 1680 430 0 1 {name=l38 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1680 490 0 1 {name=l39 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1680 460 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {shunt to VCM, carries almost no current since VCM equals the virtual ground} 1520 505 0 0 0.2 0.2 {}
+T {matches the
+INP switch} 0 290 0 0 0.2 0.2 {}

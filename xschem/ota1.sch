@@ -209,7 +209,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {Wide lvt device, so its low Vgs
 leaves the pair enough Vsd at
-ff_hot (Vdsat under 0.1 V).} -880 180 0 0 0.2 0.2 {}
+ff_hot (Vdsat under 0.1 V).} -620 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -460 -60 0 0 {name=RZP W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
 T {nulling resistor,
 above 1/gm of M2} -420 -110 0 0 0.2 0.2 {}
@@ -261,7 +261,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 360 0 0 {name=M2N W=120 L=0.5 nf=24 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {matches M2P} 700 200 0 0 0.2 0.2 {}
+T {matches M2P} 660 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 460 -60 0 1 {name=RZN W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
 T {matches RZP} 300 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 60 0 1 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
