@@ -208,10 +208,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 360 0 1 {name=M2P W=30 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {60 uA, lvt at L 0.5 gives
-gm near 1 mS with little
-gate load, so the second
-pole stays far out.} -620 190 0 0 0.2 0.2 {}
+T {At 60 uA, lvt and L 0.5 give
+gm near 1 mS with little gate
+load, so the second pole
+stays far out.} -620 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -460 -60 0 0 {name=RZP W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
 T {nulling resistor,
 2.3 kohm, twice 1/gm
