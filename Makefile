@@ -6,7 +6,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists convert allocation coefficients test pytest signoff clean
+.PHONY: all netlists convert allocation coefficients test pytest signoff clean layout layout-png
 
 all: convert
 
@@ -30,6 +30,13 @@ allocation:
 # rerun the loop coefficient search (about 25 s)
 coefficients:
 	$(PYTHON) model/loop.py
+
+# draw the integrator1 core with Magic, headless, into build/layout
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -i "error" build/layout/magic.log | grep -v "^Error while reading\|DRC" | head -5; true
+	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,840 @@
+# Molvex first-integrator core
+
+# Working grid: each row of devices carries its nets on metal2 tracks at its
+# own heights, and every net rises on one metal3 spine in the field between
+# OTA1 and the C1 array. Metal4 is left to the capacitor top plates.
+
+set here [pwd]
+file mkdir build/layout
+cd build/layout
+load integrator1 -force
+snap internal
+
+# ------------------------------------------------------------------
+# Drawing helpers (microns, snapped to the 5 nm grid)
+
+proc snapum {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc um {v} { return [format %.3fum [snapum $v]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# ------------------------------------------------------------------
+# Device cells from the kit's generators
+
+# Read a generated cell's contacts back from its .mag file, in microns
+proc readcell {def} {
+    set f [open $def.mag]
+    set layer ""
+    set geom [dict create stripes {} pads {} taps {} box {1e9 1e9 -1e9 -1e9} \
+        xpc {} m3 {} capc {}]
+    set bb {1e9 1e9 -1e9 -1e9}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
+        set r [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        switch -- $layer {
+            checkpaint { continue }
+            ndiffc - pdiffc { dict lappend geom stripes $r }
+            polycont { dict lappend geom pads $r }
+            psubdiffcont - nsubdiffcont { dict lappend geom taps $r }
+            xpolycontact { dict lappend geom xpc $r }
+            metal3 { dict lappend geom m3 $r }
+            mimcapcontact { dict lappend geom capc $r }
+        }
+        lassign $bb x1 y1 x2 y2
+        set bb [list [expr {min($x1, [lindex $r 0])}] [expr {min($y1, [lindex $r 1])}] \
+                    [expr {max($x2, [lindex $r 2])}] [expr {max($y2, [lindex $r 3])}]]
+    }
+    close $f
+    dict set geom box $bb
+    dict set geom stripes [lsort -real -index 0 [dict get $geom stripes]]
+    dict set geom pads [lsort -real -index 0 [dict get $geom pads]]
+    return $geom
+}
+
+# Generate one cell for a device type and size, reused by every unit of it
+array set cellof {}
+proc device {type args} {
+    global cellof geomof
+    set key "$type $args"
+    if {[info exists cellof($key)]} { return $cellof($key) }
+    box 0 0 0 0
+    magic::gencell sky130::$type scratch {*}$args
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    writeall force $def
+    set cellof($key) $def
+    set geomof($def) [readcell $def]
+    return $def
+}
+
+# Place a cell with its origin at (x, y) and keep its contacts in top-cell microns
+proc place {name def x y} {
+    global geomof at
+    box 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    set g $geomof($def)
+    set shift {}
+    foreach key {stripes pads taps xpc m3 capc} {
+        set moved {}
+        foreach r [dict get $g $key] {
+            lassign $r a b c d
+            lappend moved [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
+        }
+        dict set g $key $moved
+    }
+    lassign [dict get $g box] a b c d
+    dict set g box [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
+    set at($name) $g
+}
+
+proc geom {name key} { global at; return [dict get $at($name) $key] }
+
+# Centre height of a MOS cell's diffusion contacts, relative to its origin
+proc stripemid {def} {
+    global geomof
+    set s [lindex [dict get $geomof($def) stripes] 0]
+    return [expr {([lindex $s 1] + [lindex $s 3]) / 2.0}]
+}
+
+proc ringleft {name} {
+    set best ""
+    foreach r [geom $name taps] {
+        lassign $r a b c d
+        if {$d - $b > $c - $a && ($best eq "" || $a < [lindex $best 0])} { set best $r }
+    }
+    return [expr {([lindex $best 0] + [lindex $best 2]) / 2.0}]
+}
+
+proc ringright {name} {
+    set best ""
+    foreach r [geom $name taps] {
+        lassign $r a b c d
+        if {$d - $b > $c - $a && ($best eq "" || $c > [lindex $best 2])} { set best $r }
+    }
+    return [expr {([lindex $best 0] + [lindex $best 2]) / 2.0}]
+}
+
+proc ringtop {name} {
+    set top -1e9
+    foreach r [geom $name taps] { set top [expr {max($top, [lindex $r 3])}] }
+    return $top
+}
+
+proc ringbottom {name} {
+    set bottom 1e9
+    foreach r [geom $name taps] { set bottom [expr {min($bottom, [lindex $r 1])}] }
+    return $bottom
+}
+
+# ------------------------------------------------------------------
+# Tracks (metal2) and spines (metal3)
+
+array set spinex {}
+array set taps_on {}
+
+# A track runs from its vias to its net's spine, which takes a via2 there
+proc track {net y xs} {
+    global spinex taps_on
+    if {![info exists spinex($net)]} {
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
+        return
+    }
+    lappend xs $spinex($net)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.13}] [expr {$x2 + 0.2}] [expr {$y + 0.13}]
+    lappend taps_on($net) $y
+}
+
+proc spine {net} {
+    global spinex taps_on
+    set x $spinex($net)
+    set ys $taps_on($net)
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect metal3 [expr {$x - 0.25}] [expr {$y1 - 0.3}] [expr {$x + 0.25}] [expr {$y2 + 0.3}]
+    foreach y [lsort -unique -real $ys] { via2 $x $y }
+}
+
+# Diffusion stripes of one parity (0 = outer, 1 = inner) onto a track
+proc sd {name parity net y} {
+    set xs {}
+    set k 0
+    foreach s [geom $name stripes] {
+        if {$k % 2 == $parity} {
+            set x [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
+            via1 $x $y
+            lappend xs $x
+        }
+        incr k
+    }
+    track $net $y $xs
+}
+
+# Guard ring (left side carries metal1) onto a track
+proc body {name net y} {
+    set x [ringleft $name]
+    via1 $x $y
+    track $net $y [list $x]
+}
+
+# Strap the gate contacts and rise to a gate track above the ring. Fingers
+# under 0.26 um get contacts at both ends, joined over the right side of the
+# ring, which carries no metal1.
+proc gate {name net y} {
+    set top {}
+    set bottom {}
+    set mid [expr {([lindex [geom $name box] 1] + [lindex [geom $name box] 3]) / 2.0}]
+    foreach p [geom $name pads] {
+        if {[lindex $p 1] > $mid} { lappend top $p } else { lappend bottom $p }
+    }
+    set strap [padstrap $top]
+    lassign $strap x1 y1 x2 y2
+    set xr [expr {([lindex [lindex $top 0] 0] + [lindex [lindex $top 0] 2]) / 2.0}]
+    if {[llength $bottom] > 0} {
+        set xc [ringright $name]
+        lassign [padstrap $bottom] bx1 by1 bx2 by2
+        rect metal1 $x2 $y1 [expr {$xc + 0.13}] $y2
+        rect metal1 $bx2 $by1 [expr {$xc + 0.13}] $by2
+        rect metal1 [expr {$xc - 0.13}] $by1 [expr {$xc + 0.13}] $y2
+    }
+    rect metal1 [expr {$xr - 0.13}] $y1 [expr {$xr + 0.13}] $y
+    via1 $xr $y
+    track $net $y [list $xr]
+}
+
+proc padstrap {pads} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach p $pads {
+        lassign $p a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    set x1 [expr {$x1 - 0.06}]; set x2 [expr {$x2 + 0.06}]
+    set y1 [expr {$y1 - 0.06}]; set y2 [expr {$y2 + 0.06}]
+    rect metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Dummy MOS: every stripe and the gate onto its own guard ring
+proc dummy {name} {
+    set xl [ringleft $name]
+    set k 0
+    foreach s [geom $name stripes] {
+        set x [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
+        set y [expr {([lindex $s 1] + [lindex $s 3]) / 2.0}]
+        rect metal1 $xl [expr {$y - 0.3 - 0.5 * ($k % 2)}] $x [expr {$y - 0.05 - 0.5 * ($k % 2)}]
+        incr k
+    }
+    lassign [padstrap [geom $name pads]] x1 y1 x2 y2
+    rect metal1 [expr {$xl - 0.13}] $y1 $x2 $y2
+}
+
+# Source stripe 0 straight onto the guard ring, for devices too short for two tracks
+proc tie {name} {
+    set s [lindex [geom $name stripes] 0]
+    set x [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
+    set y [expr {([lindex $s 1] + [lindex $s 3]) / 2.0}]
+    rect metal1 [ringleft $name] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+}
+
+# ------------------------------------------------------------------
+# Rows: units side by side, stripe centres on one height. A gap of
+# "shared" overlaps neighbouring guard rings so the units sit in one ring.
+
+proc row {ycentre x0 gap units} {
+    global geomof
+    set x $x0
+    set prev ""
+    foreach {name def} $units {
+        set g $geomof($def)
+        set left [lindex [dict get $g box] 0]
+        if {$gap eq "shared" && $prev ne ""} {
+            set x [expr {[ringright $prev] - [ringleftof $def]}]
+        } elseif {$prev ne ""} {
+            set x [expr {[lindex [geom $prev box] 2] + $gap - $left}]
+        } else {
+            set x [expr {$x0 - $left}]
+        }
+        place $name $def $x [expr {$ycentre - [stripemid $def]}]
+        set prev $name
+    }
+    return [lindex [geom $prev box] 2]
+}
+
+proc ringleftof {def} {
+    global geomof
+    set best ""
+    foreach r [dict get $geomof($def) taps] {
+        lassign $r a b c d
+        if {$d - $b > $c - $a && ($best eq "" || $a < [lindex $best 0])} { set best $r }
+    }
+    return [expr {([lindex $best 0] + [lindex $best 2]) / 2.0}]
+}
+
+proc rowtop {names} {
+    set top -1e9
+    foreach n $names { set top [expr {max($top, [lindex [geom $n box] 3])}] }
+    return $top
+}
+
+proc rowbottom {names} {
+    set bottom 1e9
+    foreach n $names { set bottom [expr {min($bottom, [lindex [geom $n box] 1])}] }
+    return $bottom
+}
+
+proc extent {defs} {
+    global geomof
+    set below 0
+    set above 0
+    foreach def $defs {
+        lassign [dict get $geomof($def) box] a b c d
+        set mid [stripemid $def]
+        set below [expr {max($below, $mid - $b)}]
+        set above [expr {max($above, $d - $mid)}]
+    }
+    return [list $below $above]
+}
+
+proc ringtops {names} {
+    set top -1e9
+    foreach n $names { set top [expr {max($top, [ringtop $n])}] }
+    return $top
+}
+
+# ------------------------------------------------------------------
+# Device cells
+
+set pmos {guard 1 botc 0 viagl 100}
+set nmos {guard 1 botc 0 viagl 100}
+
+set source [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 4 {*}$pmos]
+set tailsource [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 20 {*}$pmos]
+set outsource [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 36 {*}$pmos]
+set cmsource [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 8 {*}$pmos]
+set pairunit [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 8 {*}$pmos]
+set pairdummy [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 2 {*}$pmos]
+set cmpairunit [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 2 {*}$pmos]
+set loadunit [device sky130_fd_pr__nfet_01v8 w 6 l 12 nf 2 {*}$nmos]
+set injectunit [device sky130_fd_pr__nfet_01v8 w 6 l 12 nf 1 {*}$nmos]
+set outsink [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 24 {*}$nmos]
+set seriesn [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 60 {*}$nmos]
+set seriesp [device sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 4 {*}$pmos]
+set shuntn [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 {*}$nmos]
+set shuntp [device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 2 {*}$pmos]
+set invn [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$nmos]
+set invp [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$pmos]
+
+set rinunit [device sky130_fd_pr__res_high_po_5p73 l 199.34 guard 0]
+set rdacunit [device sky130_fd_pr__res_high_po_5p73 l 203.65 guard 0]
+set nullres [device sky130_fd_pr__res_high_po_1p41 l 3.97 guard 0]
+set senseres [device sky130_fd_pr__res_high_po_0p35 l 55 guard 0]
+set c1unit [device sky130_fd_pr__cap_mim_m3_1 w 33.81 l 33.81 wmax 40 lmax 40]
+set millercap [device sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 40 lmax 40]
+set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+
+# ------------------------------------------------------------------
+# Floorplan, bottom up: input switches, Rin and Rdac1 array, OTA1 rows,
+# OTA1 passives. The spine field and the C1 array sit to the right.
+
+set y 0.0
+set rowgap 2.5
+
+# input switches, NMOS row
+set units {MNSERP $seriesn MNSHP $shuntn MNTI $invn MNSHN $shuntn MNSERN $seriesn}
+set units [subst $units]
+lassign [extent [list $seriesn $shuntn $invn]] below above
+set ysn [expr {$y + $below}]
+set rightmost [row $ysn 0 2.0 $units]
+set y [expr {$ysn + $above + 1.2 + $rowgap}]
+
+# input switches, PMOS row
+set units [subst {MPSERP $seriesp MPSHP $shuntp MPTI $invp MPSHN $shuntp MPSERN $seriesp}]
+lassign [extent [list $seriesp $shuntp $invp]] below above
+set ysp [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $ysp 0 2.0 $units])}]
+set y [expr {$ysp + $above + 1.2 + $rowgap}]
+
+# Rin and Rdac1 array: 16 units interleaved so every chain has its
+# centroid at the middle, one orientation, a dummy at each end
+set resorder {RDUM1 RINP1 RINN1 RDACP1 RDACN1 RDACN2 RDACP2 RINN2 RINP2
+              RINP3 RINN3 RDACP3 RDACN3 RDACN4 RDACP4 RINN4 RINP4 RDUM2}
+set respitch 7.2
+set resbottomlanes $y
+set y [expr {$y + 9 * 0.7 + 1.5}]
+set reshalf [expr {[lindex [dict get $geomof($rdacunit) box] 3]}]
+set yres [expr {$y + $reshalf}]
+set k 0
+foreach name $resorder {
+    set def [expr {[string match RDAC* $name] ? $rdacunit : $rinunit}]
+    place $name $def [expr {3.0 + $k * $respitch}] $yres
+    incr k
+}
+set rightmost [expr {max($rightmost, 3.0 + $k * $respitch)}]
+set restoplanes [expr {$yres + $reshalf + 1.5}]
+set y [expr {$restoplanes + 11 * 0.7 + $rowgap}]
+
+# OTA1 output devices
+set units [subst {M2P $outsink M2N $outsink}]
+lassign [extent [list $outsink]] below above
+set yn2 [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $yn2 0 3.0 $units])}]
+set y [expr {$yn2 + $above + 1.2 + $rowgap}]
+
+# NBIAS diode and the CMFB mirror, interdigitated
+set units [subst {MNF $loadunit MNCB1 $loadunit MNCR1 $loadunit MNCR2 $loadunit MNCB2 $loadunit}]
+lassign [extent [list $loadunit]] below above
+set yn1b [expr {$y + $below}]
+place MNF $loadunit [expr {-[lindex [dict get $geomof($loadunit) box] 0]}] [expr {$yn1b - [stripemid $loadunit]}]
+set x0 [expr {[lindex [geom MNF box] 2] + 3.0}]
+set rightmost [expr {max($rightmost, [row $yn1b $x0 shared [lrange $units 2 end]])}]
+set y [expr {$yn1b + $above + 1.8 + $rowgap}]
+
+# Loads and CMFB injection, interdigitated in one ring
+set units [subst {MLP1 $loadunit MLN1 $loadunit MLN2 $loadunit MLP2 $loadunit
+                  MCP1 $injectunit MCN1 $injectunit MCN2 $injectunit MCP2 $injectunit}]
+lassign [extent [list $loadunit $injectunit]] below above
+set yn1a [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $yn1a 0 shared $units])}]
+set y [expr {$yn1a + $above + 1.2 + $rowgap}]
+
+# CMFB pair, interdigitated in its CMTAIL well
+set units [subst {MCS1 $cmpairunit MCR1 $cmpairunit MCR2 $cmpairunit MCS2 $cmpairunit}]
+lassign [extent [list $cmpairunit]] below above
+set yp3 [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $yp3 0 shared $units])}]
+set y [expr {$yp3 + $above + 1.2 + $rowgap}]
+
+# Input pair: two rows, common centroid (ABBAAB over BAABBA), a dummy
+# at each end, all in one TAIL ring
+set units [subst {D3 $pairdummy M1N4 $pairunit M1P4 $pairunit M1P5 $pairunit
+                  M1N5 $pairunit M1N6 $pairunit M1P6 $pairunit D4 $pairdummy}]
+lassign [extent [list $pairunit $pairdummy]] below above
+set ypb [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $ypb 0 shared $units])}]
+set y [expr {$ypb + $above + 2.0}]
+set units [subst {D1 $pairdummy M1P1 $pairunit M1N1 $pairunit M1N2 $pairunit
+                  M1P2 $pairunit M1P3 $pairunit M1N3 $pairunit D2 $pairdummy}]
+set ypa [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $ypa 0 shared $units])}]
+set y [expr {$ypa + $above + 1.2 + $rowgap}]
+
+# current sources
+set units [subst {MPOP $outsource MPT $tailsource MPB $source MPF $source MPC $cmsource MPON $outsource}]
+lassign [extent [list $outsource]] below above
+set yp1 [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $yp1 0 2.0 $units])}]
+set y [expr {$yp1 + $above + 0.6 + $rowgap}]
+
+# OTA1 passives above their lanes
+set passivelanes $y
+set y [expr {$y + 16 * 0.7 + 2.0}]
+set capbox [dict get $geomof($millercap) box]
+set capy [expr {$y - [lindex $capbox 1]}]
+place CCP $millercap [expr {2.0 - [lindex $capbox 0]}] $capy
+set x [expr {[lindex [geom CCP box] 2] + 6.0}]
+place RZP $nullres [expr {$x + 1.0}] [expr {$y + 3.0}]
+place RZN $nullres [expr {$x + 6.0}] [expr {$y + 3.0}]
+set x [expr {$x + 12.0}]
+place CCN $millercap [expr {$x - [lindex $capbox 0]}] $capy
+set x [expr {[lindex [geom CCN box] 2] + 6.0}]
+set sbox [dict get $geomof($sensecap) box]
+place CSP $sensecap [expr {$x - [lindex $sbox 0]}] [expr {$y - [lindex $sbox 1]}]
+set x [expr {[lindex [geom CSP box] 2] + 5.0}]
+place CSN $sensecap [expr {$x - [lindex $sbox 0]}] [expr {$y - [lindex $sbox 1]}]
+set x [expr {[lindex [geom CSN box] 2] + 5.0}]
+set shalf [lindex [dict get $geomof($senseres) box] 3]
+for {set k 0} {$k < 16} {incr k} {
+    set side [expr {$k < 8 ? "P" : "N"}]
+    place RS$side[expr {$k % 8 + 1}] $senseres [expr {$x + 2.0 * $k}] [expr {$y + $shalf}]
+}
+set rightmost [expr {max($rightmost, $x + 32.0)}]
+set passivetop [expr {$y + 2 * $shalf}]
+
+# ------------------------------------------------------------------
+# Spine field
+
+set field [expr {ceil($rightmost) + 4.0}]
+set nets {VDD VSS INP INN SWP SWN VCM TEST TESTB DAC1P DAC1N SUMP SUMN
+          IB TAIL CMTAIL NBIAS FP FN CMB CMR SENSE VOCM OTAP OTAN ZP ZN OUTP OUTN}
+set k 0
+foreach net $nets {
+    set spinex($net) [expr {$field + 1.0 * $k}]
+    incr k
+}
+set fieldend [expr {$field + 1.0 * $k + 3.0}]
+
+# ------------------------------------------------------------------
+# Input switches
+
+set gy [expr {[ringtops {MNSERP MNSHP MNTI MNSHN MNSERN}] + 0.6}]
+sd MNSERP 0 INP [expr {$ysn - 2.0}]
+sd MNSERP 1 SWP [expr {$ysn - 1.5}]
+sd MNSHP 0 SWP [expr {$ysn - 1.5}]
+sd MNSHP 1 VCM [expr {$ysn - 1.0}]
+tie MNTI
+sd MNTI 1 TESTB $ysn
+sd MNSHN 0 SWN [expr {$ysn + 1.5}]
+sd MNSHN 1 VCM [expr {$ysn - 1.0}]
+sd MNSERN 0 INN [expr {$ysn + 2.0}]
+sd MNSERN 1 SWN [expr {$ysn + 1.5}]
+foreach name {MNSERP MNSHP MNTI MNSHN MNSERN} { body $name VSS [expr {$ysn + 0.6}] }
+gate MNSERP TESTB $gy
+gate MNSERN TESTB $gy
+foreach name {MNSHP MNTI MNSHN} { gate $name TEST [expr {$gy + 0.6}] }
+
+set gy [expr {[ringtops {MPSERP MPSHP MPTI MPSHN MPSERN}] + 0.6}]
+sd MPSERP 0 INP [expr {$ysp - 2.0}]
+sd MPSERP 1 SWP [expr {$ysp - 1.5}]
+sd MPSHP 0 SWP [expr {$ysp - 1.5}]
+sd MPSHP 1 VCM [expr {$ysp - 1.0}]
+tie MPTI
+sd MPTI 1 TESTB $ysp
+sd MPSHN 0 SWN [expr {$ysp + 1.5}]
+sd MPSHN 1 VCM [expr {$ysp - 1.0}]
+sd MPSERN 0 INN [expr {$ysp + 2.0}]
+sd MPSERN 1 SWN [expr {$ysp + 1.5}]
+foreach name {MPSERP MPSHP MPTI MPSHN MPSERN} { body $name VDD [expr {$ysp + 0.6}] }
+foreach name {MPSERP MPTI MPSERN} { gate $name TEST $gy }
+foreach name {MPSHP MPSHN} { gate $name TESTB [expr {$gy + 0.6}] }
+
+# ------------------------------------------------------------------
+# Rin and Rdac1 chains: each unit end rises on metal1 to its lane
+
+proc resend {name end lane} {
+    set pads [lsort -real -index 1 [geom $name xpc]]
+    set p [expr {$end eq "top" ? [lindex $pads end] : [lindex $pads 0]}]
+    lassign $p x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    if {$end eq "top"} {
+        rect metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$lane + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.3}] [expr {$lane - 0.16}] [expr {$x + 0.3}] $y2
+    }
+    via1 $x $lane
+    return $x
+}
+
+set toplanes {VSS SWP SWN DAC1P DAC1N RINP2 RINN2 RDACP2 RDACN2 SUMN SUMP}
+set bottomlanes {VSS RINP1 RINN1 RDACP1 RDACN1 RINP3 RINN3 RDACP3 RDACN3}
+foreach net $toplanes { set lanex($net) {} }
+foreach net $bottomlanes { set lanex($net) {} }
+proc toplane {net} { global toplanes restoplanes; expr {$restoplanes + 0.7 * [lsearch $toplanes $net]} }
+proc bottomlane {net} { global bottomlanes resbottomlanes; expr {$resbottomlanes + 0.7 * [lsearch $bottomlanes $net]} }
+
+set chains {RINP {SWP SUMN} RINN {SWN SUMP} RDACP {DAC1P SUMP} RDACN {DAC1N SUMN}}
+foreach {chain ends} $chains {
+    lassign $ends first last
+    lappend lanex($first) [resend ${chain}1 top [toplane $first]]
+    lappend lanex(${chain}1) [resend ${chain}1 bottom [bottomlane ${chain}1]]
+    lappend lanex(${chain}1) [resend ${chain}2 bottom [bottomlane ${chain}1]]
+    lappend lanex(${chain}2) [resend ${chain}2 top [toplane ${chain}2]]
+    lappend lanex(${chain}2) [resend ${chain}3 top [toplane ${chain}2]]
+    lappend lanex(${chain}3) [resend ${chain}3 bottom [bottomlane ${chain}3]]
+    lappend lanex(${chain}3) [resend ${chain}4 bottom [bottomlane ${chain}3]]
+    lappend lanex($last) [resend ${chain}4 top [toplane $last]]
+}
+foreach name {RDUM1 RDUM2} {
+    lappend lanex(VSS) [resend $name top [toplane VSS]]
+    lappend lanex(VSSB) [resend $name bottom [bottomlane VSS]]
+}
+foreach net $toplanes { track $net [toplane $net] $lanex($net) }
+foreach net [lrange $bottomlanes 1 end] { track $net [bottomlane $net] $lanex($net) }
+track VSS [bottomlane VSS] $lanex(VSSB)
+
+# ------------------------------------------------------------------
+# OTA1 rows
+
+# output devices
+set gy [expr {[ringtops {M2P M2N}] + 0.6}]
+foreach name {M2P M2N} { sd $name 0 VSS $yn2; body $name VSS $yn2 }
+sd M2P 1 OTAP [expr {$yn2 - 1.2}]
+sd M2N 1 OTAN [expr {$yn2 + 1.2}]
+gate M2P FP $gy
+gate M2N FN [expr {$gy + 0.6}]
+
+# NBIAS diode and CMFB mirror
+set gy [expr {[ringtops {MNF MNCB1 MNCR1 MNCR2 MNCB2}] + 0.6}]
+foreach name {MNF MNCB1 MNCR1 MNCR2 MNCB2} { sd $name 0 VSS $yn1b; body $name VSS $yn1b }
+sd MNF 1 NBIAS [expr {$yn1b - 1.0}]
+gate MNF NBIAS $gy
+foreach name {MNCB1 MNCB2} { sd $name 1 CMB [expr {$yn1b + 1.0}]; gate $name CMB [expr {$gy + 0.6}] }
+foreach name {MNCR1 MNCR2} { sd $name 1 CMR [expr {$yn1b + 2.0}]; gate $name CMR [expr {$gy + 1.2}] }
+
+# loads and CMFB injection
+set names {MLP1 MLN1 MLN2 MLP2 MCP1 MCN1 MCN2 MCP2}
+set gy [expr {[ringtops $names] + 0.6}]
+foreach name $names { sd $name 0 VSS $yn1a; body $name VSS $yn1a }
+foreach name {MLP1 MLP2 MCP1 MCP2} { sd $name 1 FP [expr {$yn1a - 1.5}] }
+foreach name {MLN1 MLN2 MCN1 MCN2} { sd $name 1 FN [expr {$yn1a + 1.5}] }
+foreach name {MLP1 MLN1 MLN2 MLP2} { gate $name NBIAS $gy }
+foreach name {MCP1 MCN1 MCN2 MCP2} { gate $name CMB [expr {$gy + 0.6}] }
+
+# CMFB pair
+set names {MCS1 MCR1 MCR2 MCS2}
+set gy [expr {[ringtops $names] + 0.6}]
+foreach name $names { sd $name 0 CMTAIL $yp3; body $name CMTAIL $yp3 }
+foreach name {MCS1 MCS2} { sd $name 1 CMB [expr {$yp3 - 1.5}]; gate $name SENSE $gy }
+foreach name {MCR1 MCR2} { sd $name 1 CMR [expr {$yp3 + 1.5}]; gate $name VOCM [expr {$gy + 0.6}] }
+
+# input pair
+foreach {yrow names} [list $ypb {D3 M1N4 M1P4 M1P5 M1N5 M1N6 M1P6 D4} $ypa {D1 M1P1 M1N1 M1N2 M1P2 M1P3 M1N3 D2}] {
+    set gy [expr {[ringtops $names] + 0.6}]
+    foreach name $names { body $name TAIL $yrow }
+    foreach name [lrange $names 1 end-1] {
+        sd $name 0 TAIL $yrow
+        if {[string match M1P* $name]} {
+            sd $name 1 FP [expr {$yrow - 1.5}]
+            gate $name SUMP $gy
+        } else {
+            sd $name 1 FN [expr {$yrow + 1.5}]
+            gate $name SUMN [expr {$gy + 0.6}]
+        }
+    }
+    dummy [lindex $names 0]
+    dummy [lindex $names end]
+}
+
+# current sources
+set names {MPOP MPT MPB MPF MPC MPON}
+set gy [expr {[ringtops $names] + 0.6}]
+foreach name $names { sd $name 0 VDD [expr {$yp1 - 1.5}]; body $name VDD [expr {$yp1 - 1.5}]; gate $name IB $gy }
+sd MPOP 1 OTAP [expr {$yp1 - 1.0}]
+sd MPB 1 IB [expr {$yp1 - 0.5}]
+sd MPF 1 NBIAS $yp1
+sd MPC 1 CMTAIL [expr {$yp1 + 0.5}]
+sd MPT 1 TAIL [expr {$yp1 + 1.0}]
+sd MPON 1 OTAN [expr {$yp1 + 1.5}]
+
+# ------------------------------------------------------------------
+# OTA1 passives
+
+proc plane {k} { global passivelanes; expr {$passivelanes + 0.7 * $k} }
+
+# Bottom plate down on metal3; top plate out past the plate on metal4
+proc capbottom {name net lane} {
+    lassign [geom $name box] bx1 by1 bx2 by2
+    set m3bottom 1e9
+    foreach r [geom $name m3] { set m3bottom [expr {min($m3bottom, [lindex $r 1])}] }
+    set x [expr {$bx1 + 1.0}]
+    rect metal3 [expr {$x - 0.3}] [expr {$lane - 0.3}] [expr {$x + 0.3}] [expr {$m3bottom + 0.5}]
+    via2 $x $lane
+    track $net $lane [list $x]
+}
+
+proc captop {name net lane} {
+    set c [lindex [geom $name capc] 0]
+    lassign $c cx1 cy1 cx2 cy2
+    set m3bottom 1e9
+    foreach r [geom $name m3] { set m3bottom [expr {min($m3bottom, [lindex $r 1])}] }
+    set x [expr {($cx1 + $cx2) / 2.0}]
+    set yv [expr {$m3bottom - 1.0}]
+    rect metal4 [expr {$x - 0.5}] [expr {$yv - 0.3}] [expr {$x + 0.5}] [expr {$cy1 + 0.5}]
+    via3 $x $yv
+    rect metal3 [expr {$x - 0.3}] [expr {$lane - 0.3}] [expr {$x + 0.3}] $yv
+    via2 $x $lane
+    track $net $lane [list $x]
+}
+
+# Nulling resistor: bottom end straight down, top end round its right side
+proc rzends {name topnet toplane bottomnet bottomlane} {
+    set pads [lsort -real -index 1 [geom $name xpc]]
+    lassign [lindex $pads 0] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect metal1 [expr {$x - 0.3}] [expr {$bottomlane - 0.16}] [expr {$x + 0.3}] $y2
+    via1 $x $bottomlane
+    track $bottomnet $bottomlane [list $x]
+    lassign [lindex $pads end] x1 y1 x2 y2
+    set xr [expr {$x2 + 1.0}]
+    rect metal1 $x1 $y1 [expr {$xr + 0.3}] $y2
+    rect metal1 [expr {$xr - 0.3}] [expr {$toplane - 0.16}] [expr {$xr + 0.3}] $y2
+    via1 $xr $toplane
+    track $topnet $toplane [list $xr]
+}
+
+capbottom CCP OTAP [plane 0]
+captop CCP ZP [plane 1]
+rzends RZP ZP [plane 2] FP [plane 3]
+rzends RZN ZN [plane 4] FN [plane 5]
+captop CCN ZN [plane 6]
+capbottom CCN OTAN [plane 7]
+captop CSP OUTP [plane 8]
+capbottom CSP SENSE [plane 9]
+captop CSN OUTN [plane 10]
+capbottom CSN SENSE [plane 11]
+
+# Sense resistors: eight 55 um sections a side, linked end to end
+proc senselink {a b end} {
+    set pa [lsort -real -index 1 [geom $a xpc]]
+    set pb [lsort -real -index 1 [geom $b xpc]]
+    set i [expr {$end eq "top" ? "end" : 0}]
+    lassign [lindex $pa $i] x1 y1 x2 y2
+    lassign [lindex $pb $i] u1 v1 u2 v2
+    rect metal1 $x1 $y1 $u2 $y2
+}
+foreach side {P N} {
+    for {set k 1} {$k < 8} {incr k} {
+        senselink RS$side$k RS$side[expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
+    }
+}
+proc senseend {name net lane} {
+    set p [lindex [lsort -real -index 1 [geom $name xpc]] 0]
+    lassign $p x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect metal1 [expr {$x - 0.13}] [expr {$lane - 0.16}] [expr {$x + 0.13}] $y2
+    via1 $x $lane
+    track $net $lane [list $x]
+}
+senseend RSP1 SENSE [plane 12]
+senseend RSP8 OUTP [plane 13]
+senseend RSN1 SENSE [plane 14]
+senseend RSN8 OUTN [plane 15]
+
+# ------------------------------------------------------------------
+# C1 array: 2 x 4 units in common centroid inside a ring of dummies.
+# Upper active row P N N P, lower N P P N (P: SUMN over OUTP, N: SUMP
+# over OUTN). Bottom plates reach metal3 buses in the column gaps, top
+# plates metal4 buses in the row gaps.
+
+lassign [dict get $geomof($c1unit) box] ux1 uy1 ux2 uy2
+set gap 4.0
+set pitchx [expr {$ux2 - $ux1 + $gap}]
+set pitchy [expr {$uy2 - $uy1 + $gap}]
+set arrayx [expr {$fieldend + 8.0}]
+set arrayy 10.0
+set pattern {
+    {D D D D D D}
+    {D N P P N D}
+    {D P N N P D}
+    {D D D D D D}
+}
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 6} {incr c} {
+        set kind [lindex $pattern $r $c]
+        set name C1_${r}_$c
+        place $name $c1unit [expr {$arrayx + $c * $pitchx - $ux1}] [expr {$arrayy + $r * $pitchy - $uy1}]
+        set kindof($r,$c) $kind
+    }
+}
+proc unitcentre {r c} {
+    global at
+    lassign [geom C1_${r}_$c box] a b cc d
+    return [list [expr {($a + $cc) / 2.0}] [expr {($b + $d) / 2.0}]]
+}
+proc colgap {g} { global arrayx pitchx gap; expr {$arrayx + ($g + 1) * $pitchx - $gap / 2.0} }
+proc rowgap {h} { global arrayy pitchy gap; expr {$arrayy + ($h + 1) * $pitchy - $gap / 2.0} }
+
+set colnet {OUTP OUTN OUTP OUTN OUTP}
+set rownet {SUMN SUMP SUMN}
+set lanes(OUTP) -3.0
+set lanes(OUTN) -4.0
+set lanes(SUMN) -5.0
+set lanes(SUMP) -6.0
+
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 6} {incr c} {
+        set name C1_${r}_$c
+        lassign [geom $name capc] cap
+        lassign $cap cx1 cy1 cx2 cy2
+        lassign [unitcentre $r $c] xc yc
+        if {$kindof($r,$c) eq "D"} {
+            # dummy: top plate tied to its own bottom plate
+            lassign [geom $name box] bx1 by1 bx2 by2
+            rect metal4 [expr {$cx2 - 0.5}] [expr {$yc - 2.0}] [expr {$bx2 - 0.2}] [expr {$yc + 2.0}]
+            continue
+        }
+        set bottom [expr {$kindof($r,$c) eq "P" ? "OUTP" : "OUTN"}]
+        set top [expr {$kindof($r,$c) eq "P" ? "SUMN" : "SUMP"}]
+        if {[lindex $colnet [expr {$c - 1}]] eq $bottom} {
+            set xb [colgap [expr {$c - 1}]]
+            rect metal3 [expr {$xb - 0.5}] [expr {$yc - 1.5}] [expr {$xc - 10.0}] [expr {$yc + 1.5}]
+        } else {
+            set xb [colgap $c]
+            rect metal3 [expr {$xc + 10.0}] [expr {$yc - 1.5}] [expr {$xb + 0.5}] [expr {$yc + 1.5}]
+        }
+        if {[lindex $rownet [expr {$r - 1}]] eq $top} {
+            set yb [rowgap [expr {$r - 1}]]
+            rect metal4 [expr {$xc - 3.0}] [expr {$yb - 0.5}] [expr {$xc + 3.0}] [expr {$cy1 + 0.5}]
+        } else {
+            set yb [rowgap $r]
+            rect metal4 [expr {$xc - 3.0}] [expr {$cy2 - 0.5}] [expr {$xc + 3.0}] [expr {$yb + 0.5}]
+        }
+    }
+}
+
+# column buses down to their lanes below the core
+set top [expr {[rowgap 2] + 0.5}]
+for {set g 0} {$g < 5} {incr g} {
+    set net [lindex $colnet $g]
+    set x [colgap $g]
+    rect metal3 [expr {$x - 0.5}] [expr {$lanes($net) - 0.3}] [expr {$x + 0.5}] $top
+    via2 $x $lanes($net)
+    track $net $lanes($net) [list $x]
+}
+
+# row buses out to the left, down on metal3 to their lanes
+set jogx(SUMN) [expr {$arrayx - 5.0}]
+set jogx(SUMP) [expr {$arrayx - 3.0}]
+set right [expr {[colgap 4] - 2.0}]
+for {set h 0} {$h < 3} {incr h} {
+    set net [lindex $rownet $h]
+    set y [rowgap $h]
+    rect metal4 [expr {$jogx($net) - 0.3}] [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+    via3 $jogx($net) $y
+}
+foreach net {SUMN SUMP} {
+    set ytop [rowgap [expr {$net eq "SUMN" ? 2 : 1}]]
+    rect metal3 [expr {$jogx($net) - 0.3}] [expr {$lanes($net) - 0.3}] [expr {$jogx($net) + 0.3}] $ytop
+    via2 $jogx($net) $lanes($net)
+    track $net $lanes($net) [list $jogx($net)]
+}
+
+# ------------------------------------------------------------------
+# Spines and ports
+
+foreach net $nets { spine $net }
+
+set port 1
+foreach net {VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN} {
+    set x $spinex($net)
+    set y [tcl::mathfunc::max {*}$taps_on($net)]
+    box [um [expr {$x - 0.25}]] [um [expr {$y + 0.1}]] [um [expr {$x + 0.25}]] [um [expr {$y + 0.3}]]
+    label $net c metal3
+    port make $port
+    incr port
+}
+
+# ------------------------------------------------------------------
+# Save
+
+select top cell
+puts "core size [box size]"
+writeall force
+gds write integrator1.gds
+cd $here
+quit -noprompt
