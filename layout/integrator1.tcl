@@ -7,6 +7,9 @@
 set here [pwd]
 file mkdir build/layout
 cd build/layout
+
+# Start from an empty cell: load would otherwise read the last run's drawing
+file delete -force {*}[glob -nocomplain *.mag *.gds]
 load integrator1 -force
 snap internal
 
@@ -234,8 +237,6 @@ proc padstrap {pads} {
         set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
         set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
     }
-    set x1 [expr {$x1 - 0.06}]; set x2 [expr {$x2 + 0.06}]
-    set y1 [expr {$y1 - 0.06}]; set y2 [expr {$y2 + 0.06}]
     rect metal1 $x1 $y1 $x2 $y2
     return [list $x1 $y1 $x2 $y2]
 }
@@ -243,13 +244,9 @@ proc padstrap {pads} {
 # Dummy MOS: every stripe and the gate onto its own guard ring
 proc dummy {name} {
     set xl [ringleft $name]
-    set k 0
-    foreach s [geom $name stripes] {
-        set x [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]
-        set y [expr {([lindex $s 1] + [lindex $s 3]) / 2.0}]
-        rect metal1 $xl [expr {$y - 0.3 - 0.5 * ($k % 2)}] $x [expr {$y - 0.05 - 0.5 * ($k % 2)}]
-        incr k
-    }
+    set last [lindex [geom $name stripes] end]
+    set y [expr {([lindex $last 1] + [lindex $last 3]) / 2.0}]
+    rect metal1 $xl [expr {$y - 0.15}] [expr {([lindex $last 0] + [lindex $last 2]) / 2.0}] [expr {$y + 0.15}]
     lassign [padstrap [geom $name pads]] x1 y1 x2 y2
     rect metal1 [expr {$xl - 0.13}] $y1 $x2 $y2
 }
@@ -653,7 +650,7 @@ proc captop {name net lane} {
     set m3bottom 1e9
     foreach r [geom $name m3] { set m3bottom [expr {min($m3bottom, [lindex $r 1])}] }
     set x [expr {($cx1 + $cx2) / 2.0}]
-    set yv [expr {$m3bottom - 1.0}]
+    set yv [expr {$m3bottom - 1.8}]
     rect metal4 [expr {$x - 0.5}] [expr {$yv - 0.3}] [expr {$x + 0.5}] [expr {$cy1 + 0.5}]
     via3 $x $yv
     rect metal3 [expr {$x - 0.3}] [expr {$lane - 0.3}] [expr {$x + 0.3}] $yv
