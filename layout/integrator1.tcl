@@ -811,6 +811,31 @@ foreach net {SUMN SUMP} {
     track $net $lanes($net) [list $jogx($net)]
 }
 
+# Dummies to VSS: the outer columns chain down on metal3, the bottom row
+# drops to a lane under the array and the top row links across the gaps,
+# above the ends of the column buses
+set lanes(VSS) -2.0
+set dummyx {}
+for {set r 0} {$r < 4} {incr r} {
+    foreach c {0 5} {
+        lassign [unitcentre $r $c] xc yc
+        if {$r < 3} {
+            rect metal3 [expr {$xc - 1.0}] $yc [expr {$xc + 1.0}] [expr {$yc + $pitchy}]
+        }
+    }
+}
+for {set c 0} {$c < 6} {incr c} {
+    lassign [unitcentre 0 $c] xc yc
+    rect metal3 [expr {$xc - 1.0}] [expr {$lanes(VSS) - 0.3}] [expr {$xc + 1.0}] $yc
+    via2 $xc $lanes(VSS)
+    lappend dummyx $xc
+    if {$c < 5} {
+        lassign [unitcentre 3 $c] xc yc
+        rect metal3 $xc [expr {$yc - 1.0}] [expr {$xc + $pitchx}] [expr {$yc + 1.0}]
+    }
+}
+track VSS $lanes(VSS) $dummyx
+
 # ------------------------------------------------------------------
 # Spines and ports
 
