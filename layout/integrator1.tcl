@@ -354,6 +354,7 @@ set senseres [device sky130_fd_pr__res_high_po_0p35 l 55 guard 0]
 set c1unit [device sky130_fd_pr__cap_mim_m3_1 w 33.81 l 33.81 wmax 40 lmax 40]
 set millercap [device sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 40 lmax 40]
 set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+puts "layout: [array size geomof] device cells generated"
 
 # ------------------------------------------------------------------
 # Floorplan, bottom up: input switches, Rin and Rdac1 array, OTA1 rows,
@@ -428,7 +429,7 @@ set rightmost [expr {max($rightmost, [row $yp3 0 shared $units])}]
 set y [expr {$yp3 + $above + 1.2 + $rowgap}]
 
 # Input pair: two rows, common centroid (ABBAAB over BAABBA), a dummy
-# at each end, all in one TAIL ring
+# at each end, each row inside one TAIL guard ring
 set units [subst {D3 $pairdummy M1N4 $pairunit M1P4 $pairunit M1P5 $pairunit
                   M1N5 $pairunit M1N6 $pairunit M1P6 $pairunit D4 $pairdummy}]
 lassign [extent [list $pairunit $pairdummy]] below above
@@ -485,6 +486,7 @@ foreach net $nets {
     incr k
 }
 set fieldend [expr {$field + 1.0 * $k + 3.0}]
+puts "layout: rows placed, spine field at x = $field um"
 
 # ------------------------------------------------------------------
 # Input switches
@@ -544,6 +546,7 @@ foreach net $bottomlanes { set lanex($net) {} }
 proc toplane {net} { global toplanes restoplanes; expr {$restoplanes + 0.7 * [lsearch $toplanes $net]} }
 proc bottomlane {net} { global bottomlanes resbottomlanes; expr {$resbottomlanes + 0.7 * [lsearch $bottomlanes $net]} }
 
+# Every chain is wired by the same loop, so both halves get the same risers and lanes
 set chains {RINP {SWP SUMN} RINN {SWN SUMP} RDACP {DAC1P SUMP} RDACN {DAC1N SUMN}}
 foreach {chain ends} $chains {
     lassign $ends first last
@@ -840,6 +843,7 @@ track VSS $lanes(VSS) $dummyx
 # Spines and ports
 
 foreach net $nets { spine $net }
+puts "layout: [llength $nets] spines drawn"
 
 set port 1
 foreach net {VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN} {
@@ -855,7 +859,8 @@ foreach net {VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SU
 # Save
 
 select top cell
-puts "core size [box size]"
+lassign [box size] width height
+puts [format "layout: core %.1f x %.1f um" [expr {$width * 0.005}] [expr {$height * 0.005}]]
 writeall force
 gds write integrator1.gds
 cd $here
