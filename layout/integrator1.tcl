@@ -1,9 +1,5 @@
 # Molvex first-integrator core
 
-# Working grid: each row of devices carries its nets on metal2 tracks at its
-# own heights, and every net rises on one metal3 spine in the field between
-# OTA1 and the C1 array. Metal4 is left to the capacitor top plates.
-
 set here [pwd]
 file mkdir build/layout
 cd build/layout
@@ -99,7 +95,6 @@ proc place {name def x y} {
     getcell $def child 0 0 parent [um $x] [um $y]
     identify $name
     set g $geomof($def)
-    set shift {}
     foreach key {stripes pads taps xpc m3 capc} {
         set moved {}
         foreach r [dict get $g $key] {
@@ -146,14 +141,12 @@ proc ringtop {name} {
     return $top
 }
 
-proc ringbottom {name} {
-    set bottom 1e9
-    foreach r [geom $name taps] { set bottom [expr {min($bottom, [lindex $r 1])}] }
-    return $bottom
-}
-
 # ------------------------------------------------------------------
 # Tracks (metal2) and spines (metal3)
+
+# Each row carries its nets on metal2 tracks at heights of its own, and every
+# net rises on one metal3 spine in the field between OTA1 and the C1 array.
+# Metal4 is left to the capacitor top plates.
 
 array set spinex {}
 array set taps_on {}
@@ -205,9 +198,9 @@ proc body {name net y} {
     track $net $y [list $x]
 }
 
-# Strap the gate contacts and rise to a gate track above the ring. Fingers
-# under 0.26 um get contacts at both ends, joined over the right side of the
-# ring, which carries no metal1.
+# Strap the gate contacts and rise to a gate track above the ring. Gates
+# shorter than 0.26 um get their contacts at alternate ends, so the two straps
+# are joined over the right side of the ring, which carries no metal1.
 proc gate {name net y} {
     set top {}
     set bottom {}
@@ -291,18 +284,6 @@ proc ringleftof {def} {
         if {$d - $b > $c - $a && ($best eq "" || $a < [lindex $best 0])} { set best $r }
     }
     return [expr {([lindex $best 0] + [lindex $best 2]) / 2.0}]
-}
-
-proc rowtop {names} {
-    set top -1e9
-    foreach n $names { set top [expr {max($top, [lindex [geom $n box] 3])}] }
-    return $top
-}
-
-proc rowbottom {names} {
-    set bottom 1e9
-    foreach n $names { set bottom [expr {min($bottom, [lindex [geom $n box] 1])}] }
-    return $bottom
 }
 
 proc extent {defs} {
