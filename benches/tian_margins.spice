@@ -2,8 +2,10 @@
 * Expects probes VPROBEP/VPROBEN from OUTP/OUTN to LOADP/LOADN and IPROBEP/IPROBEN into LOADP/LOADN.
 
 .control
+* OTA1's tail carries the extracted core's flat name, as every configuration
+* simulates the drawn first integrator
 set num_threads=1
-save v(OUTP) v(OUTN) v(LOADP) v(LOADN) i(vprobep) i(vproben) v(xf.sum1p) v(xf.sum1n) v(xf.sum2p) v(xf.sum2n) v(xf.bit) v(vref) v(levels) v(vdd) v(xf.xint1.xota.tail) v(xf.xint2.xota.tail)
+save v(OUTP) v(OUTN) v(LOADP) v(LOADN) i(vprobep) i(vproben) v(xf.sum1p) v(xf.sum1n) v(xf.sum2p) v(xf.sum2n) v(xf.bit) v(vref) v(levels) v(vdd) v(xf.xint1.xota_tail) v(xf.xint2.xota.tail)
 let worst_dm = 180
 let worst_cm = 180
 let worst_point = 0
@@ -22,7 +24,7 @@ foreach bit 1 0
   let sum1_level = (v(xf.sum1p)+v(xf.sum1n))/2
   let sum2_level = (v(xf.sum2p)+v(xf.sum2n))/2
   let bit_level = v(xf.bit)
-  let tail1_vsd = v(vdd)-v(xf.xint1.xota.tail)
+  let tail1_vsd = v(vdd)-v(xf.xint1.xota_tail)
   let tail2_vsd = v(vdd)-v(xf.xint2.xota.tail)
   print sum1_level sum2_level bit_level tail1_vsd tail2_vsd
   let point_error = max(abs(sum1_level-0.5*v(vref)), abs(sum2_level-v(levels)))

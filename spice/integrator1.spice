@@ -1,6 +1,4 @@
 * Molvex first integrator
-.include wires/ota1.spice
-.include wires/input_switch.spice
 
 * Values from model/allocate.py on model/allocation.toml:
 *   R1 46.542 kohm (Rin 45.538 kohm drawn, with the 1 kohm source and the switch)
@@ -48,9 +46,5 @@ XC1N1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
 XC1N2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
 XC1N3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
 XC1N4 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-
-* estimated wiring, dropped once drawn
-XOTAW VDD VSS SUMP SUMN OTAP OTAN VOCM IB OUTP OUTN ota1_wires
-XSWW VDD VSS INP INN SWP SWN VCM TEST input_switch_wires
 
 .ends integrator1
