@@ -198,27 +198,27 @@ proc body {name net y} {
     track $net $y [list $x]
 }
 
-# Strap the gate contacts and rise to a gate track above the ring. Gates
-# shorter than 0.26 um get their contacts at alternate ends, so the two straps
-# are joined over the right side of the ring, which carries no metal1.
+# Strap the gate contacts on the side facing the gate track and run to it.
+# Gates shorter than 0.26 um get their contacts at alternate ends, so the two
+# straps are joined over the right side of the ring, which carries no metal1.
 proc gate {name net y} {
-    set top {}
-    set bottom {}
-    set mid [expr {([lindex [geom $name box] 1] + [lindex [geom $name box] 3]) / 2.0}]
+    lassign [geom $name box] bx1 by1 bx2 by2
+    set mid [expr {($by1 + $by2) / 2.0}]
+    set near {}
+    set far {}
     foreach p [geom $name pads] {
-        if {[lindex $p 1] > $mid} { lappend top $p } else { lappend bottom $p }
+        if {([lindex $p 1] > $mid) == ($y > $mid)} { lappend near $p } else { lappend far $p }
     }
-    set strap [padstrap $top]
-    lassign $strap x1 y1 x2 y2
-    set xr [expr {([lindex [lindex $top 0] 0] + [lindex [lindex $top 0] 2]) / 2.0}]
-    if {[llength $bottom] > 0} {
+    lassign [padstrap $near] x1 y1 x2 y2
+    set xr [expr {([lindex [lindex $near 0] 0] + [lindex [lindex $near 0] 2]) / 2.0}]
+    if {[llength $far] > 0} {
         set xc [ringright $name]
-        lassign [padstrap $bottom] bx1 by1 bx2 by2
+        lassign [padstrap $far] fx1 fy1 fx2 fy2
         rect metal1 $x2 $y1 [expr {$xc + 0.13}] $y2
-        rect metal1 $bx2 $by1 [expr {$xc + 0.13}] $by2
-        rect metal1 [expr {$xc - 0.13}] $by1 [expr {$xc + 0.13}] $y2
+        rect metal1 $fx2 $fy1 [expr {$xc + 0.13}] $fy2
+        rect metal1 [expr {$xc - 0.13}] [expr {min($y1, $fy1)}] [expr {$xc + 0.13}] [expr {max($y2, $fy2)}]
     }
-    rect metal1 [expr {$xr - 0.13}] $y1 [expr {$xr + 0.13}] $y
+    rect metal1 [expr {$xr - 0.13}] [expr {min($y, $y1)}] [expr {$xr + 0.13}] [expr {max($y, $y2)}]
     via1 $xr $y
     track $net $y [list $xr]
 }
@@ -299,6 +299,25 @@ proc extent {defs} {
     return [list $below $above]
 }
 
+# Distance between the centres of a cell's bottom and top ring bars
+proc ringpitch {def} {
+    global geomof
+    set ys {}
+    foreach r [dict get $geomof($def) taps] {
+        lassign $r a b c d
+        if {$c - $a > $d - $b} { lappend ys [expr {($b + $d) / 2.0}] }
+    }
+    return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+}
+
+proc ringbottoms {names} {
+    set bottom 1e9
+    foreach n $names {
+        foreach r [geom $n taps] { set bottom [expr {min($bottom, [lindex $r 1])}] }
+    }
+    return $bottom
+}
+
 proc ringtops {names} {
     set top -1e9
     foreach n $names { set top [expr {max($top, [ringtop $n])}] }
@@ -317,7 +336,10 @@ set outsource [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 36 {*}$pmos]
 set cmsource [device sky130_fd_pr__pfet_01v8 w 4 l 2 nf 8 {*}$pmos]
 set pairunit [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 8 {*}$pmos]
 set pairdummy [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 2 {*}$pmos]
+set pairunitlow [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 8 guard 1 topc 0 botc 1 viagl 100]
+set pairdummylow [device sky130_fd_pr__pfet_01v8_lvt w 10 l 3 nf 2 guard 1 topc 0 botc 1 viagl 100]
 set cmpairunit [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 2 {*}$pmos]
+set cmdummy [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 1 {*}$pmos]
 set loadunit [device sky130_fd_pr__nfet_01v8 w 6 l 12 nf 2 {*}$nmos]
 set injectunit [device sky130_fd_pr__nfet_01v8 w 6 l 12 nf 1 {*}$nmos]
 set outsink [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 24 {*}$nmos]
@@ -394,32 +416,32 @@ set x0 [expr {[lindex [geom MNF box] 2] + 3.0}]
 set rightmost [expr {max($rightmost, [row $yn1b $x0 shared [lrange $units 2 end]])}]
 set y [expr {$yn1b + $above + 1.8 + $rowgap}]
 
-# Loads and CMFB injection, interdigitated in one ring
-set units [subst {MLP1 $loadunit MLN1 $loadunit MLN2 $loadunit MLP2 $loadunit
-                  MCP1 $injectunit MCN1 $injectunit MCN2 $injectunit MCP2 $injectunit}]
+# Loads and CMFB injection, interdigitated in one ring with a dummy at each end
+set units [subst {DL1 $injectunit MLP1 $loadunit MLN1 $loadunit MLN2 $loadunit MLP2 $loadunit
+                  MCP1 $injectunit MCN1 $injectunit MCN2 $injectunit MCP2 $injectunit DL2 $injectunit}]
 lassign [extent [list $loadunit $injectunit]] below above
 set yn1a [expr {$y + $below}]
 set rightmost [expr {max($rightmost, [row $yn1a 0 shared $units])}]
 set y [expr {$yn1a + $above + 1.2 + $rowgap}]
 
-# CMFB pair, interdigitated in its CMTAIL well
-set units [subst {MCS1 $cmpairunit MCR1 $cmpairunit MCR2 $cmpairunit MCS2 $cmpairunit}]
-lassign [extent [list $cmpairunit]] below above
+# CMFB pair, interdigitated in its CMTAIL well with a dummy at each end
+set units [subst {DC1 $cmdummy MCS1 $cmpairunit MCR1 $cmpairunit MCR2 $cmpairunit MCS2 $cmpairunit DC2 $cmdummy}]
+lassign [extent [list $cmpairunit $cmdummy]] below above
 set yp3 [expr {$y + $below}]
 set rightmost [expr {max($rightmost, [row $yp3 0 shared $units])}]
 set y [expr {$yp3 + $above + 1.2 + $rowgap}]
 
-# Input pair: two rows, common centroid (ABBAAB over BAABBA), a dummy
-# at each end, each row inside one TAIL guard ring
-set units [subst {D3 $pairdummy M1N4 $pairunit M1P4 $pairunit M1P5 $pairunit
-                  M1N5 $pairunit M1N6 $pairunit M1P6 $pairunit D4 $pairdummy}]
-lassign [extent [list $pairunit $pairdummy]] below above
-set ypb [expr {$y + $below}]
+# Input pair: two rows in common centroid (ABBAAB over BAABBA), a dummy at
+# each end. The rows share their middle ring bar, so the whole array sits in
+# one TAIL well and ring. The lower row has its gate contacts at the bottom.
+set units [subst {D3 $pairdummylow M1N4 $pairunitlow M1P4 $pairunitlow M1P5 $pairunitlow
+                  M1N5 $pairunitlow M1N6 $pairunitlow M1P6 $pairunitlow D4 $pairdummylow}]
+lassign [extent [list $pairunitlow $pairdummylow]] below above
+set ypb [expr {$y + 1.2 + $below}]
 set rightmost [expr {max($rightmost, [row $ypb 0 shared $units])}]
-set y [expr {$ypb + $above + 2.0}]
 set units [subst {D1 $pairdummy M1P1 $pairunit M1N1 $pairunit M1N2 $pairunit
                   M1P2 $pairunit M1P3 $pairunit M1N3 $pairunit D2 $pairdummy}]
-set ypa [expr {$y + $below}]
+set ypa [expr {$ypb - [stripemid $pairunitlow] + [ringpitch $pairunit] + [stripemid $pairunit]}]
 set rightmost [expr {max($rightmost, [row $ypa 0 shared $units])}]
 set y [expr {$ypa + $above + 1.2 + $rowgap}]
 
@@ -571,6 +593,7 @@ foreach name {MNCR1 MNCR2} { sd $name 1 CMR [expr {$yn1b + 2.0}]; gate $name CMR
 set names {MLP1 MLN1 MLN2 MLP2 MCP1 MCN1 MCN2 MCP2}
 set gy [expr {[ringtops $names] + 0.6}]
 foreach name $names { sd $name 0 VSS $yn1a; body $name VSS $yn1a }
+foreach name {DL1 DL2} { dummy $name }
 foreach name {MLP1 MLP2 MCP1 MCP2} { sd $name 1 FP [expr {$yn1a - 1.5}] }
 foreach name {MLN1 MLN2 MCN1 MCN2} { sd $name 1 FN [expr {$yn1a + 1.5}] }
 foreach name {MLP1 MLN1 MLN2 MLP2} { gate $name NBIAS $gy }
@@ -580,21 +603,33 @@ foreach name {MCP1 MCN1 MCN2 MCP2} { gate $name CMB [expr {$gy + 0.6}] }
 set names {MCS1 MCR1 MCR2 MCS2}
 set gy [expr {[ringtops $names] + 0.6}]
 foreach name $names { sd $name 0 CMTAIL $yp3; body $name CMTAIL $yp3 }
+foreach name {DC1 DC2} { dummy $name }
 foreach name {MCS1 MCS2} { sd $name 1 CMB [expr {$yp3 - 1.5}]; gate $name SENSE $gy }
 foreach name {MCR1 MCR2} { sd $name 1 CMR [expr {$yp3 + 1.5}]; gate $name VOCM [expr {$gy + 0.6}] }
 
-# input pair
-foreach {yrow names} [list $ypb {D3 M1N4 M1P4 M1P5 M1N5 M1N6 M1P6 D4} $ypa {D1 M1P1 M1N1 M1N2 M1P2 M1P3 M1N3 D2}] {
-    set gy [expr {[ringtops $names] + 0.6}]
+# input pair: gate tracks below the lower row and above the upper row
+set lower {D3 M1N4 M1P4 M1P5 M1N5 M1N6 M1P6 D4}
+set upper {D1 M1P1 M1N1 M1N2 M1P2 M1P3 M1N3 D2}
+set gyb [expr {[ringbottoms $lower] - 0.6}]
+set gya [expr {[ringtops $upper] + 0.6}]
+
+# The generated left ring metal stops 0.05 um short of the shared middle
+# bar, so bridge it at every unit to avoid a metal1 spacing error.
+set ymid [expr {[ringbottoms $upper] + 0.085}]
+foreach name $upper {
+    set x [ringleft $name]
+    rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.2}] [expr {$x + 0.115}] [expr {$ymid + 0.2}]
+}
+foreach {yrow names gp gn} [list $ypb $lower $gyb [expr {$gyb - 0.6}] $ypa $upper $gya [expr {$gya + 0.6}]] {
     foreach name $names { body $name TAIL $yrow }
     foreach name [lrange $names 1 end-1] {
         sd $name 0 TAIL $yrow
         if {[string match M1P* $name]} {
             sd $name 1 FP [expr {$yrow - 1.5}]
-            gate $name SUMP $gy
+            gate $name SUMP $gp
         } else {
             sd $name 1 FN [expr {$yrow + 1.5}]
-            gate $name SUMN [expr {$gy + 0.6}]
+            gate $name SUMN $gn
         }
     }
     dummy [lindex $names 0]
