@@ -388,6 +388,7 @@ set resorder {RDUM1 RINP1 RINN1 RDACP1 RDACN1 RDACN2 RDACP2 RINN2 RINP2
 set respitch 7.2
 set resbottomlanes $y
 set y [expr {$y + 9 * 0.7 + 1.5}]
+set bandbottom $y
 set reshalf [expr {[lindex [dict get $geomof($rdacunit) box] 3]}]
 set yres [expr {$y + $reshalf}]
 set k 0
@@ -445,19 +446,46 @@ set ypa [expr {$ypb - [stripemid $pairunitlow] + [ringpitch $pairunit] + [stripe
 set rightmost [expr {max($rightmost, [row $ypa 0 shared $units])}]
 set y [expr {$ypa + $above + 1.2 + $rowgap}]
 
-# current sources
-set units [subst {MPOP $outsource MPT $tailsource MPB $source MPF $source MPC $cmsource MPON $outsource}]
+# current sources, the output pair in a row of its own above the others
+set units [subst {MPT $tailsource MPB $source MPF $source MPC $cmsource}]
 lassign [extent [list $outsource]] below above
 set yp1 [expr {$y + $below}]
 set rightmost [expr {max($rightmost, [row $yp1 0 2.0 $units])}]
 set y [expr {$yp1 + $above + 0.6 + $rowgap}]
+set yp2 [expr {$y + $below}]
+set rightmost [expr {max($rightmost, [row $yp2 0 2.0 [subst {MPOP $outsource MPON $outsource}]])}]
 
-# OTA1 passives above their lanes
-set passivelanes $y
+# ------------------------------------------------------------------
+# Spine field
+
+set field [expr {ceil($rightmost) + 4.0}]
+set nets {VDD VSS INP INN SWP SWN VCM TEST TESTB DAC1P DAC1N SUMP SUMN
+          IB TAIL CMTAIL NBIAS FP FN CMB CMR SENSE VOCM OTAP OTAN ZP ZN OUTP OUTN}
+set k 0
+foreach net $nets {
+    set spinex($net) [expr {$field + 1.0 * $k}]
+    incr k
+}
+set fieldend [expr {$field + 1.0 * $k + 3.0}]
+puts "layout: rows placed, spine field at x = $field um"
+
+# Right of the field, the OTA1 passives and then the C1 array stack up in
+# the band beside the resistor bodies, where the left side has no tracks.
+# Their lanes would otherwise cross the left side's tracks in the field.
+set bandtop $restoplanes
+lassign [dict get $geomof($c1unit) box] ux1 uy1 ux2 uy2
+set gap 4.0
+set pitchx [expr {$ux2 - $ux1 + $gap}]
+set pitchy [expr {$uy2 - $uy1 + $gap}]
+set arrayx [expr {$fieldend + 8.0}]
+
+# OTA1 passives above their lanes, low in the band
+set passivelanes $bandbottom
+set y [expr {$passivelanes}]
 set y [expr {$y + 16 * 0.7 + 2.0}]
 set capbox [dict get $geomof($millercap) box]
 set capy [expr {$y - [lindex $capbox 1]}]
-place CCP $millercap [expr {2.0 - [lindex $capbox 0]}] $capy
+place CCP $millercap [expr {$arrayx - [lindex $capbox 0]}] $capy
 set x [expr {[lindex [geom CCP box] 2] + 6.0}]
 place RZP $nullres [expr {$x + 1.0}] [expr {$y + 3.0}]
 place RZN $nullres [expr {$x + 6.0}] [expr {$y + 3.0}]
@@ -474,22 +502,12 @@ for {set k 0} {$k < 16} {incr k} {
     set side [expr {$k < 8 ? "P" : "N"}]
     place RS$side[expr {$k % 8 + 1}] $senseres [expr {$x + 2.0 * $k}] [expr {$y + $shalf}]
 }
-set rightmost [expr {max($rightmost, $x + 32.0)}]
 set passivetop [expr {$y + 2 * $shalf}]
 
-# ------------------------------------------------------------------
-# Spine field
-
-set field [expr {ceil($rightmost) + 4.0}]
-set nets {VDD VSS INP INN SWP SWN VCM TEST TESTB DAC1P DAC1N SUMP SUMN
-          IB TAIL CMTAIL NBIAS FP FN CMB CMR SENSE VOCM OTAP OTAN ZP ZN OUTP OUTN}
-set k 0
-foreach net $nets {
-    set spinex($net) [expr {$field + 1.0 * $k}]
-    incr k
+set arrayy [expr {$passivetop + 8.0}]
+if {$arrayy - 6.5 < $passivetop || $arrayy - 1.5 > $bandtop} {
+    error "C1 lanes at [expr {$arrayy - 6.0}] um fall outside the free band"
 }
-set fieldend [expr {$field + 1.0 * $k + 3.0}]
-puts "layout: rows placed, spine field at x = $field um"
 
 # ------------------------------------------------------------------
 # Input switches
@@ -637,15 +655,19 @@ foreach {yrow names gp gn} [list $ypb $lower $gyb [expr {$gyb - 0.6}] $ypa $uppe
 }
 
 # current sources
-set names {MPOP MPT MPB MPF MPC MPON}
+set names {MPT MPB MPF MPC}
 set gy [expr {[ringtops $names] + 0.6}]
 foreach name $names { sd $name 0 VDD [expr {$yp1 - 1.5}]; body $name VDD [expr {$yp1 - 1.5}]; gate $name IB $gy }
-sd MPOP 1 OTAP [expr {$yp1 - 1.0}]
 sd MPB 1 IB [expr {$yp1 - 0.5}]
 sd MPF 1 NBIAS $yp1
 sd MPC 1 CMTAIL [expr {$yp1 + 0.5}]
 sd MPT 1 TAIL [expr {$yp1 + 1.0}]
-sd MPON 1 OTAN [expr {$yp1 + 1.5}]
+
+# output current sources
+set gy [expr {[ringtops {MPOP MPON}] + 0.6}]
+foreach name {MPOP MPON} { sd $name 0 VDD $yp2; body $name VDD $yp2; gate $name IB $gy }
+sd MPOP 1 OTAP [expr {$yp2 - 1.0}]
+sd MPON 1 OTAN [expr {$yp2 + 1.0}]
 
 # ------------------------------------------------------------------
 # OTA1 passives
@@ -732,25 +754,23 @@ senseend RSN1 SENSE [plane 14]
 senseend RSN8 OUTN [plane 15]
 
 # ------------------------------------------------------------------
-# C1 array: 2 x 4 units in common centroid inside a ring of dummies.
-# Upper active row P N N P, lower N P P N (P: SUMN over OUTP, N: SUMP
-# over OUTN). Bottom plates reach metal3 buses in the column gaps, top
-# plates metal4 buses in the row gaps.
+# C1 array: 4 x 2 units in common centroid inside a ring of dummies, rows
+# listed bottom up (P: SUMN over OUTP, N: SUMP over OUTN). Bottom plates
+# reach metal3 buses in the column gaps, top plates metal4 buses in the
+# row gaps.
 
-lassign [dict get $geomof($c1unit) box] ux1 uy1 ux2 uy2
-set gap 4.0
-set pitchx [expr {$ux2 - $ux1 + $gap}]
-set pitchy [expr {$uy2 - $uy1 + $gap}]
-set arrayx [expr {$fieldend + 8.0}]
-set arrayy 10.0
 set pattern {
-    {D D D D D D}
-    {D N P P N D}
-    {D P N N P D}
-    {D D D D D D}
+    {D D D D}
+    {D N P D}
+    {D P N D}
+    {D P N D}
+    {D N P D}
+    {D D D D}
 }
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 6} {incr c} {
+set rows [llength $pattern]
+set cols [llength [lindex $pattern 0]]
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
         set kind [lindex $pattern $r $c]
         set name C1_${r}_$c
         place $name $c1unit [expr {$arrayx + $c * $pitchx - $ux1}] [expr {$arrayy + $r * $pitchy - $uy1}]
@@ -765,15 +785,17 @@ proc unitcentre {r c} {
 proc colgap {g} { global arrayx pitchx gap; expr {$arrayx + ($g + 1) * $pitchx - $gap / 2.0} }
 proc rowgap {h} { global arrayy pitchy gap; expr {$arrayy + ($h + 1) * $pitchy - $gap / 2.0} }
 
-set colnet {OUTP OUTN OUTP OUTN OUTP}
-set rownet {SUMN SUMP SUMN}
-set lanes(OUTP) -3.0
-set lanes(OUTN) -4.0
-set lanes(SUMN) -5.0
-set lanes(SUMP) -6.0
+# bus nets alternate, so every active unit has both of its nets beside it
+set colnet {OUTP OUTN OUTP}
+set rownet {SUMN SUMP SUMN SUMP SUMN}
+set lanes(VSS) [expr {$arrayy - 2.0}]
+set lanes(OUTP) [expr {$arrayy - 3.0}]
+set lanes(OUTN) [expr {$arrayy - 4.0}]
+set lanes(SUMN) [expr {$arrayy - 5.0}]
+set lanes(SUMP) [expr {$arrayy - 6.0}]
 
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 6} {incr c} {
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
         set name C1_${r}_$c
         lassign [geom $name capc] cap
         lassign $cap cx1 cy1 cx2 cy2
@@ -803,9 +825,9 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
-# column buses down to their lanes below the core
-set top [expr {[rowgap 2] + 0.5}]
-for {set g 0} {$g < 5} {incr g} {
+# column buses down to their lanes below the array
+set top [expr {[rowgap [expr {$rows - 2}]] + 0.5}]
+for {set g 0} {$g < $cols - 1} {incr g} {
     set net [lindex $colnet $g]
     set x [colgap $g]
     rect metal3 [expr {$x - 0.5}] [expr {$lanes($net) - 0.3}] [expr {$x + 0.5}] $top
@@ -816,15 +838,15 @@ for {set g 0} {$g < 5} {incr g} {
 # row buses out to the left, down on metal3 to their lanes
 set jogx(SUMN) [expr {$arrayx - 5.0}]
 set jogx(SUMP) [expr {$arrayx - 3.0}]
-set right [expr {[colgap 4] - 2.0}]
-for {set h 0} {$h < 3} {incr h} {
+set right [expr {[colgap [expr {$cols - 2}]] - 2.0}]
+for {set h 0} {$h < $rows - 1} {incr h} {
     set net [lindex $rownet $h]
     set y [rowgap $h]
     rect metal4 [expr {$jogx($net) - 0.3}] [expr {$y - 0.5}] $right [expr {$y + 0.5}]
     via3 $jogx($net) $y
 }
 foreach net {SUMN SUMP} {
-    set ytop [rowgap [expr {$net eq "SUMN" ? 2 : 1}]]
+    set ytop [rowgap [lindex [lsearch -exact -all $rownet $net] end]]
     rect metal3 [expr {$jogx($net) - 0.3}] [expr {$lanes($net) - 0.3}] [expr {$jogx($net) + 0.3}] $ytop
     via2 $jogx($net) $lanes($net)
     track $net $lanes($net) [list $jogx($net)]
@@ -833,23 +855,22 @@ foreach net {SUMN SUMP} {
 # Dummies to VSS: the outer columns chain down on metal3, the bottom row
 # drops to a lane under the array and the top row links across the gaps,
 # above the ends of the column buses
-set lanes(VSS) -2.0
 set dummyx {}
-for {set r 0} {$r < 4} {incr r} {
-    foreach c {0 5} {
+for {set r 0} {$r < $rows} {incr r} {
+    foreach c [list 0 [expr {$cols - 1}]] {
         lassign [unitcentre $r $c] xc yc
-        if {$r < 3} {
+        if {$r < $rows - 1} {
             rect metal3 [expr {$xc - 1.0}] $yc [expr {$xc + 1.0}] [expr {$yc + $pitchy}]
         }
     }
 }
-for {set c 0} {$c < 6} {incr c} {
+for {set c 0} {$c < $cols} {incr c} {
     lassign [unitcentre 0 $c] xc yc
     rect metal3 [expr {$xc - 1.0}] [expr {$lanes(VSS) - 0.3}] [expr {$xc + 1.0}] $yc
     via2 $xc $lanes(VSS)
     lappend dummyx $xc
-    if {$c < 5} {
-        lassign [unitcentre 3 $c] xc yc
+    if {$c < $cols - 1} {
+        lassign [unitcentre [expr {$rows - 1}] $c] xc yc
         rect metal3 $xc [expr {$yc - 1.0}] [expr {$xc + $pitchx}] [expr {$yc + 1.0}]
     }
 }
