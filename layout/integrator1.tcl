@@ -360,8 +360,9 @@ set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
 puts "layout: [array size geomof] device cells generated"
 
 # ------------------------------------------------------------------
-# Floorplan, bottom up: input switches, Rin and Rdac1 array, OTA1 rows,
-# OTA1 passives. The spine field and the C1 array sit to the right.
+# Floorplan, bottom up: input switches, Rin and Rdac1 array, OTA1 rows.
+# The spine field runs up their right side, with the OTA1 passives and the
+# C1 array beyond it.
 
 set y 0.0
 set rowgap 2.5
@@ -417,7 +418,8 @@ set x0 [expr {[lindex [geom MNF box] 2] + 3.0}]
 set rightmost [expr {max($rightmost, [row $yn1b $x0 shared [lrange $units 2 end]])}]
 set y [expr {$yn1b + $above + 1.8 + $rowgap}]
 
-# Loads and CMFB injection, interdigitated in one ring with a dummy at each end
+# Loads and CMFB injection, interdigitated in one ring. The end dummies
+# give the outer units the same neighbours as the inner ones.
 set units [subst {DL1 $injectunit MLP1 $loadunit MLN1 $loadunit MLN2 $loadunit MLP2 $loadunit
                   MCP1 $injectunit MCN1 $injectunit MCN2 $injectunit MCP2 $injectunit DL2 $injectunit}]
 lassign [extent [list $loadunit $injectunit]] below above
@@ -425,7 +427,7 @@ set yn1a [expr {$y + $below}]
 set rightmost [expr {max($rightmost, [row $yn1a 0 shared $units])}]
 set y [expr {$yn1a + $above + 1.2 + $rowgap}]
 
-# CMFB pair, interdigitated in its CMTAIL well with a dummy at each end
+# CMFB pair, interdigitated in its CMTAIL well, dummies at the ends
 set units [subst {DC1 $cmdummy MCS1 $cmpairunit MCR1 $cmpairunit MCR2 $cmpairunit MCS2 $cmpairunit DC2 $cmdummy}]
 lassign [extent [list $cmpairunit $cmdummy]] below above
 set yp3 [expr {$y + $below}]
@@ -446,7 +448,8 @@ set ypa [expr {$ypb - [stripemid $pairunitlow] + [ringpitch $pairunit] + [stripe
 set rightmost [expr {max($rightmost, [row $ypa 0 shared $units])}]
 set y [expr {$ypa + $above + 1.2 + $rowgap}]
 
-# current sources, the output pair in a row of its own above the others
+# Current sources. The output pair gets a row of its own, which keeps
+# OTA1 no wider than the input pair and clear of the spine field.
 set units [subst {MPT $tailsource MPB $source MPF $source MPC $cmsource}]
 lassign [extent [list $outsource]] below above
 set yp1 [expr {$y + $below}]
@@ -481,8 +484,7 @@ set arrayx [expr {$fieldend + 8.0}]
 
 # OTA1 passives above their lanes, low in the band
 set passivelanes $bandbottom
-set y [expr {$passivelanes}]
-set y [expr {$y + 16 * 0.7 + 2.0}]
+set y [expr {$passivelanes + 16 * 0.7 + 2.0}]
 set capbox [dict get $geomof($millercap) box]
 set capy [expr {$y - [lindex $capbox 1]}]
 place CCP $millercap [expr {$arrayx - [lindex $capbox 0]}] $capy
@@ -505,7 +507,7 @@ for {set k 0} {$k < 16} {incr k} {
 set passivetop [expr {$y + 2 * $shalf}]
 
 set arrayy [expr {$passivetop + 8.0}]
-if {$arrayy - 6.5 < $passivetop || $arrayy - 1.5 > $bandtop} {
+if {$arrayy - 1.5 > $bandtop} {
     error "C1 lanes at [expr {$arrayy - 6.0}] um fall outside the free band"
 }
 
