@@ -20,6 +20,30 @@ model/allocate.py now raises C2 until the longest stage-2 resistor stays within 
 (`stage2_delay` in model/allocation.toml). C2 is 1.35 pF, R2 200 kΩ and Rdac2 581 kΩ. Each
 is simulated as ten sections, so the kit's own body capacitance is spread along it.
 
+**Matched resistors at a width the layout generator cannot draw.** Rin and Rdac1 were 4 µm
+wide and OTA1's nulling resistors 1 µm, but Magic draws res_high_po only at 0.35, 0.69, 1.41,
+2.85 and 5.73 µm, so the core as simulated could not be drawn. model/allocate.py now takes the
+drawable widths as an input (`drawn_widths`) and picks the narrowest one at or above the
+matched minimum that meets the ratio budget. At 2.85 µm the expected ratio 3σ is 0.27 %,
+over the 0.25 % budget, so Rin and Rdac1 are 5.73 µm wide (0.131 % expected). The nulling
+resistors are 1.41 µm wide with the same resistance (L = 3.97 µm in OTA1, 8.9 µm in OTA2).
+ratio1 on the schematic at tt, 40 samples, then read -0.047 to 0.144 % (mean ± 3σ).
+
+**The coefficient search ignored the OTAs' own delay.** OTA1's loop crosses over at 15.6 MHz
+(ss_hot) to 23.5 MHz (ff_cold) in place (loop1), which adds up to 0.1 T of delay to the
+stage-1 path that does not follow the RC product. With a first-order lag for each OTA in the
+loop model (`model/loop.py`, `simulate_lagged`), the first coefficients (k2 = 1.65,
+k3 = 0.225) fall to 80.4 dB SQNR at RC 0.72 with the slow OTAs (2^15 clocks), and to 78.1 dB
+with two tones over 2^16 clocks. The search now runs over RC 0.72 to 1.34, the delay spread
+and both OTA speeds, with stage 1 (the drawn core) and R2 C2 held, and moves only Rdac2 and
+Rz2. It chose k2 = 1.775 and k3 = 0.45, with a worst SQNR of 82.57 dB at RC 1.34
+(`python3 model/loop.py`). That is 0.4 dB under the plan's 83 dB SQNR budget. The single-bit
+loop cannot serve both ends of the RC spread better with one coefficient set, so the C1 and
+C2 trim that centres the RC product stays the route to more. Rz2 doubled to 21.8 kΩ, which
+raises OTA2's high-frequency feedback factor: loop2's margin fell from 71.2 to 60.9 degrees at
+ff_cold (loop2 bench, schematic), still above the 55 degree limit. The new OTA2 crossovers
+(36.0 MHz at ss_hot, 56.1 MHz at ff_cold) are the ones the search uses.
+
 ## OTAs
 
 **Load flicker noise.** With 4 µm long NMOS loads, OTA1's noise from 100 Hz to 40 kHz was
@@ -41,9 +65,9 @@ delay. In the first sign-off run (whole modulator, ff_cold, -0.2 V) the stage-2 
 from 0 V to 1.17 V and clipped, and the common modes were still moving at 52 µs. The
 behavioural loop (`model/loop.py`, RC 0.72) shows the same swings with a total delay of
 0.25 T. OTA2 now has twice the input-pair and output currents and a 0.59 pF Miller capacitor.
-Its loop crosses over at 42 MHz at ss_hot with 75 degrees of margin (loop2 bench), and the
-modulator draws 0.48 mA at tt. OTA1's own bandwidth (16 MHz loop crossover at ss_hot, loop1 bench) still adds delay to the
-stage-1 path, and the model will take both bandwidths.
+Its loop crossed over at 42 MHz at ss_hot with 75 degrees of margin (loop2 bench, before
+the coefficients were chosen again), and the modulator draws 0.48 mA at tt. OTA1's own
+bandwidth still adds delay to the stage-1 path, which the coefficient search now takes.
 
 **CMFB loop could not be probed.** The sense resistors sat on the output pins inside the OTA,
 so a probe at the pins broke only the differential loop. Each OTA now has SENSEP and SENSEN
