@@ -1,12 +1,18 @@
 * Molvex DC conversion, start-up and supply current
 .include ../spice/modulator.spice
 
+* mode 0 converts vin, mode 1 is test mode from the ramp, mode 2 switches to
+* test mode after 100 clocks
 .param vin=0.2
+.param mode=0
 .param vcm_source=0.4
 .param tclk={1/10.24e6}
 .param tramp=1u
-.param tcount={tramp+64.5*tclk}
-.param tend={tramp+576.5*tclk}
+.param tswitch={tramp+100.25*tclk}
+.param tshift={101*tclk*(mode>1.5)}
+.param tcount={tramp+tshift+65*tclk+2n}
+.param tend={tcount+512*tclk}
+.param tsample={tramp+tshift+65*tclk-0.5n}
 
 * supply, reference and bias ramps
 VSUPPLY VDDRAW 0 PWL(0 0 {tramp} {vdd})
@@ -25,8 +31,8 @@ RSOURCEN SRCN INN 1k
 VCLOCK CLKRAW 0 PULSE(0 {vdd} {tramp} 1n 1n {tclk/2-1n} {tclk})
 RCLOCK CLKRAW CLK 50
 
-* normal mode
-VTEST TESTRAW 0 0
+* test input, 1 ns edge through 1 kohm
+VTEST TESTRAW 0 PWL(0 0 {tramp} {vdd*(mode>0.5)*(mode<1.5)} {tswitch} {vdd*(mode>0.5)*(mode<1.5)} {tswitch+1n} {vdd*(mode>0.5)})
 RTEST TESTRAW TEST 1k
 
 XMOD VDD 0 INP INN VREF VCM IBIAS CLK TEST BIT modulator
@@ -45,17 +51,11 @@ CCMERROR2 CMERROR2 0 1p
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
+.option method=gear
 .save v(bit) v(vdd) i(vsupply) v(cmerror1) v(cmerror2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
-+ v(xmod.vocm1) v(vref) v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n)
-.tran 1n {tend+20n} uic
++ v(xmod.vocm1) v(vref) v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) v(xmod.q)
 
-* ones density over 512 clocks after 64
-.meas tran density avg par('v(bit)/v(vdd)') from={tcount} to={tend}
-.meas tran ones param='density*512'
-.meas tran error_signed_mv param='(2*density-1)*800-vin*1000'
-.meas tran error_mv param='abs(error_signed_mv)'
-
-* supply current over the same window
+* supply current over the counted clocks
 .meas tran supply_signed_ma avg i(vsupply) from={tcount} to={tend}
 .meas tran supply_ma param='abs(supply_signed_ma)*1000'
 
@@ -64,9 +64,7 @@ CVCM VCM 0 2p
 .meas tran settle2 when v(cmerror2)=0.02 fall=last
 .meas tran startup_us param='max(settle1,settle2)*1e6'
 
-* operating levels and swings, for the noise and loop benches
-.meas tran sum1_level avg par('(v(xmod.sum1p)+v(xmod.sum1n))/2') from={tcount} to={tend}
-.meas tran sum2_level avg par('(v(xmod.sum2p)+v(xmod.sum2n))/2') from={tcount} to={tend}
+* swings
 .meas tran out1p_min min v(xmod.x1p) from={tcount} to={tend}
 .meas tran out1n_min min v(xmod.x1n) from={tcount} to={tend}
 .meas tran out1p_max max v(xmod.x1p) from={tcount} to={tend}
@@ -77,5 +75,52 @@ CVCM VCM 0 2p
 .meas tran out2n_max max v(xmod.x2n) from={tcount} to={tend}
 .meas tran out1_min param='min(out1p_min,out1n_min)'
 .meas tran out2_min param='min(out2p_min,out2n_min)'
+
+* The count and its figures are worked out in the control block, because test
+* mode must print its offset under names of its own.
+.csparam mode={mode}
+.csparam vin={vin}
+.csparam vdd={vdd}
+.csparam tclk={tclk}
+.csparam tsample={tsample}
+.csparam tcount={tcount}
+.csparam tend={tend}
+.csparam tstop={tend+20n}
+.control
+tran 1n $&tstop 0 1n uic
+
+* virtual-ground levels, for the noise and loop benches
+let sum1 = (v(xmod.sum1p)+v(xmod.sum1n))/2
+let sum2 = (v(xmod.sum2p)+v(xmod.sum2n))/2
+meas tran sum1_level avg sum1 from=$&tcount to=$&tend
+meas tran sum2_level avg sum2 from=$&tcount to=$&tend
+
+* Sample BIT and the comparator's Q 0.5 ns before each rising CLK, which is
+* what a register on CLK takes, since BIT moves only 0.1 T after the edge and
+* Q a nanosecond after it. Sampling leaves the simulation's steps alone.
+setplot new
+let threshold = vdd/2
+let stamps = tsample+tclk*vector(512)
+setscale stamps
+let bits = interpolate(tran1.v(bit)) gt threshold
+let decided = interpolate(tran1.v(xmod.q)) gt threshold
+let ones = floor(mean(bits)*512+0.5)
+let decision_errors = floor(mean(abs(bits-decided))*512+0.5)
+let density = ones/512
+let converted_mv = (2*density-1)*800
+print ones density decision_errors
+
+* converted input against the source, or the offset in test mode
+if mode < 0.5
+  let error_signed_mv = converted_mv-vin*1000
+  let error_mv = abs(error_signed_mv)
+  print error_signed_mv error_mv
+else
+  let test_offset_signed_mv = converted_mv
+  let test_offset_mv = abs(converted_mv)
+  print test_offset_signed_mv test_offset_mv
+end
+quit
+.endc
 
 .end
