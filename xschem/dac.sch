@@ -105,7 +105,7 @@ N 600 90 600 400 {}
 T {about 24 kohm,
 res_high_po so
 the RC tracks
-the loop} 660 40 0 0 0.2 0.2 {}
+the loop} 660 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 250 0 0 {name=CD
 W=15
 L=15
@@ -118,7 +118,7 @@ N 760 200 760 220 {lab=rc}
 C {lab_pin.sym} 760 200 0 1 {name=l4 sig_type=std_logic lab=rc}
 N 760 280 760 400 {}
 T {0.46 pF MIM,
-RC 10.9 ns at tt} 780 240 0 0 0.2 0.2 {}
+RC 10.9 ns at tt} 800 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 940 -120 0 0 {name=MPDL1
 W=1
 L=0.15
