@@ -54,7 +54,7 @@ coefficients:
 	$(PYTHON) model/loop.py
 
 # convert a -6 dBFS sine on transistors at tt and ff_cold, about an hour a corner
-sine: netlists
+sine: netlists extracted
 	@mkdir -p build
 	signoff sim sweeps/sine.toml sine -j 2 --out build/sine | tee build/sine.log
 

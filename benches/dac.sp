@@ -6,7 +6,7 @@
 .param tsettle={tfirst+8*tclk+2n}
 .param tend={tsettle+32*tclk}
 .param tsample={tfirst+8*tclk-0.5n}
-.param sum2_level=0.547
+.param sum2_level=0.5496
 .param runit=46.53k
 
 * supplies and reference
@@ -39,10 +39,10 @@ CBIT3 BIT3 0 20f
 
 * Rdac1 arrays into virtual grounds held at VCM
 .subckt rdac1 DAC SUM VSS
-XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.65 mult=1 m=1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.65 mult=1 m=1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.65 mult=1 m=1
-XR4 R3 SUM VSS sky130_fd_pr__res_high_po W=5.73 L=203.65 mult=1 m=1
+XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XR4 R3 SUM VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
 .ends rdac1
 XR1P1 DAC1P1 SUM1P1 0 rdac1
 XR1N1 DAC1N1 SUM1N1 0 rdac1

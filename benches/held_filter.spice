@@ -27,9 +27,12 @@ RCLOCK CLKRAW CLK 50
 VTEST TESTRAW VSS 0
 RTEST TESTRAW TEST 1k
 
-* DAC with its clock stopped, its bit set by the deck's nodesets
-XDAC VDD VSS VREF CLK D BIT DAC1P DAC1N DAC2P DAC2N dac
-XDACW VDD VSS VREF CLK D BIT DAC1P DAC1N DAC2P DAC2N dac_wires
+* DAC with its own clock held high, so its sense amplifier keeps evaluating
+* the data and the latch holds dacbit at every corner
+XDAC VDD VSS VREF CLKDAC D BIT DAC1P DAC1N DAC2P DAC2N dac
+XDACW VDD VSS VREF CLKDAC D BIT DAC1P DAC1N DAC2P DAC2N dac_wires
+VCLOCKDAC CLKDACRAW VSS {vdd}
+RCLOCKDAC CLKDACRAW CLKDAC 50
 VDATA DATARAW VSS {dacbit*vdd}
 RDATA DATARAW D 1k
 CBIT BIT VSS 20f
@@ -37,8 +40,7 @@ CBIT BIT VSS 20f
 * The inductor holds also allow a latched state with both virtual grounds
 * near VDD and the input pairs cut off. Bench clamps, which draw nothing up to
 * 80 mV above each running level and milliamperes beyond, rule it out, and the
-* op starts from the running levels. The stopped DAC latch gets its state from
-* nodesets.
+* op starts from the running levels.
 BCLAMP1P SUM1P VSS I={0.01*pow(max(v(SUM1P,VSS)-0.5*v_ref_design-0.08,0),2)}
 BCLAMP1N SUM1N VSS I={0.01*pow(max(v(SUM1N,VSS)-0.5*v_ref_design-0.08,0),2)}
 BCLAMP2P SUM2P VSS I={0.01*pow(max(v(SUM2P,VSS)-sum2_design-0.08,0),2)}
@@ -47,8 +49,7 @@ BCLAMP2N SUM2N VSS I={0.01*pow(max(v(SUM2N,VSS)-sum2_design-0.08,0),2)}
 .nodeset v(SUM2P)={sum2_design} v(SUM2N)={sum2_design}
 .nodeset v(X1P)={0.75*v_ref_design} v(X1N)={0.75*v_ref_design}
 .nodeset v(X2P)={v_ref_design} v(X2N)={v_ref_design}
-.nodeset v(xdac.s2)={dacbit*vdd} v(xdac.s1)={(1-dacbit)*vdd} v(xdac.s3)={(1-dacbit)*vdd}
-.nodeset v(xdac.bit_b)={(1-dacbit)*vdd} v(BIT)={dacbit*vdd}
+.nodeset v(xdac.q)={dacbit*vdd} v(xdac.qb)={(1-dacbit)*vdd} v(BIT)={dacbit*vdd}
 .nodeset v(xdac.sel)={dacbit*vdd} v(xdac.selb)={(1-dacbit)*vdd}
 
 * DC holds

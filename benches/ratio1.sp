@@ -20,13 +20,14 @@ VSOURCEN SRCN 0 0
 RSOURCEP SRCP INP 1k
 RSOURCEN SRCN INN 1k
 
-* DAC with its clock stopped and a one in its latch
+* DAC with its clock held high, so it keeps evaluating a one
 XDAC VDD 0 VREF CLK D BIT DAC1P DAC1N DAC2P DAC2N dac
 XDACW VDD 0 VREF CLK D BIT DAC1P DAC1N DAC2P DAC2N dac_wires
-VCLOCK CLK 0 0
+VCLOCK CLKRAW 0 {vdd}
+RCLOCK CLKRAW CLK 50
 VDATA DATARAW 0 {vdd}
 RDATA DATARAW D 1k
-.nodeset v(xdac.s2)={vdd} v(xdac.s1)=0 v(xdac.s3)=0
+.nodeset v(xdac.q)={vdd} v(xdac.qb)=0
 RDAC2P DAC2P VCM 580k
 RDAC2N DAC2N VCM 580k
 
