@@ -4,7 +4,7 @@
 .param clocks=4096
 .param signal_bin=5
 .param amplitude=0.4
-.param step=0.2n
+.param step=1n
 .param vcm_source=0.4
 .param tclk={1/10.24e6}
 .param tramp=1u
@@ -39,7 +39,7 @@ XMOD VDD 0 INP INN VREF VCM IBIAS CLK TEST BIT modulator
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
-.option method=gear
+.option method=trap
 .save v(bit) v(xmod.q) v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 .tran {tclk} {tend} {tstart} {step} uic
 
@@ -51,12 +51,14 @@ CVCM VCM 0 2p
 .meas tran out1_min param='min(out1p_min,out1n_min)'
 .meas tran out2_min param='min(out2p_min,out2n_min)'
 
-* BIT and the comparator's decision 1 ns before each rising clock edge
+* BIT and the comparator's decision 1 ns before each rising clock edge. The deck
+* quits at the end of the block, or batch mode would run the transient again.
 .control
 set num_threads=1
 run
 linearize v(bit) v(xmod.q) v(vdd)
 wrdata bits.txt v(bit)/v(vdd) v(xmod.q)/v(vdd)
+quit
 .endc
 
 .end
