@@ -41,8 +41,8 @@ doc/schematics/%.png: xschem/%.sch
 		-trim +repage -bordercolor white -border 20 -colors 32 -strip PNG8:$@
 
 # convert +/-0.2 V at typical and print the ones density
-convert: netlists
-	signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 -j 2 --out build/convert | tee build/convert.log
+convert: netlists extracted
+	signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 --at mode=0 -j 2 --out build/convert | tee build/convert.log
 	@grep -q "density=" build/convert.log || { echo "no ones density in the run"; exit 1; }
 
 # print the resistor and capacitor allocation

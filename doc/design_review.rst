@@ -97,3 +97,91 @@ and is listed in ``signoff/pending``.
        body capacitance.
      - model/allocate.py test of the delay limit; dc and loop2 at every corner; model delay term
        *later*
+
+Review of the first landing
+---------------------------
+
+The first whole modulator on its schematics was reviewed by reading its netlists and benches and by
+rerunning its benches with their waveforms saved. A second reading ran the DAC alone at ss_cold.
+Each finding below names the fix now in the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The retiming flip-flop did not pass every decision. At a 1 ns step 5 to 8 % of the clocks
+       carried a dropped or flipped bit, which the averaged density hid.
+     - high
+     - The flip-flop is a sense amplifier and NAND latch on the one delayed clock, so no ck and ckb
+       skew exists. The dc bench counts BIT one instant a clock and prints the clocks in which BIT
+       differs from the comparator's decision. Trap at a 1 ns step gave the same bits as gear at
+       0.1 ns in the whole modulator (tt, 66 clocks).
+     - dc rows decisions and decisions_test, dac row dac_retiming, at every corner
+   * - L2
+     - The swing rows were read through the failing flip-flop and in normal mode only.
+     - medium
+     - Swing rows raised to 0.25 V and run in both test-mode cases. The loop model prints each
+       OTA's swing with the OTA lags.
+     - dc rows stage1_swing, stage2_swing and their test-mode rows; ``make sine``
+   * - L3
+     - Test mode was never simulated on transistors.
+     - medium
+     - The dc bench runs in test mode from the ramp and with TEST raised after 100 clocks, the
+       source left at +0.2 V.
+     - dc row test_offset at every corner
+   * - L4
+     - The matched resistors and OTA1's nulling resistor had widths that Magic's generator cannot
+       draw.
+     - high
+     - The drawable widths are an input of model/allocate.py. Rin and Rdac1 are 5.73 um wide and the
+       nulling resistors 1.41 um.
+     - model/allocate.py tests; LVS of the drawn core; ratio1 at 40 samples
+   * - L5
+     - The schematics were grids of devices joined by labels.
+     - medium
+     - Every block is redrawn with wires, mirrored halves and sizing notes. The netlists were
+       compared device for device before and after. ``make schematics`` renders them.
+     - doc/schematics/*.png; the netlist comparison in the design notes
+   * - L6
+     - At tt and ff_cold the loop benches reached one DAC state only.
+     - low
+     - The loop benches hold the DAC's own clock high with the data set, so its sense amplifier
+       keeps the requested state at every corner.
+     - loop1 and loop2 at every corner (bit_level reads both rails)
+   * - L7
+     - Block figures in the design notes came from scratch testbenches outside the repository.
+     - low
+     - The model's block decks will replace them.
+     - the model bench *later*
+   * - L8
+     - The DAC lost a fixed charge at every bit change, because sel and selb reached the switches
+       through chains of unequal length.
+     - high
+     - Each latch output drives an equal three-inverter chain, whose last stage breaks before it
+       makes with the same gap for a rising and a falling bit. A dac bench fits the stage-1 current
+       of three patterns against their rate of bit changes.
+     - dac row bit_change at every corner
+   * - L9
+     - OTA1's in-place crossover adds delay that does not follow the RC product, and the
+       coefficient search ignored it.
+     - medium
+     - model/loop.py models each OTA as a first-order lag at its measured crossover and searches
+       the stage-2 coefficients over the RC spread, the delay spread and both OTA speeds.
+     - model/loop.py tests and ``make coefficients``; model.sndr_db *later*
+   * - L10
+     - ratio1 counts the 1 kohm source in the input path, so the resistor corners move the gain by
+       about +0.42 % and -0.32 %.
+     - low
+     - The gain error over the corners goes into the datasheet.
+     - ratio1 at every corner and the datasheet *later*
+   * - L11
+     - The whole modulator on transistors read about 77 dB SNDR at -6 dBFS without device noise.
+     - high
+     - L8 and L9 are mended and a sine run on transistors is kept as a make target.
+     - ``make sine`` at tt and ff_cold, recorded in the design notes

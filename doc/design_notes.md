@@ -87,6 +87,29 @@ product at ss_cold (block bench). A short PMOS and a narrow long NMOS keep the s
 point at 0.51 to 0.58 VDD, and the delay follows the RC product within 11 % at every corner
 and crossing (block bench).
 
+**The retiming flip-flop dropped and flipped bits.** The transmission-gate flip-flop took ck
+and ckb from two inverters in series. Around the delayed clock's falling edge both gates were
+briefly open, so the slave latch followed the master and BIT carried half-period pulses. In
+the whole modulator at tt (-0.2 V, trap at 1 ns, 100 clocks) BIT differed from the comparator
+in 3 clocks, while the flip-flop alone showed no error, because the failure needs the loop's own
+data timing. The DAC now retimes with a sense-amplifier flip-flop (StrongARM stage and NAND
+latch) on the one delayed clock, with matched inverters on its data inputs. With it, trap at a
+1 ns step and gear at 0.1 ns gave the same 41 ones and no decision error over 66 counted clocks
+(tt, +0.2 V), in 1 min 54 s against 7 min 46 s. Gear at 1 ns took longer than trap (8 min 48 s
+against 7 min 23 s), so the transient benches use trap at a 1 ns maximum step, against the
+earlier tool note that recommended gear. Counting BIT with XSPICE registers was tried and
+dropped: it forces trtol to 1, which hid the failure and made each clock four times slower. The
+dc bench samples BIT and the comparator's Q 0.5 ns before each rising CLK after the run.
+
+**Bit changes left a charge in the DAC.** sel and selb came from the two latch nodes through
+chains of unequal length, so a side floated longer for one bit direction (L8). Each latch
+output now drives an equal three-inverter chain whose last stage falls fast and rises slowly,
+so each switch pair breaks before it makes with the same gap for both directions. BIT is tapped
+after the predriver with a matched spare load on the other side. The dac bench (schematic,
+gear at 50 ps, reltol 1e-4) then read -0.053 mV per bit change at tt, -0.007 mV at ss_cold and
+-0.025 mV at ss_hot, against -0.084 mV for the old DAC in the same bench at tt. At reltol 1e-3
+the three patterns were not linear in the change rate, so the bench keeps 1e-4.
+
 **Kit model fault.** nfet_01v8_lvt with W = 4 µm in two fingers stops ngspice at ff with
 "Pclm is not positive" (bin 24, comparator block bench). The comparator uses single fingers of 2 µm there.
 
@@ -101,12 +124,11 @@ square-law current clamps that draw nothing within 80 mV above each running leve
 with the nodesets.
 
 **DAC state in the loop benches.** The loop benches measure both loops with the DAC holding a
-one and then a zero. With its clock stopped, the DAC's slave latch takes its state only from
-nodesets. In the sign-off run both states are reached at ss_cold and ss_hot. At tt and
-ff_cold the op lands with a one both times, so only that state is measured there. Which
-corners reach both states has changed with each OTA2 revision. The two states differ only in
-which switch (13 Ω or 38 Ω at tt, DAC block bench) ties each DAC node, and where both are
-reached their phases agree to the printed seven digits.
+one and then a zero. With its clock stopped low, the DAC's latch took its state from nodesets
+alone, and at tt and ff_cold the op landed on a one both times. The benches now hold the DAC's
+own clock high with its data set, so the sense amplifier keeps evaluating the data, and both
+states are reached at every corner (loop1 and loop2, extracted core). The comparator keeps its
+own clock low, so it loads OTA2 in its reset phase.
 
 **Start-up read as 49.6 µs** (first dc run, tt, +0.2 V). The comparator's kickback puts spikes of about 30 mV, a few
 nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
@@ -116,6 +138,34 @@ clock period before the 20 mV test. At tt the start-up is 2.0 µs (sign-off run)
 **Offset bench moved the VCM ladder.** Tying the DAC2 nodes to VCM drew stage 2's DC current
 from the ladder and lifted the first virtual ground by 43 mV (offset1, tt). The DAC2 nodes now sit at the
 DAC's mean level from a bench source.
+
+**OTA1's tail lost its name in the extracted core.** Magic's netlist is flat, so the tail
+that the loop benches print is xota_tail inside the extracted integrator1, not xota.tail. The
+loop benches read the flat name, since every configuration simulates the drawn core.
+
+**Extracted core too slow for the dc bench.** Magic extracts every finger as a device of its own
+(432 MOS fingers in the core against 37 schematic devices), and the whole-modulator dc run at tt
+took over 18 minutes before it was stopped. `layout/merge_fingers.py` merges parallel fingers
+with equal terminals, width and length into one device with nf, and keeps every resistor,
+capacitor and wiring capacitance. The merged netlist (32 devices) gave loop1 margins within
+0.2 degrees of the per-finger netlist at tt and ff_cold, the same noise estimate to 0.01 µVrms,
+and ran the same dc point in 4 min 24 s. With the per-finger netlist, offset1 left 1 of 40
+samples (3 of 40 on the first layout cut) at a wrong operating point of its servo. The merged
+netlist left none, with the offset at -1.89 to 1.98 mV (mean ± 3σ, tt).
+
+## Layout
+
+**First cut was loose.** The first script placed OTA1, the resistor array and C1 in three fields
+joined by metal3 spines, 546 x 416 µm, with each row of the input pair in its own guard ring and
+no dummies on the load or CMFB rows. The second cut puts the whole input pair with its dummies in
+one n-well and guard ring, adds tied-off end dummies to the load and CMFB rows, and moves C1 beside
+the resistor array and OTA1. The core is 382.6 x 341.9 µm (130,810 µm²), and the extracted loop
+margin moved from 65.8 to 65.9 degrees at ff_cold (integrator1 bench). cap_mim_m3_1 units over
+30 µm need `wmax 40 lmax 40` in `magic::gencell`, or the generator clamps them to 30 µm.
+
+**Schematic pictures.** The render recipe of xschem's SVG through ImageMagick stopped with
+"vector graphics nested too deeply" after about 400 style references and drew no text without
+a named font. `make schematics` copies the layer styles into each element and names the font.
 
 ## Run time
 
