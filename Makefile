@@ -56,11 +56,14 @@ coefficients:
 # convert a -6 dBFS sine on transistors at tt and ff_cold, about an hour a corner
 sine: netlists extracted
 	@mkdir -p build
-	signoff sim sweeps/sine.toml sine -j 2 --out build/sine | tee build/sine.log
+	@status=0; signoff sim sweeps/sine.toml sine -j 2 --out build/sine > build/sine.log 2>&1 || status=$$?; \
+		cat build/sine.log; exit $$status
 
 # run the shortest benches at the crossings of the supply, temperature and process ranges
 crossings: netlists extracted
-	signoff run signoff/crossings.toml -j $(JOBS)
+	@mkdir -p build
+	@status=0; signoff run sweeps/crossings.toml -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
+		cat build/crossings.log; exit $$status
 
 # draw the integrator1 core with Magic, headless, into build/layout
 layout:
@@ -81,10 +84,17 @@ layout-png:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if any of them failed
+# Every configuration runs, and the target fails if any of them failed. Each run's
+# time is taken from its deck and log files, as signoff prints only each check's.
 signoff: netlists extracted
-	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml signoff/crossings.toml; do \
-		echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml; do \
+		echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
+		name=$$(basename $$config .toml); echo "== run times of $$name (bench, point, seconds)"; \
+		for run in build/signoff/$$name/spec/*/*/; do \
+			test -f $$run/run.sp && test -f $$run/run.log || continue; \
+			echo "$$(basename $$(dirname $$run)) $$(basename $$run) \
+				$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) ))"; \
+		done; done; exit $$status
 
 test: netlists pytest signoff
 

@@ -19,9 +19,11 @@ INN --1k--+--------------+       | C1     |       | Rz2+C2  |     | StrongARM  |
 ```
 
 The loop filter is a cascade of two active-RC integrators with distributed feedback. The
-comparator decides on the rising clock edge, and a flip-flop in the DAC block retimes the bit
-about 0.1 T later from an RC delay made of the same resistor and capacitor types as the loop,
-so the excess loop delay follows the loop's own RC spread. Rz2 in series with C2 is the direct
+comparator decides on the rising clock edge, and a sense-amplifier flip-flop in the DAC block
+retimes the bit about 0.1 T later from an RC delay made of the same resistor and capacitor types
+as the loop, so the excess loop delay follows the loop's own RC spread. Each latch output drives
+its switch pair through an equal inverter chain, so a DAC side floats for the same short gap on a
+rising and on a falling bit. Rz2 in series with C2 is the direct
 path that compensates that delay. Input, first virtual ground and DAC all sit at
 VCM = VREF/2 = 0.4 V, so resistor mismatch adds no offset through common-mode current.
 
@@ -33,24 +35,28 @@ ADC* (Sections II to IV). Each integrator's resistor noise is weighted by its tr
 the input, stage 2 by 2πf/(a1·fs), and the budget is split for the smallest C1 + C2. The
 capacitor floor follows D. Strle, *Capacitor-Area and Power-Consumption Optimization of High
 Order Δ-Σ Modulators* (Section 2). `model/loop.py` chooses the loop coefficients for the best
-worst-case SQNR over the kit's RC spread (0.72 to 1.34 of nominal) and the delay spread, and
-`model/allocate.py` turns them into component values.
+worst-case SQNR over the kit's RC spread (0.72 to 1.34 of nominal), the delay spread and both
+OTA speeds, with each OTA's in-place loop crossover as a first-order lag. Stage 1 and R2 C2 are
+held, so the search moves only Rdac2 and Rz2. `model/allocate.py` turns the coefficients into
+component values, and picks each matched resistor's width from the widths that the layout
+generator draws.
 
 The values below are the ones `make allocation` prints.
 
 | Element | Value | Drawn as |
 |---|---|---|
-| Rin (with the 1 kΩ source and the switch) | 46.53 kΩ | 4 units, 4 µm × 138.77 µm |
-| Rdac1 (with the DAC switch) | 46.53 kΩ | 4 units, 4 µm × 141.78 µm |
-| C1 | 9.14 pF | 4 MIM units, 33.81 µm square |
-| R2 | 199.9 kΩ | 10 sections, 0.35 µm × 19.10 µm |
+| Rin (with the 1 kΩ source and the switch) | 46.54 kΩ | 4 units a side, 5.73 µm × 199.40 µm |
+| Rdac1 (with the DAC switch) | 46.54 kΩ | 4 units a side, 5.73 µm × 203.71 µm |
+| C1 | 9.14 pF | 4 MIM units a side, 33.80 µm square |
+| R2 | 195.7 kΩ | 10 sections, 0.35 µm × 18.68 µm |
 | Rdac2 | 580.6 kΩ | 10 sections, 0.35 µm × 57.29 µm |
-| Rz2 | 10.88 kΩ | 0.35 µm × 9.96 µm |
-| C2 | 1.35 pF | 2 MIM units, 18.34 µm square |
+| Rz2 | 21.77 kΩ | 0.35 µm × 20.88 µm |
+| C2 | 1.37 pF | 2 MIM units a side, 18.54 µm square |
 
-C2 is set by the delay of the narrow stage-2 resistors, not by noise. Their body capacitance
-would otherwise delay the current they deliver by RC/6, so C2 is raised until Rdac2 stays
-within 0.02 T.
+The coefficients are k2 = 1.775 and k3 = 0.45 (k1 = 1). The search gives a worst SQNR of
+82.6 dB at -6 dBFS, at RC 1.34 of nominal (`make coefficients`). C2 is set by the delay of the
+narrow stage-2 resistors, not by noise. Their body capacitance would otherwise delay the current
+they deliver by RC/6, so C2 is raised until Rdac2 stays within 0.02 T.
 
 ## Blocks
 
@@ -61,7 +67,7 @@ within 0.02 T.
 | dac | xschem | VDD VSS VREF CLK D BIT DAC1P DAC1N DAC2P DAC2N |
 | input_switch | xschem | VDD VSS INP INN OUTP OUTN VCM TEST |
 | bias | SPICE | VDD VSS IBIAS VREF VCM VOCM1 IB1 IB2 |
-| integrator1 | SPICE | VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN |
+| integrator1 | SPICE, drawn in Magic | VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN |
 | integrator2 | SPICE | VDD VSS INP INN DAC2P DAC2N OUTP OUTN VOCM IB OTAP OTAN SUMP SUMN |
 | modulator | SPICE | VDD VSS INP INN VREF VCM IBIAS CLK TEST BIT |
 
@@ -69,56 +75,50 @@ SENSEP and SENSEN are the ends of each OTA's common-mode sense resistors, and OT
 each OTA's own outputs. The modulator ties them to the load side of the outputs. They are
 separate ports so that a stability bench can break both the differential and the common-mode
 loop between an OTA and everything it drives. SUMP and SUMN are the virtual grounds, brought
-out for the benches that hold the DC point. The schematics in `xschem/` are the design source.
-Their first placement was written by a script, and they are edited as schematics since.
-Estimated wire loads live in `spice/wires/`, one file a block.
+out for the benches that hold the DAC and DC points. The schematics in `xschem/` are the design
+source, and `make schematics` renders them to `doc/schematics/`. Estimated wire loads of the
+blocks not yet drawn live in `spice/wires/`, one file a block.
+
+## Layout
+
+The first-integrator core (OTA1, the Rin and Rdac1 arrays, C1 and the input switches) is drawn
+by `layout/integrator1.tcl`, which places the kit's devices through Magic's generators and names
+every wire. The input pair is a common-centroid array with dummies in one guard ring, the load
+and CMFB pairs are interdigitated with end dummies, the 16 units of Rin and Rdac1 are interleaved
+in one array with a dummy at each end, and C1 is a common-centroid array inside a ring of
+dummies. The core measures 382.6 µm × 341.9 µm.
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+`signoff/integrator1.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, and its
+loop phase margin on the extracted netlist at every corner. The whole-modulator configuration
+simulates the same extraction wherever a deck instantiates integrator1. Magic extracts each MOS
+finger as a device of its own, so `make extracted` merges parallel fingers into one device with
+nf (`layout/merge_fingers.py`), which keeps every wiring capacitance and runs the dc bench about
+four times faster.
 
 ## Results
 
-All figures below come from `signoff run signoff/molvex.toml` on commit 52433cd, simulated
-on the schematics (no layout is drawn yet) at the four sign-off corners: tt (1.8 V, 27 °C),
-ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the
-passives at their matching corners. Each figure is the worst over those corners and over the
-row's inputs, and the mismatch rows use 40 fixed-seed samples at tt. The noise figure is a
-.noise estimate of the loop filter with its DC points held, because ngspice has no periodic
-noise analysis.
-
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Ones-density error at ±0.2 V, typical | at most 16 mV | 1.19 mV | tt, +0.2 V |
-| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.37 mV | ss_cold, +0.2 V |
-| Start-up from the supply ramp | at most 6.25 µs | 2.13 µs | ss_hot, -0.2 V |
-| Supply current | at most 1.0 mA | 0.478 mA | tt |
-| First-integrator loop phase margin | at least 55° | 69.2° | ff_cold |
-| First-integrator common-mode phase margin | at least 45° | 58.3° | ff_cold |
-| Second-integrator loop phase margin | at least 55° | 71.3° | ff_cold |
-| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold |
-| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -2.14 to 2.45 mV | tt, 40 samples |
-| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.09 to 0.19 % | tt, 40 samples |
-| Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot |
-| Lowest OTA1 output while converting (own row) | at least 0.2 V | 0.223 V | ff_cold, -0.2 V |
-| Lowest OTA2 output while converting (own row) | at least 0.2 V | 0.326 V | ff_cold, -0.2 V |
-
-The last two rows are the project's own. They keep each OTA's output devices out of triode,
-where the gain would collapse at the swing peaks. The model rows (SNDR and its agreement with the transistors), the self-test logic, its
-co-simulation and its flow are not built yet. They stand in `signoff/pending`, so the
-sign-off ends `SIGNOFF OPEN`. The behavioural loop alone (`python3 model/loop.py`, ideal
-integrators, 2^15 clocks) gives a worst SQNR of 83.6 dB at -6 dBFS over the RC and delay
-spread. That is not the SNDR row, which needs the model with the corner's block parameters.
+RESULTS_TABLE
 
 ## Running
 
-You need the sign-off command `signoff`, ngspice 45, xschem 3.4, the SKY130 PDK (`sky130A`)
-under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy. `.ci/run` installs pytest from PyPI.
-`signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed
-off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice 45, xschem 3.4, Magic 8.3 with netgen, KLayout,
+the SKY130 PDK (`sky130A`) under `$PDK_ROOT`, GNU make, ImageMagick, and Python 3.11 with numpy.
+`.ci/run` installs pytest from PyPI. `signoff` is the project's sign-off: only a run whose last
+line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on the
+rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and converts -0.2 V and +0.2 V at typical, printing the ones density |
-| `make test` | runs the Python tests and the whole `signoff run signoff/molvex.toml` |
+| `make` | netlists the schematics, draws and extracts the core, and converts -0.2 V and +0.2 V at typical |
+| `make test` | runs the Python tests and `signoff run` on `signoff/molvex.toml` and `signoff/integrator1.toml` |
 | `make allocation` | prints the resistor and capacitor allocation |
-| `make coefficients` | reruns the loop coefficient search (about 25 s) |
+| `make coefficients` | reruns the loop coefficient search (about a minute) |
+| `make layout`, `make extracted` | draws the core in Magic, then extracts it and merges its fingers |
+| `make schematics`, `make layout-png` | render the schematics and the layout to the PNGs in `doc/` |
+| `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
+| `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (about an hour) |
 
 One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at one corner.
 
@@ -126,8 +126,10 @@ One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at o
 |---|---|
 | `xschem/` | the five analog blocks |
 | `spice/` | bias, integrators, modulator and wire loads |
-| `benches/` | ngspice decks, one a row family |
+| `layout/` | the Magic script of the first-integrator core and its finger merge |
+| `benches/` | ngspice decks, one a row family, and the sine run's spectrum script |
 | `model/` | loop coefficients and allocation |
 | `tests/` | Python tests, their cases and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations run by make targets outside CI |
+| `doc/` | the design review, the design notes and the pictures |
