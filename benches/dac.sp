@@ -9,10 +9,15 @@
 .param sum2_level=0.5496
 .param runit=46.53k
 
-* supplies and reference
+* supplies and one reference branch a DAC
+* Each DAC gets its own 10 ohm branch. A shared branch couples the bit changes of
+* the slower patterns into the 1010 DAC, always while its P side is on VREF, and
+* that adds to the slope as if the DAC itself were asymmetric.
 VSUPPLY VDD 0 {vdd}
 VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+RREFERENCE1 VREFRAW VREF1 10
+RREFERENCE2 VREFRAW VREF2 10
+RREFERENCE3 VREFRAW VREF3 10
 
 * clock, 1 ns edges through 50 ohm
 VCLOCK CLKRAW 0 PULSE(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
@@ -27,12 +32,12 @@ RD2 DRAW2 D2 2k
 RD3 DRAW3 D3 2k
 
 * one DAC for each pattern: 1010, 1100 and 11110000
-XDAC1 VDD 0 VREF CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac
-XDAC2 VDD 0 VREF CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac
-XDAC3 VDD 0 VREF CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac
-XWIRES1 VDD 0 VREF CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac_wires
-XWIRES2 VDD 0 VREF CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac_wires
-XWIRES3 VDD 0 VREF CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac_wires
+XDAC1 VDD 0 VREF1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac
+XDAC2 VDD 0 VREF2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac
+XDAC3 VDD 0 VREF3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac
+XWIRES1 VDD 0 VREF1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac_wires
+XWIRES2 VDD 0 VREF2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac_wires
+XWIRES3 VDD 0 VREF3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac_wires
 CBIT1 BIT1 0 20f
 CBIT2 BIT2 0 20f
 CBIT3 BIT3 0 20f

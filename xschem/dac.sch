@@ -93,8 +93,8 @@ under 1 kohm
 against RD} 370 190 0 0 0.2 0.2 {}
 N 220 0 420 0 {lab=clk_b}
 C {sky130_fd_pr/res_high_po.sym} 640 90 0 0 {name=RD
-W=1
-L=72
+W=1.41
+L=102
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -105,7 +105,10 @@ N 600 90 600 400 {}
 T {about 24 kohm,
 res_high_po so
 the RC tracks
-the loop} 660 -90 0 0 0.2 0.2 {}
+the loop. 1.41 um
+wide, which the
+layout generator
+can draw} 660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 250 0 0 {name=CD
 W=15
 L=15
@@ -606,12 +609,18 @@ N 3320 -240 3320 -270 {lab=q}
 N 3160 -240 3160 -150 {}
 N 3160 -90 3160 30 {}
 N 3120 -300 3120 -210 {}
-N 3120 -210 3120 -120 {}
 C {lab_pin.sym} 3120 -210 0 0 {name=l27 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 3120 -120 0 0 {name=l57 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3280 -300 0 0 {name=l28 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 3120 60 0 0 {name=l29 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3120 60 0 0 {name=l29 sig_type=std_logic lab=o1}
 T {q = D after
-the rising ck} 3180 150 0 0 0.2 0.2 {}
+the rising ck.
+o1 drives the lower
+NMOS: when o1 rises
+in precharge, the
+stack node it opens
+is cut off from q
+by the held qb} 3180 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3320 -240 0 1 {name=l30 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet3_01v8.sym} 3480 -120 0 0 {name=MPA1
 W=1
@@ -883,10 +892,10 @@ N 4920 -240 4920 -270 {lab=qb}
 N 4760 -240 4760 -150 {}
 N 4760 -90 4760 30 {}
 N 4720 -300 4720 -210 {}
-N 4720 -210 4720 -120 {}
 C {lab_pin.sym} 4720 -210 0 0 {name=l36 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 4720 -120 0 0 {name=l58 sig_type=std_logic lab=q}
 C {lab_pin.sym} 4880 -300 0 0 {name=l37 sig_type=std_logic lab=q}
-C {lab_pin.sym} 4720 60 0 0 {name=l38 sig_type=std_logic lab=q}
+C {lab_pin.sym} 4720 60 0 0 {name=l38 sig_type=std_logic lab=o2}
 T {mirror of the
 q side} 4780 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4920 -240 0 1 {name=l39 sig_type=std_logic lab=qb}
