@@ -556,7 +556,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 3300 -300 0 0 {name=MPQB
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -609,18 +609,17 @@ N 3320 -240 3320 -270 {lab=q}
 N 3160 -240 3160 -150 {}
 N 3160 -90 3160 30 {}
 N 3120 -300 3120 -210 {}
+N 3120 -210 3120 -120 {}
 C {lab_pin.sym} 3120 -210 0 0 {name=l27 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 3120 -120 0 0 {name=l57 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3280 -300 0 0 {name=l28 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 3120 60 0 0 {name=l29 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 3120 60 0 0 {name=l29 sig_type=std_logic lab=qb}
 T {q = D after
 the rising ck.
-o1 drives the lower
-NMOS: when o1 rises
-in precharge, the
-stack node it opens
-is cut off from q
-by the held qb} 3180 150 0 0 0.2 0.2 {}
+A high q shares charge
+with the stack node
+when o1 rises in
+precharge, so MPQB is
+2 um to restore it} 3180 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3320 -240 0 1 {name=l30 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet3_01v8.sym} 3480 -120 0 0 {name=MPA1
 W=1
@@ -839,7 +838,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 4900 -300 0 0 {name=MPBB
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -892,10 +891,10 @@ N 4920 -240 4920 -270 {lab=qb}
 N 4760 -240 4760 -150 {}
 N 4760 -90 4760 30 {}
 N 4720 -300 4720 -210 {}
+N 4720 -210 4720 -120 {}
 C {lab_pin.sym} 4720 -210 0 0 {name=l36 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 4720 -120 0 0 {name=l58 sig_type=std_logic lab=q}
 C {lab_pin.sym} 4880 -300 0 0 {name=l37 sig_type=std_logic lab=q}
-C {lab_pin.sym} 4720 60 0 0 {name=l38 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 4720 60 0 0 {name=l38 sig_type=std_logic lab=q}
 T {mirror of the
 q side} 4780 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4920 -240 0 1 {name=l39 sig_type=std_logic lab=qb}
