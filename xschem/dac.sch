@@ -93,8 +93,8 @@ under 1 kohm
 against RD} 370 190 0 0 0.2 0.2 {}
 N 220 0 420 0 {lab=clk_b}
 C {sky130_fd_pr/res_high_po.sym} 640 90 0 0 {name=RD
-W=1
-L=72
+W=1.41
+L=102
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -105,7 +105,10 @@ N 600 90 600 400 {}
 T {about 24 kohm,
 res_high_po so
 the RC tracks
-the loop} 660 -90 0 0 0.2 0.2 {}
+the loop. 1.41 um
+wide, which the
+layout generator
+can draw} 660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 250 0 0 {name=CD
 W=15
 L=15
@@ -553,7 +556,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 3300 -300 0 0 {name=MPQB
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -611,7 +614,12 @@ C {lab_pin.sym} 3120 -210 0 0 {name=l27 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 3280 -300 0 0 {name=l28 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3120 60 0 0 {name=l29 sig_type=std_logic lab=qb}
 T {q = D after
-the rising ck} 3180 150 0 0 0.2 0.2 {}
+the rising ck.
+A high q shares charge
+with the stack node
+when o1 rises in
+precharge, so MPQB is
+2 um to restore it} 3180 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3320 -240 0 1 {name=l30 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet3_01v8.sym} 3480 -120 0 0 {name=MPA1
 W=1
@@ -830,7 +838,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 4900 -300 0 0 {name=MPBB
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
