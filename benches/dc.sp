@@ -51,7 +51,7 @@ CCMERROR2 CMERROR2 0 1p
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
-.option method=trap
+.option method=gear
 .save v(bit) v(vdd) i(vsupply) v(cmerror1) v(cmerror2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 + v(xmod.vocm1) v(vref) v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) v(xmod.q)
 

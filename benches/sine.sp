@@ -39,7 +39,7 @@ XMOD VDD 0 INP INN VREF VCM IBIAS CLK TEST BIT modulator
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
-.option method=trap
+.option method=gear
 .save v(bit) v(xmod.q) v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 .tran {tclk} {tend} {tstart} {step} uic
 

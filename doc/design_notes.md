@@ -93,22 +93,37 @@ briefly open, so the slave latch followed the master and BIT carried half-period
 the whole modulator at tt (-0.2 V, trap at 1 ns, 100 clocks) BIT differed from the comparator
 in 3 clocks, while the flip-flop alone showed no error, because the failure needs the loop's own
 data timing. The DAC now retimes with a sense-amplifier flip-flop (StrongARM stage and NAND
-latch) on the one delayed clock, with matched inverters on its data inputs. With it, trap at a
-1 ns step and gear at 0.1 ns gave the same 41 ones and no decision error over 66 counted clocks
-(tt, +0.2 V), in 1 min 54 s against 7 min 46 s. Gear at 1 ns took longer than trap (8 min 48 s
-against 7 min 23 s), so the transient benches use trap at a 1 ns maximum step, against the
-earlier tool note that recommended gear. Counting BIT with XSPICE registers was tried and
-dropped: it forces trtol to 1, which hid the failure and made each clock four times slower. The
-dc bench samples BIT and the comparator's Q 0.5 ns before each rising CLK after the run.
+latch) on the one delayed clock, with matched inverters on its data inputs. Counting BIT with
+XSPICE registers was tried and dropped: it forces trtol to 1, which hid the failure and made
+each clock four times slower. The dc bench samples BIT and the comparator's Q 0.5 ns before each
+rising CLK after the run.
+
+**Trap flipped the latch at its precharge edge.** With trap at a 1 ns step the whole modulator
+showed 1 decision error in 512 clocks at ss_hot (both inputs), and 2 at the ss_cold crossing with
+fast passives at 85 C (sign-off and crossings runs before the fix). Saved waveforms at ss_hot
+showed no charge sharing in the sense amplifier. The NAND latch's stack node sat at -0.22 V, and
+when the sense output rose at precharge, the high latch output fell from 1.62 to 0.64 V within
+the one 1 ns trap step, which flipped the latch. Swapping the stack order removed that dip but
+gave 9 and 10 such flips at tt and ss_cold on trap, and none on gear. The latch keepers are now
+2 µm wide, and every transient bench with clocked logic runs gear at a 1 ns step: dc at ss_hot
+(±0.2 V), ss_cold (+0.2 V) and tt (-0.2 V) then read no decision error, in 4.5 to 4.6 minutes
+a run on a loaded machine (`signoff sim signoff/molvex.toml dc --at mode=0`, extracted core).
+Gear at 0.1 ns had given the same bits as trap at 1 ns over 66 clocks at tt before this fix.
 
 **Bit changes left a charge in the DAC.** sel and selb came from the two latch nodes through
 chains of unequal length, so a side floated longer for one bit direction (L8). Each latch
 output now drives an equal three-inverter chain whose last stage falls fast and rises slowly,
 so each switch pair breaks before it makes with the same gap for both directions. BIT is tapped
 after the predriver with a matched spare load on the other side. The dac bench (schematic,
-gear at 50 ps, reltol 1e-4) then read -0.053 mV per bit change at tt, -0.007 mV at ss_cold and
--0.025 mV at ss_hot, against -0.084 mV for the old DAC in the same bench at tt. At reltol 1e-3
-the three patterns were not linear in the change rate, so the bench keeps 1e-4.
+gear at 50 ps, reltol 1e-4) first read -0.089 mV per bit change at ff_cold, over its
+0.08 mV row. The cause was the bench: its three DACs shared one 10 Ω reference, and every bit
+change of the 1100 and 11110000 DACs landed while the 1010 DAC held its P side on VREF, which
+the rate fit read as an error of the DAC. With a reference branch for each DAC the same circuit
+reads 0.0055 mV at ff_cold and 0.0004 mV at tt (dac bench), and the sel and selb edges agree
+within 1 ps. At reltol 1e-3 the three patterns were not linear in the change rate, so the bench
+keeps 1e-4. The delay resistor RD is now 1.41 µm wide and 102 µm long, a width Magic can draw,
+with the same resistance. The retiming delay is 9.53 ns at tt and 6.74 ns at ff_cold (9.44 and
+6.70 ns before), so it still follows the RC product.
 
 **Kit model fault.** nfet_01v8_lvt with W = 4 µm in two fingers stops ngspice at ff with
 "Pclm is not positive" (bin 24, comparator block bench). The comparator uses single fingers of 2 µm there.
