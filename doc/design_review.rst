@@ -119,9 +119,9 @@ Each finding below names the fix now in the design and the run that covers it.
        carried a dropped or flipped bit, which the averaged density hid.
      - high
      - The flip-flop is a sense amplifier and NAND latch on the one delayed clock, so no ck and ckb
-       skew exists. The dc bench counts BIT one instant a clock and prints the clocks in which BIT
-       differs from the comparator's decision. Trap at a 1 ns step gave the same bits as gear at
-       0.1 ns in the whole modulator (tt, 66 clocks).
+       skew exists, and its latch has 2 um keepers. The dc bench counts BIT one instant a clock and
+       prints the clocks in which BIT differs from the comparator's decision. Clocked benches run
+       gear at a 1 ns step, because trap at that step flipped the latch at its precharge edge.
      - dc rows decisions and decisions_test, dac row dac_retiming, at every corner
    * - L2
      - The swing rows were read through the failing flip-flop and in normal mode only.

@@ -514,33 +514,30 @@ if {$arrayy - 1.5 > $bandtop} {
 # ------------------------------------------------------------------
 # Input switches
 
+# Tie the switch row's sources and drains to their lanes, NMOS and PMOS alike
+proc switchrow {type y} {
+    sd M${type}SERP 0 INP [expr {$y - 2.0}]
+    sd M${type}SERP 1 SWP [expr {$y - 1.5}]
+    sd M${type}SHP 0 SWP [expr {$y - 1.5}]
+    sd M${type}SHP 1 VCM [expr {$y - 1.0}]
+    tie M${type}TI
+    sd M${type}TI 1 TESTB $y
+    sd M${type}SHN 0 SWN [expr {$y + 1.5}]
+    sd M${type}SHN 1 VCM [expr {$y - 1.0}]
+    sd M${type}SERN 0 INN [expr {$y + 2.0}]
+    sd M${type}SERN 1 SWN [expr {$y + 1.5}]
+}
+
+
 set gy [expr {[ringtops {MNSERP MNSHP MNTI MNSHN MNSERN}] + 0.6}]
-sd MNSERP 0 INP [expr {$ysn - 2.0}]
-sd MNSERP 1 SWP [expr {$ysn - 1.5}]
-sd MNSHP 0 SWP [expr {$ysn - 1.5}]
-sd MNSHP 1 VCM [expr {$ysn - 1.0}]
-tie MNTI
-sd MNTI 1 TESTB $ysn
-sd MNSHN 0 SWN [expr {$ysn + 1.5}]
-sd MNSHN 1 VCM [expr {$ysn - 1.0}]
-sd MNSERN 0 INN [expr {$ysn + 2.0}]
-sd MNSERN 1 SWN [expr {$ysn + 1.5}]
+switchrow N $ysn
 foreach name {MNSERP MNSHP MNTI MNSHN MNSERN} { body $name VSS [expr {$ysn + 0.6}] }
 gate MNSERP TESTB $gy
 gate MNSERN TESTB $gy
 foreach name {MNSHP MNTI MNSHN} { gate $name TEST [expr {$gy + 0.6}] }
 
 set gy [expr {[ringtops {MPSERP MPSHP MPTI MPSHN MPSERN}] + 0.6}]
-sd MPSERP 0 INP [expr {$ysp - 2.0}]
-sd MPSERP 1 SWP [expr {$ysp - 1.5}]
-sd MPSHP 0 SWP [expr {$ysp - 1.5}]
-sd MPSHP 1 VCM [expr {$ysp - 1.0}]
-tie MPTI
-sd MPTI 1 TESTB $ysp
-sd MPSHN 0 SWN [expr {$ysp + 1.5}]
-sd MPSHN 1 VCM [expr {$ysp - 1.0}]
-sd MPSERN 0 INN [expr {$ysp + 2.0}]
-sd MPSERN 1 SWN [expr {$ysp + 1.5}]
+switchrow P $ysp
 foreach name {MPSERP MPSHP MPTI MPSHN MPSERN} { body $name VDD [expr {$ysp + 0.6}] }
 foreach name {MPSERP MPTI MPSERN} { gate $name TEST $gy }
 foreach name {MPSHP MPSHN} { gate $name TESTB [expr {$gy + 0.6}] }
