@@ -92,8 +92,8 @@ signoff: netlists extracted
 		name=$$(basename $$config .toml); echo "== run times of $$name (bench, point, seconds)"; \
 		for run in build/signoff/$$name/spec/*/*/; do \
 			test -f $$run/run.sp && test -f $$run/run.log || continue; \
-			echo "$$(basename $$(dirname $$run)) $$(basename $$run) \
-				$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) ))"; \
+			seconds=$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )); \
+			echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
 		done; done; exit $$status
 
 test: netlists pytest signoff

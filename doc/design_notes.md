@@ -182,11 +182,27 @@ margin moved from 65.8 to 65.9 degrees at ff_cold (integrator1 bench). cap_mim_m
 "vector graphics nested too deeply" after about 400 style references and drew no text without
 a named font. `make schematics` copies the layer styles into each element and names the font.
 
+## Crossings
+
+`make crossings` runs `sweeps/crossings.toml` on the extracted core: slow transistors with fast
+passives at 1.62 V and -40 °C (ss_fastrc_cold) and 85 °C (ss_fastrc_hot), and fast transistors
+with slow passives at 1.62 V and 85 °C (ff_slowrc_hot) and 1.98 V and -40 °C (ff_slowrc_cold).
+On commit 743ff01 it ended SIGNOFF PASS in 2608 s of spec time on two cores. The worst figures
+were the loop1 margin 60.2° and its common-mode margin 48.9° (ss_fastrc_hot), the loop2 margin
+60.1° (ss_fastrc_hot), noise 16.8 µVrms (ff_slowrc_hot), start-up 2.77 µs (ff_slowrc_hot), the
+lowest OTA1 and OTA2 outputs 0.383 V and 0.642 V (ss_fastrc_cold, -0.2 V), no decision error and
+no density error at -0.2 V. The same configuration on trap at 1 ns, before the latch keepers,
+counted 2 decision errors at ss_fastrc_hot. The crossings stay outside CI because the four dc
+runs would take the whole sign-off past 30 minutes.
+
 ## Run time
 
-The dc bench (the whole modulator from the supply ramp to 576 clocks after it, about 57 µs)
-took 1 min 45 s at tt on one core (`signoff sim signoff/molvex.toml dc --corner tt`), with
-a 1 ns maximum step and only the measured nodes saved. With the faster OTA2, the whole
-`signoff run` on 8 cores (commit f5a14a6) spent 206 s on its rows. Its eight dc runs took 1032 s of ngspice
-time together, the longest 206 s (as ngspice reports in each run's log). The loop, noise,
-offset and ratio runs take seconds each.
+The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
+runs gear at a 1 ns maximum step on the extracted core with merged fingers. In the clean-clone
+CI run of commit 743ff01 (`bash .ci/run`, 8 cores shared with a crossings run and a sine run,
+load average about 12) the dc runs took 470 to 575 s at tt, ss_cold and ss_hot and 970 to
+1100 s at ff_cold, the dac runs about 240 s, and the loop, noise, offset and ratio runs seconds
+each. The whole `.ci/run` took 38 minutes there, of which the molvex spec check was 2161 s and
+the integrator1 configuration about 2 minutes. The ff_cold dc runs set the length, so on an idle
+machine the run is expected near 25 minutes. `make test` prints every run's time after each
+configuration.
