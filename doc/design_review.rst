@@ -184,4 +184,4 @@ Each finding below names the fix now in the design and the run that covers it.
      - The whole modulator on transistors read about 77 dB SNDR at -6 dBFS without device noise.
      - high
      - L8 and L9 are mended and a sine run on transistors is kept as a make target.
-     - ``make sine`` at tt and ff_cold, recorded in the design notes
+     - ``make sine`` at tt and ff_cold (built, its first run not finished; see the design notes)

@@ -195,6 +195,15 @@ no density error at -0.2 V. The same configuration on trap at 1 ns, before the l
 counted 2 decision errors at ss_fastrc_hot. The crossings stay outside CI because the four dc
 runs would take the whole sign-off past 30 minutes.
 
+## Sine run on transistors
+
+`make sine` converts a -6 dBFS tone (bin 5 of 4096 counted clocks, 12.5 kHz) at tt and ff_cold
+on the extracted core, with gear at a 1 ns step and no device noise, and
+`benches/sine_spectrum.py` reads SNDR, HD2, HD3 and decision errors from BIT sampled once a clock.
+It was started on commit 743ff01 beside the CI and crossings runs and had not finished after
+80 minutes on a loaded machine, so no SNDR from transistors is recorded yet. The comparison with
+the ideal loop on the same record stays open.
+
 ## Run time
 
 The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
