@@ -15,6 +15,7 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 30
+# At 30 % and 40 % the router was left with one or two met1 shorts that it never cleared
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 export OR_SEED = 20261223
