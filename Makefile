@@ -7,7 +7,7 @@ SCHEMATICS := $(BLOCKS:%=doc/schematics/%.png)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png test pytest signoff clean
+.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png flow test pytest signoff clean
 
 all: convert
 
@@ -64,6 +64,11 @@ crossings: netlists extracted
 	@mkdir -p build
 	@status=0; signoff run sweeps/crossings.toml -j $(JOBS) > build/crossings.log 2>&1 || status=$$?; \
 		cat build/crossings.log; exit $$status
+
+# place and route the self-test logic with the stock flow, about 5 minutes
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON) benches/flow_report.py build/flow
 
 # draw the integrator1 core with Magic, headless, into build/layout
 layout:
