@@ -36,6 +36,8 @@ let point_error = max(abs(sum1_level-0.5*v(vref)), abs(sum2_level-v(levels)))
 
 * stage 2 output, referred to the input through the whole filter
 noise v(x2p,x2n) vsignal dec 40 100 40k
+setplot noise1
+wrdata input_density.txt inoise_spectrum
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 if op1.point_error < 0.02

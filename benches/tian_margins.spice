@@ -51,6 +51,7 @@ foreach bit 1 0
   meas ac dm_crossover when tdm_db=0 fall=last
   meas ac dm_phase find tdm_phase when tdm_db=0 fall=last
   meas ac dm_gain_1k find tdm_db at=1e3
+  wrdata loop_gain_dm_$bit tdm_db tdm_phase
   let worst_dm = min(worst_dm, 180+dm_phase)
 
   * common mode: voltage, then current injection
