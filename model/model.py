@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+# Molvex error and noise model
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402
+
+PERIOD_NS = 1e9 / loop.FS
+SUBSTEPS = 16
+SETTLE = loop.SETTLE
+SNDR_CLOCKS = 2**16
+DC_CLOCKS = 2**17
+DC_INPUT = 0.2
+FLICKER_REFERENCE_HZ = 1e3
+
+# seeds of the noise sequences, one for each kind of run
+SNDR_NOISE_SEED = 20261223
+DC_NOISE_SEED = 20261224
+TEST_MODE_NOISE_SEED = 20261225
+
+# R1 as allocated: Rin with the 1 kohm source and the switch at 0.4 V
+INPUT_PATH_OHM = 46542.0
+
+GAIN_OUTPUTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+RON_INPUTS = (0.2, 0.4, 0.6)
+
+# The virtual-ground error is taken at the start of each substep, which stays
+# stable only while every incremental gain is well above one. Beyond the table
+# the gain is extrapolated no lower than this.
+GAIN_FLOOR_DB = 6.0
+ERROR_TABLE_STEP = 1e-3
+ERROR_TABLE_SPAN = 4.0
+
+
+def _suffix(volts):
+    return f"{volts:.1f}".replace(".", "p")
+
+
+def _parameter_table():
+    table = {}
+    for ota in (1, 2):
+        for volts in GAIN_OUTPUTS:
+            table[f"ota{ota}_gain_db_{_suffix(volts)}"] = (
+                "dB", f"OTA{ota}'s incremental DC differential gain at a differential output of "
+                f"{volts:.1f} V, loaded as in the modulator")
+    table.update({
+        "ota1_crossover_mhz": ("MHz", "OTA1's loop-gain crossover in place (loop1 bench)"),
+        "ota2_crossover_mhz": ("MHz", "OTA2's loop-gain crossover in place (loop2 bench)"),
+        "ota1_offset_mv": ("mV", "stage 1's input offset at DC, signed, at the modulator input"),
+        "ota2_offset_mv": ("mV", "stage 2's input offset at DC, signed, at the differential "
+                                 "OTA1 output"),
+        "noise1_white_nv": ("nV/sqrt(Hz)", "stage 1's white noise density at the modulator input"),
+        "noise1_flicker_nv": ("nV/sqrt(Hz)", "stage 1's 1/f noise density at 1 kHz at the "
+                                             "modulator input"),
+        "noise2_white_nv": ("nV/sqrt(Hz)", "stage 2's white noise density at its input"),
+        "noise2_flicker_nv": ("nV/sqrt(Hz)", "stage 2's 1/f noise density at 1 kHz at its input"),
+        "rc1_ns": ("ns", "stage 1's time constant Rdac1 x C1 as built"),
+        "rc2_ns": ("ns", "stage 2's time constant R2 x C2 as built"),
+        "ratio_error_pct": ("%", "input path against Rdac1, signed, positive for less input gain"),
+    })
+    for volts in RON_INPUTS:
+        table[f"switch_ron_ohm_{_suffix(volts)}"] = (
+            "ohm", f"series input switch on-resistance at {volts:.1f} V")
+    table.update({
+        "comparator_delay_ns": ("ns", "clock edge to Q at half supply, 10 mV input"),
+        "comparator_offset_mv": ("mV", "comparator's input offset, signed"),
+        "retiming_delay_ns": ("ns", "clock edge to the DAC1 current's half-way change"),
+        "stage2_delay_ns": ("ns", "excess delay of R2's current against an ideal resistor"),
+        "bit_change_mv": ("mV", "input-referred DAC error per bit change, signed"),
+    })
+    return table
+
+
+PARAMETERS = _parameter_table()
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _design_ratios():
+    """R2/Rdac2 and Rz2/R2 that the circuit carries, from the allocation inputs."""
+    path = pathlib.Path(__file__).resolve().parent / "allocation.toml"
+    with open(path, "rb") as handle:
+        design = tomllib.load(handle)["loop"]
+    return float(design["dac2_ratio"]), float(design["zero_ratio"])
+
+
+DAC2_RATIO, ZERO_RATIO = _design_ratios()
+
+
+# parameters
+
+def read_parameters(path):
+    """Return every `name = value` line of a file as name -> text."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read parameter file {path}: {error.strerror}") from error
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found and found[name] != value:
+            raise ModelError(f"parameter {name} is given twice ({found[name]} and {value})")
+        found[name] = value
+    return found
+
+
+def check_parameters(mapping):
+    """Return every model parameter as a float, or raise ModelError naming the bad one."""
+    values = {}
+    for name in PARAMETERS:
+        if name not in mapping:
+            raise ModelError(f"parameter {name} is missing")
+        raw = mapping[name]
+        if isinstance(raw, bool):
+            raise ModelError(f"parameter {name} is not a number: {raw!r}")
+        try:
+            value = float(raw)
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {name} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not finite: {raw!r}")
+        values[name] = value
+
+    # physical ranges
+    for name, value in values.items():
+        if "_gain_db_" in name and value < GAIN_FLOOR_DB:
+            raise ModelError(f"parameter {name} is {value} dB, under the model's "
+                             f"{GAIN_FLOOR_DB} dB floor")
+        if (name.endswith("_crossover_mhz") or name.startswith("rc")) and value <= 0.0:
+            raise ModelError(f"parameter {name} must be positive, got {value}")
+        if (name.startswith(("noise", "switch_ron")) or name.endswith("delay_ns")) and value < 0.0:
+            raise ModelError(f"parameter {name} must not be negative, got {value}")
+    if values["retiming_delay_ns"] >= PERIOD_NS:
+        raise ModelError(f"parameter retiming_delay_ns is {values['retiming_delay_ns']} ns, "
+                         f"not within one clock period ({PERIOD_NS} ns)")
+    if values["ratio_error_pct"] <= -100.0:
+        raise ModelError(f"parameter ratio_error_pct is {values['ratio_error_pct']} %")
+    return values
+
+
+def ideal_parameters():
+    """The loop of model/loop.py: ideal integrators, no errors, no noise, 0.1 T retiming."""
+    values = {name: 0.0 for name in PARAMETERS}
+    for name in values:
+        if "_gain_db_" in name:
+            values[name] = 200.0
+    values.update({
+        "ota1_crossover_mhz": 1e6,
+        "ota2_crossover_mhz": 1e6,
+        "rc1_ns": loop.TAU1 * PERIOD_NS,
+        "rc2_ns": loop.TAU2 * PERIOD_NS,
+        "retiming_delay_ns": loop.NOMINAL_DELAY * PERIOD_NS,
+    })
+    return values
+
+
+def density_difference_mv(model_mv, transistor_mv):
+    """Magnitude of the model's DC error against the transistors'."""
+    difference = float(model_mv) - float(transistor_mv)
+    if not math.isfinite(difference):
+        raise ModelError(f"density difference of {model_mv} and {transistor_mv} is not finite")
+    return abs(difference)
+
+
+# loop elements
+
+def gain_error_table(gains_db, step=ERROR_TABLE_STEP, span=ERROR_TABLE_SPAN):
+    """OTA input needed to hold each output, e(v) = integral of dv / A(v), on a fine grid."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    outputs = np.asarray(GAIN_OUTPUTS)
+    grid = np.arange(0.0, span + step / 2.0, step)
+    slope = (gains_db[-1] - gains_db[-2]) / (outputs[-1] - outputs[-2])
+    beyond = np.maximum(gains_db[-1] + slope * (grid - outputs[-1]), min(GAIN_FLOOR_DB, gains_db[-1]))
+    decibels = np.where(grid <= outputs[-1], np.interp(grid, outputs, gains_db), beyond)
+    inverse = 10.0 ** (-decibels / 20.0)
+    error = np.concatenate([[0.0], np.cumsum((inverse[1:] + inverse[:-1]) * step / 2.0)])
+    return grid, error, inverse
+
+
+def _error_function(gains_db):
+    """Odd function v -> e(v) by linear interpolation in the fine table."""
+    grid, error, inverse = gain_error_table(gains_db)
+    table = error.tolist()
+    rise = np.diff(error).tolist()
+    last = len(rise)
+    per_volt = 1.0 / ERROR_TABLE_STEP
+    end_value = table[-1]
+    end_slope = float(inverse[-1])
+    span = float(grid[-1])
+
+    def error_at(v):
+        a = v if v >= 0.0 else -v
+        position = a * per_volt
+        i = int(position)
+        if i < last:
+            e = table[i] + (position - i) * rise[i]
+        else:
+            e = end_value + (a - span) * end_slope
+        return e if v >= 0.0 else -e
+
+    return error_at
+
+
+def switch_gain(u, ron_ohm, path_ohm=INPUT_PATH_OHM):
+    """Differential input gain against its value at zero input, from Ron at 0.2, 0.4, 0.6 V.
+
+    Each side of the input sits at 0.4 V +/- u/2, and Ron is the parabola through the
+    three points.
+    """
+    low, middle, high = ron_ohm
+    slope = (high - low) / 0.4
+    curvature = (high - 2.0 * middle + low) / 0.08
+    half = np.asarray(u, dtype=float) / 2.0
+    plus = slope * half + curvature * half * half
+    minus = -slope * half + curvature * half * half
+    return 0.5 * (path_ohm / (path_ohm + plus) + path_ohm / (path_ohm + minus))
+
+
+def noise_sequence(white_nv, flicker_nv, count, rng):
+    """Noise held for each clock, from its white density and its 1/f density at 1 kHz (V)."""
+    scale = 1e-9 * math.sqrt(loop.FS / 2.0)
+    white = rng.standard_normal(count) * (white_nv * scale)
+    spectrum = np.fft.rfft(rng.standard_normal(count) * (flicker_nv * scale))
+    frequency = np.fft.rfftfreq(count, 1.0 / loop.FS)
+    shape = np.zeros(frequency.size)
+    shape[1:] = np.sqrt(FLICKER_REFERENCE_HZ / frequency[1:])
+    return white + np.fft.irfft(spectrum * shape, n=count)
+
+
+def _lag_coefficients(rate, step):
+    """Decay and ramp weight of a first-order lag over one substep with a linear target."""
+    if step == 0.0:
+        return 1.0, 1.0
+    if math.isinf(rate):
+        return 0.0, 0.0
+    x = rate * step
+    if x > 700.0:
+        return 0.0, 1.0 / x
+    return math.exp(-x), -math.expm1(-x) / x
+
+
+def substep_edges(delay, substeps=SUBSTEPS):
+    """Substep boundaries within a clock, with one boundary at the DAC's change."""
+    before = 0 if delay == 0.0 else min(max(1, round(substeps * delay)), substeps - 1)
+    after = substeps - before
+    edges = np.concatenate([np.linspace(0.0, delay, before + 1),
+                            np.linspace(delay, 1.0, after + 1)[1:]])
+    return before, after, edges
+
+
+class LoopSetup:
+    """Normalised loop constants for one set of parameters (time in clock periods)."""
+
+    def __init__(self, parameters, substeps=SUBSTEPS):
+        p = check_parameters(parameters)
+        self.parameters = p
+        self.substeps = substeps
+        self.tau1 = p["rc1_ns"] / PERIOD_NS
+        self.tau2 = p["rc2_ns"] / PERIOD_NS
+        self.delay = p["retiming_delay_ns"] / PERIOD_NS
+        self.lag1 = 2.0 * math.pi * p["ota1_crossover_mhz"] * 1e6 / loop.FS
+        self.lag2 = 2.0 * math.pi * p["ota2_crossover_mhz"] * 1e6 / loop.FS
+        # R2's excess delay is taken as a first-order lag of the same time constant,
+        # which matches a delay at in-band and loop frequencies.
+        stage2_delay = p["stage2_delay_ns"] / PERIOD_NS
+        self.stage2_rate = math.inf if stage2_delay == 0.0 else 1.0 / stage2_delay
+        # ratio1 measures at full scale, where the switch carries 0 and 0.8 V, outside
+        # the Ron table. Ron(v) is taken against 0.4 V instead, a difference of a few
+        # ohms in 46.5 kohm.
+        self.input_gain = 1.0 / (1.0 + p["ratio_error_pct"] / 100.0)
+        self.ron = tuple(p[f"switch_ron_ohm_{_suffix(v)}"] for v in RON_INPUTS)
+        self.offset1 = p["ota1_offset_mv"] * 1e-3
+        self.offset2 = p["ota2_offset_mv"] * 1e-3
+        self.comparator_offset = p["comparator_offset_mv"] * 1e-3
+        # The bit-change error is signed as extra DAC1 current (P side minus N side),
+        # which adds to the feedback and so lowers the density.
+        self.bit_charge = p["bit_change_mv"] * 1e-3
+        self.gains1 = [p[f"ota1_gain_db_{_suffix(v)}"] for v in GAIN_OUTPUTS]
+        self.gains2 = [p[f"ota2_gain_db_{_suffix(v)}"] for v in GAIN_OUTPUTS]
+
+        # The flip-flop takes the decision at about the retiming delay. A comparator
+        # slower than that leaves it the previous clock's decision.
+        self.late = p["comparator_delay_ns"] >= p["retiming_delay_ns"]
+
+    def edges(self):
+        return substep_edges(self.delay, self.substeps)
+
+
+# clock-by-clock loop
+
+def _drive(setup, signal, offset1, noise1, total):
+    """Stage-1 input term of every substep, g(u) (u + offset + noise), as a flat list.
+
+    signal is (amplitude, omega) for a sine from zero phase, or a DC level. Each value is
+    the input's mean over its substep, so a sine is integrated exactly.
+    """
+    _, _, edges = setup.edges()
+    start = np.arange(total)[:, None] + edges[None, :-1]
+    end = np.arange(total)[:, None] + edges[None, 1:]
+    if isinstance(signal, tuple):
+        amplitude, omega = signal
+        width = end - start
+        mean = amplitude * (np.cos(omega * start) - np.cos(omega * end)) / (omega * width)
+        middle = amplitude * np.sin(omega * (start + end) / 2.0)
+    else:
+        mean = np.full(start.shape, float(signal))
+        middle = mean
+    gain = setup.input_gain * switch_gain(middle, setup.ron)
+    return (gain * (mean + offset1 + noise1[:, None])).ravel().tolist()
+
+
+def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_SEED,
+             offset1=None, forced=None):
+    """Run the loop from empty integrators and return its bits, OTA peaks and edge samples.
+
+    States, in volts and normalised to the model's signs: q1 the voltage on C1, y1 OTA1's
+    differential output, z the current-weighted voltage of stage 2's input line, w the
+    voltage on C2, y2 OTA2's differential output. Each OTA's virtual ground is e(y),
+    from its gain table. With forced (levels of +/-1, one a clock), the DAC follows
+    them instead of the comparator.
+    """
+    p = setup.parameters
+    total = settle + clocks
+    rng = np.random.default_rng(seed)
+    scale = 1.0 if noise else 0.0
+    noise1 = scale * noise_sequence(p["noise1_white_nv"], p["noise1_flicker_nv"], total, rng)
+    noise2 = scale * noise_sequence(p["noise2_white_nv"], p["noise2_flicker_nv"], total, rng)
+    offset1 = setup.offset1 if offset1 is None else offset1
+    drive = _drive(setup, signal, offset1, noise1, total)
+
+    # Stage 2 sees OTA1's output plus its own offset and noise. The model's y1 is
+    # minus the physical OTA1 output (X1P - X1N), so both enter with a minus sign.
+    stage2_extra = (-(setup.offset2 + noise2)).tolist()
+
+    error1 = _error_function(setup.gains1)
+    error2 = _error_function(setup.gains2)
+
+    # per-segment constants: before and after the DAC's change
+    before, after, edges = setup.edges()
+    segments = []
+    for count, length in ((before, setup.delay), (after, 1.0 - setup.delay)):
+        h = length / count if count else 0.0
+        decay1, ramp1 = _lag_coefficients(setup.lag1, h)
+        decay_line, ramp_line = _lag_coefficients(setup.stage2_rate, h)
+        decay2, ramp2 = _lag_coefficients(setup.lag2, h)
+        segments.append((count, h / setup.tau1, h / (2.0 * setup.tau2), decay1, ramp1,
+                         decay_line, ramp_line, decay2, ramp2))
+
+    leak1 = 1.0 + setup.input_gain
+    dac2 = DAC2_RATIO
+    zero = ZERO_RATIO
+    charge = setup.bit_charge / setup.tau1
+    comparator_offset = setup.comparator_offset
+    late = setup.late
+    forced_levels = None if forced is None else [float(f) for f in forced]
+
+    q1 = y1 = z = w = y2 = 0.0
+    v = -loop.VREF
+    pending = -loop.VREF
+    bits = np.empty(clocks, dtype=np.int8)
+    sampled = np.empty(total) if forced is not None else None
+    peak1 = peak2 = 0.0
+    index = 0
+
+    for n in range(total):
+        # decide at the clock edge
+        if forced_levels is not None:
+            sampled[n] = y2
+            decided = forced_levels[n] * loop.VREF
+        else:
+            # y2 is X2P - X2N, and the offset adds to it as offset1 signs its own
+            decided = loop.VREF if y2 + comparator_offset >= 0.0 else -loop.VREF
+        if late:
+            new, pending = pending, decided
+        else:
+            new = decided
+        if n >= settle:
+            bits[n - settle] = 1 if new > 0.0 else 0
+        tracking = n >= settle
+        extra = stage2_extra[n]
+
+        for segment, (count, step1, step2, decay1, ramp1, decay_line, ramp_line, decay2,
+                      ramp2) in enumerate(segments):
+            if segment == 1:
+                # DAC moves, losing its fixed charge if the bit changed
+                if new != v:
+                    q1 -= charge
+                v = new
+            for _ in range(count):
+                u = drive[index]
+                index += 1
+
+                # stage 1, predicted then corrected with the virtual ground at the end
+                s1 = error1(y1)
+                start = q1 - s1
+                q1_next = q1 + step1 * (u - v - leak1 * s1)
+                end = q1_next - s1
+                s1_end = error1(end - (end - start) * ramp1 + (y1 - start) * decay1)
+                q1_next = q1 + step1 * (u - v - leak1 * 0.5 * (s1 + s1_end))
+                end = q1_next - s1_end
+                y1_next = end - (end - start) * ramp1 + (y1 - start) * decay1
+
+                # stage-2 input line
+                start = y1 + extra
+                end = y1_next + extra
+                z_next = end - (end - start) * ramp_line + (z - start) * decay_line
+
+                # stage 2 with the direct path, predicted then corrected
+                s2 = error2(y2)
+                current = z - s2 - dac2 * (v + s2)
+                start = w + zero * current - s2
+                current_next = z_next - s2 - dac2 * (v + s2)
+                end = w + step2 * (current + current_next) + zero * current_next - s2
+                s2_end = error2(end - (end - start) * ramp2 + (y2 - start) * decay2)
+                current_next = z_next - s2_end - dac2 * (v + s2_end)
+                w_next = w + step2 * (current + current_next)
+                end = w_next + zero * current_next - s2_end
+                y2 = end - (end - start) * ramp2 + (y2 - start) * decay2
+
+                q1, y1, z, w = q1_next, y1_next, z_next, w_next
+                if tracking:
+                    if abs(y1) > peak1:
+                        peak1 = abs(y1)
+                    if abs(y2) > peak2:
+                        peak2 = abs(y2)
+
+    if not all(math.isfinite(x) for x in (q1, y1, z, w, y2)):
+        raise ModelError("the loop's states left the finite range")
+    return {"bits": bits, "peak1": peak1, "peak2": peak2, "sampled": sampled,
+            "state": (q1, y1, z, w, y2)}
+
+
+# figures
+
+def harmonic_dbc(levels, signal_bin, order):
+    """Power of one harmonic against the tone, Hann window, three bins each."""
+    x = np.asarray(levels, dtype=float)
+    count = x.size
+    harmonic = order * signal_bin
+    if harmonic + 1 > int(np.floor(loop.BANDWIDTH * count / loop.FS)):
+        raise ModelError(f"harmonic {order} at bin {harmonic} lies outside the band")
+    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    tone = power[signal_bin - 1: signal_bin + 2].sum()
+    return float(10.0 * np.log10(power[harmonic - 1: harmonic + 2].sum() / tone))
+
+
+def sndr(parameters, amplitude=loop.AMPLITUDE, clocks=SNDR_CLOCKS, noise=True,
+         seed=SNDR_NOISE_SEED, substeps=SUBSTEPS):
+    """SNDR, HD2, HD3 and OTA peaks of a coherent sine over the 40 kHz band."""
+    setup = LoopSetup(parameters, substeps=substeps)
+    signal_bin = loop.coherent_bin(clocks)
+    omega = 2.0 * math.pi * signal_bin / clocks
+    run = simulate(setup, (amplitude, omega), clocks, noise=noise, seed=seed)
+    levels = 2.0 * run["bits"] - 1.0
+    return {
+        "sndr_db": float(loop.sqnr_db(levels, signal_bin)),
+        "hd2_dbc": harmonic_dbc(levels, signal_bin, 2),
+        "hd3_dbc": harmonic_dbc(levels, signal_bin, 3),
+        "ota1_peak_v": run["peak1"],
+        "ota2_peak_v": run["peak2"],
+    }
+
+
+def dc_error_mv(parameters, vin=DC_INPUT, clocks=DC_CLOCKS, noise=True, seed=DC_NOISE_SEED,
+                substeps=SUBSTEPS):
+    """Signed DC error, (2 x density - 1) x VREF - vin, in mV."""
+    setup = LoopSetup(parameters, substeps=substeps)
+    run = simulate(setup, float(vin), clocks, noise=noise, seed=seed)
+    density = float(np.mean(run["bits"]))
+    return (2.0 * density - 1.0) * loop.VREF * 1e3 - float(vin) * 1e3
+
+
+def test_mode_bits(parameters, offset_mv, clocks, seed=TEST_MODE_NOISE_SEED, noise=True):
+    """Bits from the first clock of test mode, input shorted, offset_mv as stage 1's offset."""
+    setup = LoopSetup(parameters)
+    if not math.isfinite(float(offset_mv)):
+        raise ModelError(f"test-mode offset is not finite: {offset_mv!r}")
+    run = simulate(setup, 0.0, int(clocks), settle=0, noise=noise, seed=seed,
+                   offset1=float(offset_mv) * 1e-3)
+    return run["bits"].astype(int)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Molvex loop model at one corner's parameters")
+    parser.add_argument("parameter_file")
+    parser.add_argument("--transistor-error-mv", type=float, default=None)
+    parser.add_argument("--no-noise", action="store_true")
+    args = parser.parse_args(argv)
+    noise = not args.no_noise
+
+    try:
+        parameters = check_parameters(read_parameters(args.parameter_file))
+        transistor = args.transistor_error_mv
+        if transistor is not None and not math.isfinite(transistor):
+            raise ModelError(f"--transistor-error-mv is not finite: {transistor}")
+        for name, value in parameters.items():
+            print(f"{name} = {value:.6g}")
+
+        # sine run
+        started = time.time()
+        print(f"model: sine at -6 dBFS, {SNDR_CLOCKS} clocks, noise {'on' if noise else 'off'}",
+              file=sys.stderr)
+        figures = sndr(parameters, noise=noise)
+        print(f"model: sine run took {time.time() - started:.1f} s", file=sys.stderr)
+
+        # DC run
+        started = time.time()
+        print(f"model: DC at {DC_INPUT} V, {DC_CLOCKS} clocks", file=sys.stderr)
+        figures["model_error_mv"] = dc_error_mv(parameters, noise=noise)
+        print(f"model: DC run took {time.time() - started:.1f} s", file=sys.stderr)
+        if transistor is not None:
+            figures["density_difference_mv"] = density_difference_mv(figures["model_error_mv"],
+                                                                      transistor)
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,405 @@
+# Loop error and noise model tests
+
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import model
+
+COUNT_MV = 2.0 * loop.VREF * 1e3 / model.DC_CLOCKS
+SIGNAL_BIN = loop.coherent_bin(model.SNDR_CLOCKS)
+
+
+def with_values(**values):
+    parameters = model.ideal_parameters()
+    for name in values:
+        assert name in parameters, name
+    parameters.update(values)
+    return parameters
+
+
+def flat_gains(ota, decibels):
+    return {f"ota{ota}_gain_db_{model._suffix(v)}": decibels for v in model.GAIN_OUTPUTS}
+
+
+def corner_parameters(**values):
+    """A slow-OTA, low-RC set of test values in the range the block benches print."""
+    parameters = model.ideal_parameters()
+    for volts, gain in zip(model.GAIN_OUTPUTS, (72.0, 71.0, 69.0, 65.0, 58.0, 48.0, 35.0)):
+        parameters[f"ota1_gain_db_{model._suffix(volts)}"] = gain
+        parameters[f"ota2_gain_db_{model._suffix(volts)}"] = gain - 4.0
+    parameters.update(ota1_crossover_mhz=15.6, ota2_crossover_mhz=36.1, ota1_offset_mv=0.8,
+                      ota2_offset_mv=-2.0, noise1_white_nv=70.0, noise1_flicker_nv=150.0,
+                      noise2_white_nv=300.0, noise2_flicker_nv=800.0,
+                      rc1_ns=0.72 * loop.TAU1 * model.PERIOD_NS,
+                      rc2_ns=0.72 * loop.TAU2 * model.PERIOD_NS, ratio_error_pct=0.42,
+                      switch_ron_ohm_0p2=6.0, switch_ron_ohm_0p4=7.0, switch_ron_ohm_0p6=9.0,
+                      comparator_delay_ns=3.0, comparator_offset_mv=1.5, retiming_delay_ns=6.74,
+                      stage2_delay_ns=0.3, bit_change_mv=0.0055)
+    parameters.update(values)
+    return parameters
+
+
+def noise_bin_frequencies(count=model.SNDR_CLOCKS, signal_bin=SIGNAL_BIN):
+    """Frequencies of the bins that loop.sqnr_db counts as noise."""
+    edge = int(np.floor(loop.BANDWIDTH * count / loop.FS))
+    bins = np.arange(edge + 1)
+    keep = (bins >= 2) & (np.abs(bins - signal_bin) > 1)
+    return bins[keep] * loop.FS / count
+
+
+# ideal loop
+
+def test_ideal_parameters_reproduce_loop_sqnr():
+    lagged = loop.simulate_lagged(loop.TAU1, loop.TAU2, model.DAC2_RATIO, model.ZERO_RATIO,
+                                  loop.NOMINAL_DELAY, clocks=model.SNDR_CLOCKS,
+                                  signal_bin=SIGNAL_BIN)
+    expected = float(loop.sqnr_db(lagged["bits"], SIGNAL_BIN)[0])
+    figures = model.sndr(model.ideal_parameters(), noise=False)
+    print(f"\nmodel {figures['sndr_db']:.2f} dB, loop.simulate_lagged {expected:.2f} dB")
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["ota1_peak_v"] == pytest.approx(float(lagged["peak1"][0]), rel=0.05)
+    assert figures["ota2_peak_v"] == pytest.approx(float(lagged["peak2"][0]), rel=0.05)
+
+
+@pytest.mark.parametrize("rho", [0.72, 1.34])
+def test_forced_response_matches_loop_filter(rho):
+    # the same DAC levels through both models give the same comparator input
+    rng = np.random.default_rng(11)
+    forced = np.where(rng.random(300) < 0.5, 1.0, -1.0)
+    parameters = with_values(rc1_ns=rho * loop.TAU1 * model.PERIOD_NS,
+                             rc2_ns=rho * loop.TAU2 * model.PERIOD_NS)
+    omega = 2.0 * math.pi * 3 / 200
+    run = model.simulate(model.LoopSetup(parameters), (0.4, omega), 200, settle=100,
+                         noise=False, forced=forced)
+    reference = loop.simulate(loop.TAU1, loop.TAU2, model.DAC2_RATIO, model.ZERO_RATIO,
+                              loop.NOMINAL_DELAY, rho=rho, clocks=200, settle=100,
+                              signal_bin=3, forced=forced)["sampled"][0]
+
+    # OTA2's lag starts empty, so the first edge is skipped. Random levels let the
+    # ideal integrators wander far, so the difference is taken against the swing.
+    worst = np.max(np.abs(run["sampled"][1:] - reference[1:])) / np.max(np.abs(reference))
+    print(f"\nrho {rho}: largest difference {worst:.2e} of the swing")
+    assert worst < 1e-6
+
+
+def test_step_halving_moves_loop_response_little():
+    # forced with the loop's own bits, so the states stay in their working range
+    parameters = corner_parameters()
+    omega = 2.0 * math.pi * SIGNAL_BIN / model.SNDR_CLOCKS
+    own = model.simulate(model.LoopSetup(parameters), (0.4, omega), 2000, settle=0, noise=False)
+    forced = 2.0 * own["bits"] - 1.0
+    sampled = {}
+    for substeps in (model.SUBSTEPS, 2 * model.SUBSTEPS, 8 * model.SUBSTEPS):
+        setup = model.LoopSetup(parameters, substeps=substeps)
+        sampled[substeps] = model.simulate(setup, (0.4, omega), 2000, settle=0, noise=False,
+                                           forced=forced)["sampled"]
+    reference = sampled[8 * model.SUBSTEPS]
+    coarse = np.max(np.abs(sampled[model.SUBSTEPS] - reference))
+    fine = np.max(np.abs(sampled[2 * model.SUBSTEPS] - reference))
+    print(f"\nlargest comparator-input error: {coarse:.2e} V at {model.SUBSTEPS} substeps, "
+          f"{fine:.2e} V at {2 * model.SUBSTEPS}, swing {np.std(reference):.3f} V rms")
+    assert coarse < 5e-4
+    assert fine < coarse / 2.5
+
+
+def test_step_halving_moves_sndr_under_0p2_db():
+    # Noise well above the quantisation floor keeps the loop's chaotic
+    # record-to-record spread (about 0.5 dB without noise) out of the comparison.
+    parameters = corner_parameters(noise1_white_nv=300.0)
+    coarse = model.sndr(parameters, substeps=model.SUBSTEPS)
+    fine = model.sndr(parameters, substeps=2 * model.SUBSTEPS)
+    print(f"\n{model.SUBSTEPS} substeps {coarse['sndr_db']:.3f} dB, "
+          f"{2 * model.SUBSTEPS} substeps {fine['sndr_db']:.3f} dB")
+    assert abs(fine["sndr_db"] - coarse["sndr_db"]) < 0.2
+    assert abs(fine["hd3_dbc"] - coarse["hd3_dbc"]) < 3.0
+
+
+# DC errors
+
+@pytest.mark.parametrize("gain_db", [60.0, 20.0])
+def test_flat_gain_moves_dc_error_as_leaky_integrator(gain_db):
+    # Stage 1 leaks (1 + Rdac1/Rin) x1 / A = 2 x1 / A, and stage 2's balance holds
+    # x1 at R2/Rdac2 times the DAC mean, so the DAC mean is vin / (1 + 2 (R2/Rdac2) / A).
+    gain = 10.0 ** (gain_db / 20.0)
+    vin = model.DC_INPUT
+    expected = (vin / (1.0 + 2.0 * model.DAC2_RATIO / gain) - vin) * 1e3
+    value = model.dc_error_mv(with_values(**flat_gains(1, gain_db)), noise=False)
+    print(f"\nOTA1 at {gain_db} dB: {value:.4f} mV, expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -1.5])
+def test_ota1_offset_moves_dc_error_by_itself(offset_mv):
+    value = model.dc_error_mv(with_values(ota1_offset_mv=offset_mv), noise=False)
+    print(f"\noffset {offset_mv} mV: DC error {value:.4f} mV, one count {COUNT_MV:.4f} mV")
+    assert value == pytest.approx(offset_mv, abs=COUNT_MV)
+
+
+def test_ratio_error_scales_input():
+    value = model.dc_error_mv(with_values(ratio_error_pct=1.0), noise=False)
+    expected = (model.DC_INPUT / 1.01 - model.DC_INPUT) * 1e3
+    print(f"\nratio error 1 %: {value:.4f} mV, expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
+
+
+def test_bit_change_charge_acts_as_extra_feedback():
+    # every change adds bit_change_mv x T of DAC charge, so the DAC mean falls by
+    # that much times the rate of changes
+    charge_mv = 0.5
+    parameters = with_values(bit_change_mv=charge_mv)
+    setup = model.LoopSetup(parameters)
+    run = model.simulate(setup, model.DC_INPUT, model.DC_CLOCKS, noise=False)
+    rate = float(np.mean(np.diff(run["bits"]) != 0))
+    value = (2.0 * np.mean(run["bits"]) - 1.0) * loop.VREF * 1e3 - model.DC_INPUT * 1e3
+    print(f"\n{charge_mv} mV a change, {rate:.3f} changes a clock: {value:.4f} mV")
+    assert value == pytest.approx(-charge_mv * rate, abs=2.0 * COUNT_MV)
+
+
+def test_test_mode_counts_offset():
+    # 1 mV moves a 4096-clock count by 2.56
+    bits = model.test_mode_bits(model.ideal_parameters(), 4.5, 64 + 4096)
+    count = int(bits[64:].sum())
+    expected = 2048 + 4.5e-3 / (2 * loop.VREF) * 4096
+    print(f"\ntest mode at +4.5 mV: {count} ones, expected {expected:.1f}")
+    assert set(np.unique(bits)) <= {0, 1}
+    assert bits.size == 64 + 4096
+    assert abs(count - expected) <= 3
+    negative = int(model.test_mode_bits(model.ideal_parameters(), -4.5, 64 + 4096)[64:].sum())
+    assert abs(negative - (4096 - expected)) <= 3
+
+
+# noise
+
+def sine_plus(sequence):
+    n = np.arange(model.SNDR_CLOCKS)
+    return loop.AMPLITUDE * np.sin(2 * np.pi * SIGNAL_BIN * n / model.SNDR_CLOCKS) + sequence
+
+
+def test_white_noise_gives_band_integral_snr():
+    density_nv = 2000.0
+    noisy = model.sndr(with_values(noise1_white_nv=density_nv))
+
+    # from the density's integral over the counted bins
+    signal_power = loop.AMPLITUDE**2 / 2.0
+    frequencies = noise_bin_frequencies()
+    thermal = (density_nv * 1e-9) ** 2 * frequencies.size * loop.FS / model.SNDR_CLOCKS
+    expected = 10.0 * math.log10(signal_power / thermal)
+
+    # from the drawn sequence itself, free of its own spread
+    rng = np.random.default_rng(model.SNDR_NOISE_SEED)
+    drawn = model.noise_sequence(density_nv, 0.0, model.SETTLE + model.SNDR_CLOCKS, rng)
+    realised = float(loop.sqnr_db(sine_plus(drawn[model.SETTLE:]), SIGNAL_BIN))
+    print(f"\n{density_nv} nV/rtHz: {noisy['sndr_db']:.2f} dB, band integral {expected:.2f} dB, "
+          f"drawn sequence {realised:.2f} dB")
+    assert noisy["sndr_db"] == pytest.approx(expected, abs=0.75)
+    assert noisy["sndr_db"] == pytest.approx(realised, abs=0.1)
+
+
+def test_stage2_noise_is_shaped_by_stage1():
+    # referred to the input, stage 2's noise rises as 2 pi f rc1
+    density_nv = 20000.0
+    noisy = model.sndr(with_values(noise2_white_nv=density_nv))
+    frequencies = noise_bin_frequencies()
+    rc1 = loop.TAU1 / loop.FS
+    thermal = ((density_nv * 1e-9) ** 2 * np.sum((2.0 * math.pi * frequencies * rc1) ** 2)
+               * loop.FS / model.SNDR_CLOCKS)
+    expected = 10.0 * math.log10(loop.AMPLITUDE**2 / 2.0 / thermal)
+
+    # the drawn sequence, differenced once a clock and scaled by tau1
+    rng = np.random.default_rng(model.SNDR_NOISE_SEED)
+    total = model.SETTLE + model.SNDR_CLOCKS
+    model.noise_sequence(0.0, 0.0, total, rng)
+    drawn = model.noise_sequence(density_nv, 0.0, total, rng)
+    referred = loop.TAU1 * np.diff(drawn)[model.SETTLE - 1:]
+    realised = float(loop.sqnr_db(sine_plus(referred), SIGNAL_BIN))
+    print(f"\nstage 2 at {density_nv} nV/rtHz: {noisy['sndr_db']:.2f} dB, "
+          f"band integral {expected:.2f} dB, drawn sequence {realised:.2f} dB")
+    assert noisy["sndr_db"] == pytest.approx(expected, abs=1.5)
+    assert noisy["sndr_db"] == pytest.approx(realised, abs=0.1)
+
+
+def test_noise_sequence_densities():
+    count = 2**18
+    rng = np.random.default_rng(5)
+    white = model.noise_sequence(100.0, 0.0, count, rng)
+    white_density = np.std(white) / math.sqrt(loop.FS / 2.0) * 1e9
+    flicker = model.noise_sequence(0.0, 100.0, count, rng)
+    power = 2.0 * np.abs(np.fft.rfft(flicker)) ** 2 / (loop.FS * count)
+    frequency = np.fft.rfftfreq(count, 1.0 / loop.FS)
+    band = (frequency >= 200.0) & (frequency < 20e3)
+    measured = np.sum(power[band]) * loop.FS / count
+    expected = (100e-9) ** 2 * 1e3 * math.log(frequency[band][-1] / frequency[band][0])
+    print(f"\nwhite {white_density:.2f} nV/rtHz, 1/f power 200 Hz to 20 kHz "
+          f"{measured / expected:.3f} of expected")
+    assert white_density == pytest.approx(100.0, rel=0.02)
+    assert measured / expected == pytest.approx(1.0, rel=0.25)
+
+
+def test_noise_is_seeded():
+    parameters = corner_parameters()
+    first = model.test_mode_bits(parameters, 1.0, 2000, seed=7)
+    again = model.test_mode_bits(parameters, 1.0, 2000, seed=7)
+    other = model.test_mode_bits(parameters, 1.0, 2000, seed=8)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+# loop elements
+
+def test_gain_table_integral():
+    # 1/A rises from 60 dB to 40 dB over the first 0.2 V, then stays
+    gains = [60.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0]
+    grid, error, _ = model.gain_error_table(gains)
+    first = (10.0 ** (-2.0) - 10.0 ** (-3.0)) / (5.0 * math.log(10.0))
+    at_half = first + 0.3 * 10.0 ** (-2.0)
+    index = int(round(0.5 / model.ERROR_TABLE_STEP))
+    print(f"\ne(0.2) {error[200]:.6e} expected {first:.6e}, e(0.5) {error[index]:.6e}")
+    assert error[200] == pytest.approx(first, rel=1e-4)
+    assert error[index] == pytest.approx(at_half, rel=1e-4)
+    function = model._error_function(gains)
+    assert function(-0.5) == pytest.approx(-at_half, rel=1e-4)
+    assert function(0.5) == pytest.approx(at_half, rel=1e-4)
+
+
+def test_switch_ron_gives_hd3():
+    # Ron 10, 10, 210 ohm: u g(u) = u + k3 u^3 with k3 = b^2/(4 R^2) - c/(4 R)
+    ron = (10.0, 10.0, 210.0)
+    slope, curvature = 200.0 / 0.4, 200.0 / 0.08
+    path = model.INPUT_PATH_OHM
+    k3 = slope**2 / (4.0 * path**2) - curvature / (4.0 * path)
+    expected = 20.0 * math.log10(abs(k3) * loop.AMPLITUDE**2 / 4.0)
+    parameters = with_values(switch_ron_ohm_0p2=ron[0], switch_ron_ohm_0p4=ron[1],
+                             switch_ron_ohm_0p6=ron[2])
+    figures = model.sndr(parameters, noise=False)
+    print(f"\nHD3 {figures['hd3_dbc']:.2f} dBc, expected {expected:.2f} dBc")
+    assert figures["hd3_dbc"] == pytest.approx(expected, abs=0.5)
+    assert float(model.switch_gain(0.0, ron)) == pytest.approx(1.0)
+
+
+def test_harmonic_dbc_reads_known_level():
+    n = np.arange(model.SNDR_CLOCKS)
+    tone = np.sin(2 * np.pi * SIGNAL_BIN * n / model.SNDR_CLOCKS)
+    second = 10 ** (-70 / 20) * np.sin(2 * np.pi * 2 * SIGNAL_BIN * n / model.SNDR_CLOCKS + 0.4)
+    assert model.harmonic_dbc(tone + second, SIGNAL_BIN, 2) == pytest.approx(-70.0, abs=0.01)
+    assert model.harmonic_dbc(tone + second, SIGNAL_BIN, 3) < -200.0
+
+
+def test_comparator_slower_than_retiming_adds_a_clock():
+    # faster than the retiming delay it changes nothing, slower it costs a clock
+    ideal = model.ideal_parameters()
+    reference = model.sndr(ideal, noise=False, clocks=2**14)
+    fast = model.sndr(with_values(comparator_delay_ns=9.0), noise=False, clocks=2**14)
+    slow = model.sndr(with_values(comparator_delay_ns=10.5), noise=False, clocks=2**14)
+    print(f"\nSNDR {reference['sndr_db']:.1f} dB, comparator at 9 ns {fast['sndr_db']:.1f} dB, "
+          f"at 10.5 ns {slow['sndr_db']:.1f} dB")
+    assert fast == reference
+    assert slow["sndr_db"] < reference["sndr_db"] - 20.0
+
+
+def test_density_difference_is_a_magnitude_in_both_orders():
+    assert model.density_difference_mv(1.5, -2.0) == pytest.approx(3.5)
+    assert model.density_difference_mv(-2.0, 1.5) == pytest.approx(3.5)
+    with pytest.raises(model.ModelError):
+        model.density_difference_mv(float("nan"), 1.0)
+
+
+# parameters
+
+def write_parameters(path, values, skip=(), replace=None):
+    lines = ["model bench at tt", ""]
+    for name, value in values.items():
+        if name in skip:
+            continue
+        text = replace.get(name, repr(value)) if replace else repr(value)
+        lines.append(f"{name} = {text}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_parameter_file_round_trip(tmp_path):
+    values = corner_parameters()
+    path = write_parameters(tmp_path / "parameters.txt", values)
+    read = model.check_parameters(model.read_parameters(path))
+    assert list(read) == list(model.PARAMETERS)
+    assert read == pytest.approx(values)
+
+
+@pytest.mark.parametrize("name", ["ota1_gain_db_0p0", "ota2_gain_db_1p2", "rc2_ns",
+                                  "switch_ron_ohm_0p6", "bit_change_mv"])
+def test_missing_parameter_is_named(tmp_path, name):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(), skip=(name,))
+    with pytest.raises(model.ModelError, match=name):
+        model.check_parameters(model.read_parameters(path))
+
+
+@pytest.mark.parametrize("text", ["abc", "nan", "NaN", "inf", "", "1.2.3", "12 mV"])
+def test_garbled_parameter_is_named(tmp_path, text):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(),
+                            replace={"ota1_offset_mv": text})
+    with pytest.raises(model.ModelError, match="ota1_offset_mv"):
+        model.check_parameters(model.read_parameters(path))
+
+
+@pytest.mark.parametrize("name, value", [("ota1_crossover_mhz", 0.0), ("rc1_ns", -1.0),
+                                         ("noise2_white_nv", -5.0), ("stage2_delay_ns", -0.1),
+                                         ("retiming_delay_ns", 100.0),
+                                         ("ota2_gain_db_1p0", 3.0)])
+def test_out_of_range_parameter_is_named(name, value):
+    with pytest.raises(model.ModelError, match=name):
+        model.check_parameters(corner_parameters(**{name: value}))
+
+
+def test_nan_in_mapping_is_named():
+    with pytest.raises(model.ModelError, match="comparator_offset_mv"):
+        model.check_parameters(corner_parameters(comparator_offset_mv=float("nan")))
+    with pytest.raises(model.ModelError, match="rc1_ns"):
+        model.check_parameters(corner_parameters(rc1_ns=True))
+
+
+def test_conflicting_duplicate_is_named(tmp_path):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
+    with open(path, "a") as handle:
+        handle.write("rc1_ns = 400.0\n")
+    with pytest.raises(model.ModelError, match="rc1_ns"):
+        model.read_parameters(path)
+
+
+def test_missing_file_fails():
+    with pytest.raises(model.ModelError, match="no_such_file"):
+        model.read_parameters("no_such_file.txt")
+
+
+def test_parameter_table_is_complete():
+    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 3 + 5
+    for name, (unit, meaning) in model.PARAMETERS.items():
+        assert unit and meaning, name
+
+
+def test_main_fails_with_the_missing_name(tmp_path, capsys):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(),
+                            skip=("noise1_flicker_nv",))
+    assert model.main([str(path)]) != 0
+    assert "noise1_flicker_nv" in capsys.readouterr().err
+    assert model.main([str(tmp_path / "absent.txt")]) != 0
+    path = write_parameters(tmp_path / "good.txt", corner_parameters())
+    assert model.main([str(path), "--transistor-error-mv", "nan"]) != 0
+
+
+def test_main_prints_parameters_and_figures(tmp_path, capsys):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
+    assert model.main([str(path), "--transistor-error-mv", "1.0"]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = (part.strip() for part in line.split("="))
+        printed[name] = float(value)
+    for name in list(model.PARAMETERS) + ["sndr_db", "hd2_dbc", "hd3_dbc", "ota1_peak_v",
+                                          "ota2_peak_v", "model_error_mv",
+                                          "density_difference_mv"]:
+        assert name in printed, name
+    print(f"\nsndr_db {printed['sndr_db']:.2f}, model_error_mv {printed['model_error_mv']:.3f}")
+    assert printed["density_difference_mv"] == pytest.approx(
+        abs(printed["model_error_mv"] - 1.0), abs=1e-5)
+    assert 75.0 < printed["sndr_db"] < 90.0
