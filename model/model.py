@@ -33,9 +33,9 @@ INPUT_PATH_OHM = 46542.0
 GAIN_OUTPUTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 RON_INPUTS = (0.2, 0.4, 0.6)
 
-# The virtual-ground error is taken at the start of each substep, which stays
-# stable only while every incremental gain is well above one. Beyond the table
-# the gain is extrapolated no lower than this.
+# Each substep takes the virtual-ground error explicitly, which stays stable only
+# while every incremental gain is well above one. Beyond the table the gain is
+# extrapolated no lower than this, so the model does not clip hard there.
 GAIN_FLOOR_DB = 6.0
 ERROR_TABLE_STEP = 1e-3
 ERROR_TABLE_SPAN = 4.0
@@ -136,7 +136,7 @@ def check_parameters(mapping):
             raise ModelError(f"parameter {name} is not finite: {raw!r}")
         values[name] = value
 
-    # physical ranges
+    # check physical ranges
     for name, value in values.items():
         if "_gain_db_" in name and value < GAIN_FLOOR_DB:
             raise ModelError(f"parameter {name} is {value} dB, under the model's "
@@ -350,7 +350,7 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
     error1 = _error_function(setup.gains1)
     error2 = _error_function(setup.gains2)
 
-    # per-segment constants: before and after the DAC's change
+    # precompute each segment's constants, before and after the DAC's change
     before, after, edges = setup.edges()
     segments = []
     for count, length in ((before, setup.delay), (after, 1.0 - setup.delay)):
@@ -397,7 +397,7 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
         for segment, (count, step1, step2, decay1, ramp1, decay_line, ramp_line, decay2,
                       ramp2) in enumerate(segments):
             if segment == 1:
-                # DAC moves, losing its fixed charge if the bit changed
+                # move the DAC, losing its fixed charge if the bit changed
                 if new != v:
                     q1 -= charge
                 v = new
@@ -405,7 +405,7 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
                 u = drive[index]
                 index += 1
 
-                # stage 1, predicted then corrected with the virtual ground at the end
+                # integrate stage 1, predicted then corrected with the end's virtual ground
                 s1 = error1(y1)
                 start = q1 - s1
                 q1_next = q1 + step1 * (u - v - leak1 * s1)
@@ -415,12 +415,12 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
                 end = q1_next - s1_end
                 y1_next = end - (end - start) * ramp1 + (y1 - start) * decay1
 
-                # stage-2 input line
+                # pass OTA1's output down stage 2's input line
                 start = y1 + extra
                 end = y1_next + extra
                 z_next = end - (end - start) * ramp_line + (z - start) * decay_line
 
-                # stage 2 with the direct path, predicted then corrected
+                # integrate stage 2 with its direct path, predicted then corrected
                 s2 = error2(y2)
                 current = z - s2 - dac2 * (v + s2)
                 start = w + zero * current - s2
@@ -512,14 +512,14 @@ def main(argv):
         for name, value in parameters.items():
             print(f"{name} = {value:.6g}")
 
-        # sine run
+        # run the sine
         started = time.time()
         print(f"model: sine at -6 dBFS, {SNDR_CLOCKS} clocks, noise {'on' if noise else 'off'}",
               file=sys.stderr)
         figures = sndr(parameters, noise=noise)
         print(f"model: sine run took {time.time() - started:.1f} s", file=sys.stderr)
 
-        # DC run
+        # run the DC input
         started = time.time()
         print(f"model: DC at {DC_INPUT} V, {DC_CLOCKS} clocks", file=sys.stderr)
         figures["model_error_mv"] = dc_error_mv(parameters, noise=noise)

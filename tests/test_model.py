@@ -66,7 +66,7 @@ def test_ideal_parameters_reproduce_loop_sqnr():
 
 @pytest.mark.parametrize("rho", [0.72, 1.34])
 def test_forced_response_matches_loop_filter(rho):
-    # the same DAC levels through both models give the same comparator input
+    # drive both models with the same DAC levels and compare the comparator input
     rng = np.random.default_rng(11)
     forced = np.where(rng.random(300) < 0.5, 1.0, -1.0)
     parameters = with_values(rc1_ns=rho * loop.TAU1 * model.PERIOD_NS,
@@ -85,8 +85,32 @@ def test_forced_response_matches_loop_filter(rho):
     assert worst < 1e-6
 
 
+@pytest.mark.parametrize("rho, spread, pair", [(0.72, 0.85, "fast"), (0.72, 1.15, "slow"),
+                                               (1.34, 1.15, "fast"), (1.34, 0.85, "slow")])
+def test_rc_and_delay_sweep_follows_lagged_loop(rho, spread, pair):
+    # take the corners of model/loop.py's grid (RC product, delay, OTA speeds)
+    clocks = 2**14
+    signal_bin = loop.coherent_bin(clocks)
+    delay = loop.NOMINAL_DELAY * rho * spread
+    crossover1, crossover2 = loop.OTA_CROSSOVERS[pair]
+    lagged = loop.simulate_lagged(loop.TAU1, loop.TAU2, model.DAC2_RATIO, model.ZERO_RATIO,
+                                  delay, rho=rho, crossover1=crossover1, crossover2=crossover2,
+                                  clocks=clocks, signal_bin=signal_bin)
+    expected = float(loop.sqnr_db(lagged["bits"], signal_bin)[0])
+    parameters = with_values(rc1_ns=rho * loop.TAU1 * model.PERIOD_NS,
+                             rc2_ns=rho * loop.TAU2 * model.PERIOD_NS,
+                             retiming_delay_ns=delay * model.PERIOD_NS,
+                             ota1_crossover_mhz=crossover1 / 1e6,
+                             ota2_crossover_mhz=crossover2 / 1e6)
+    figures = model.sndr(parameters, noise=False, clocks=clocks)
+    print(f"\nrho {rho}, delay {delay:.4f} T, {pair} OTAs: model {figures['sndr_db']:.2f} dB, "
+          f"lagged loop {expected:.2f} dB")
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["ota2_peak_v"] == pytest.approx(float(lagged["peak2"][0]), rel=0.05)
+
+
 def test_step_halving_moves_loop_response_little():
-    # forced with the loop's own bits, so the states stay in their working range
+    # force the loop's own bits, so the states stay in their working range
     parameters = corner_parameters()
     omega = 2.0 * math.pi * SIGNAL_BIN / model.SNDR_CLOCKS
     own = model.simulate(model.LoopSetup(parameters), (0.4, omega), 2000, settle=0, noise=False)
@@ -128,6 +152,20 @@ def test_flat_gain_moves_dc_error_as_leaky_integrator(gain_db):
     expected = (vin / (1.0 + 2.0 * model.DAC2_RATIO / gain) - vin) * 1e3
     value = model.dc_error_mv(with_values(**flat_gains(1, gain_db)), noise=False)
     print(f"\nOTA1 at {gain_db} dB: {value:.4f} mV, expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
+
+
+def test_ota2_offset_leaks_through_stage1_gain():
+    # Stage 2 balances at x1 = (R2/Rdac2) v + offset2, so with OTA1 at 20 dB the
+    # DAC mean is (vin - 2 offset2 / A) / (1 + 2 (R2/Rdac2) / A).
+    gain = 10.0
+    offset2 = 0.05
+    vin = model.DC_INPUT
+    expected = ((vin - 2.0 * offset2 / gain) / (1.0 + 2.0 * model.DAC2_RATIO / gain) - vin) * 1e3
+    value = model.dc_error_mv(with_values(ota2_offset_mv=offset2 * 1e3, **flat_gains(1, 20.0)),
+                              noise=False)
+    print(f"\nOTA2 offset {offset2 * 1e3} mV, OTA1 at 20 dB: {value:.4f} mV, "
+          f"expected {expected:.4f} mV")
     assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
 
 
@@ -182,13 +220,13 @@ def test_white_noise_gives_band_integral_snr():
     density_nv = 2000.0
     noisy = model.sndr(with_values(noise1_white_nv=density_nv))
 
-    # from the density's integral over the counted bins
+    # integrate the density over the counted bins
     signal_power = loop.AMPLITUDE**2 / 2.0
     frequencies = noise_bin_frequencies()
     thermal = (density_nv * 1e-9) ** 2 * frequencies.size * loop.FS / model.SNDR_CLOCKS
     expected = 10.0 * math.log10(signal_power / thermal)
 
-    # from the drawn sequence itself, free of its own spread
+    # measure the drawn sequence itself, free of its own spread
     rng = np.random.default_rng(model.SNDR_NOISE_SEED)
     drawn = model.noise_sequence(density_nv, 0.0, model.SETTLE + model.SNDR_CLOCKS, rng)
     realised = float(loop.sqnr_db(sine_plus(drawn[model.SETTLE:]), SIGNAL_BIN))
@@ -208,7 +246,7 @@ def test_stage2_noise_is_shaped_by_stage1():
                * loop.FS / model.SNDR_CLOCKS)
     expected = 10.0 * math.log10(loop.AMPLITUDE**2 / 2.0 / thermal)
 
-    # the drawn sequence, differenced once a clock and scaled by tau1
+    # difference the drawn sequence once a clock and scale it by tau1
     rng = np.random.default_rng(model.SNDR_NOISE_SEED)
     total = model.SETTLE + model.SNDR_CLOCKS
     model.noise_sequence(0.0, 0.0, total, rng)
