@@ -101,7 +101,11 @@ DAC2_RATIO, ZERO_RATIO = _design_ratios()
 # parameters
 
 def read_parameters(path):
-    """Return every `name = value` line of a file as name -> text."""
+    """Return every `name = value` line of a file as name -> text.
+
+    A model parameter given twice with two values is an error. Other names may repeat,
+    and the last value stands.
+    """
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
@@ -113,7 +117,7 @@ def read_parameters(path):
         if not match:
             continue
         name, value = match.groups()
-        if name in found and found[name] != value:
+        if name in PARAMETERS and name in found and found[name] != value:
             raise ModelError(f"parameter {name} is given twice ({found[name]} and {value})")
         found[name] = value
     return found

@@ -25,7 +25,7 @@ def flat_gains(ota, decibels):
 
 
 def corner_parameters(**values):
-    """A slow-OTA, low-RC set of test values in the range the block benches print."""
+    """Test values for a slow-OTA, low-RC loop with every error term switched on."""
     parameters = model.ideal_parameters()
     for volts, gain in zip(model.GAIN_OUTPUTS, (72.0, 71.0, 69.0, 65.0, 58.0, 48.0, 35.0)):
         parameters[f"ota1_gain_db_{model._suffix(volts)}"] = gain
@@ -107,6 +107,28 @@ def test_rc_and_delay_sweep_follows_lagged_loop(rho, spread, pair):
           f"lagged loop {expected:.2f} dB")
     assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
     assert figures["ota2_peak_v"] == pytest.approx(float(lagged["peak2"][0]), rel=0.05)
+
+
+def test_stage2_line_delay_acts_as_ota1_lag():
+    # With ideal gains OTA1's output feeds only stage 2, so a line delay d must act
+    # as OTA1's lag at a crossover of 1 / (2 pi d), which loop.simulate_lagged covers.
+    delay_ns = 3.0
+    rng = np.random.default_rng(3)
+    forced = np.where(rng.random(400) < 0.5, 1.0, -1.0)
+    omega = 2.0 * math.pi * 3 / 300
+    line = model.simulate(model.LoopSetup(with_values(stage2_delay_ns=delay_ns)), (0.4, omega),
+                          300, settle=100, noise=False, forced=forced)["sampled"]
+    crossover_mhz = 1e3 / (2.0 * math.pi * delay_ns)
+    lag = model.simulate(model.LoopSetup(with_values(ota1_crossover_mhz=crossover_mhz)),
+                         (0.4, omega), 300, settle=100, noise=False, forced=forced)["sampled"]
+    none = model.simulate(model.LoopSetup(model.ideal_parameters()), (0.4, omega), 300,
+                          settle=100, noise=False, forced=forced)["sampled"]
+    difference = np.max(np.abs(line - lag))
+    effect = np.max(np.abs(line - none))
+    print(f"\nline delay {delay_ns} ns against OTA1 at {crossover_mhz:.1f} MHz: {difference:.2e} V, "
+          f"the delay itself moves the comparator input by {effect:.2e} V")
+    assert difference < 1e-4 * effect
+    assert effect > 1e-3
 
 
 def test_step_halving_moves_loop_response_little():
@@ -194,6 +216,30 @@ def test_bit_change_charge_acts_as_extra_feedback():
     value = (2.0 * np.mean(run["bits"]) - 1.0) * loop.VREF * 1e3 - model.DC_INPUT * 1e3
     print(f"\n{charge_mv} mV a change, {rate:.3f} changes a clock: {value:.4f} mV")
     assert value == pytest.approx(-charge_mv * rate, abs=2.0 * COUNT_MV)
+
+
+def test_bit_change_charge_gives_hd2_of_change_rate():
+    # The change rate carries a second harmonic at -6 dBFS. Referred to the input,
+    # the charge is -bit_change_mv at each change, so HD2 follows the changes' own spectrum.
+    charge = -0.47e-3
+    setup = model.LoopSetup(with_values(bit_change_mv=charge * 1e3))
+    omega = 2.0 * math.pi * SIGNAL_BIN / model.SNDR_CLOCKS
+    bits = model.simulate(setup, (loop.AMPLITUDE, omega), model.SNDR_CLOCKS, noise=False)["bits"]
+    measured = model.harmonic_dbc(2.0 * bits - 1.0, SIGNAL_BIN, 2)
+
+    # compare the changes' second harmonic with the tone, Hann window, three bins each
+    changes = np.diff(np.concatenate([[bits[0]], bits])) != 0
+    n = np.arange(model.SNDR_CLOCKS)
+    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * n / model.SNDR_CLOCKS)
+    error = np.abs(np.fft.rfft(charge * changes * window)) ** 2
+    tone = np.abs(np.fft.rfft(loop.AMPLITUDE * np.sin(omega * n) * window)) ** 2
+    harmonic = 2 * SIGNAL_BIN
+    expected = 10.0 * math.log10(error[harmonic - 1: harmonic + 2].sum()
+                                 / tone[SIGNAL_BIN - 1: SIGNAL_BIN + 2].sum())
+    print(f"\n{charge * 1e3} mV a change: HD2 {measured:.2f} dBc, from the change rate "
+          f"{expected:.2f} dBc")
+    assert measured == pytest.approx(expected, abs=0.5)
+    assert measured > -80.0
 
 
 def test_test_mode_counts_offset():
@@ -403,6 +449,14 @@ def test_conflicting_duplicate_is_named(tmp_path):
         handle.write("rc1_ns = 400.0\n")
     with pytest.raises(model.ModelError, match="rc1_ns"):
         model.read_parameters(path)
+
+
+def test_other_names_may_repeat(tmp_path):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
+    with open(path, "a") as handle:
+        handle.write("supply_ma = 0.48\nsupply_ma = 0.52\nrc1_ns = %r\n" % corner_parameters()["rc1_ns"])
+    read = model.check_parameters(model.read_parameters(path))
+    assert read["rc1_ns"] == pytest.approx(corner_parameters()["rc1_ns"])
 
 
 def test_missing_file_fails():
