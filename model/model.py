@@ -332,11 +332,11 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
              offset1=None, forced=None):
     """Run the loop from empty integrators and return its bits, OTA peaks and edge samples.
 
-    States, in volts and normalised to the model's signs: q1 the voltage on C1, y1 OTA1's
-    differential output, z the current-weighted voltage of stage 2's input line, w the
-    voltage on C2, y2 OTA2's differential output. Each OTA's virtual ground is e(y),
-    from its gain table. With forced (levels of +/-1, one a clock), the DAC follows
-    them instead of the comparator.
+    States, in volts: q1 the voltage on C1, y1 OTA1's differential output with its sign
+    reversed (X1N - X1P), z the voltage that drives R2's current after the line's delay,
+    w the voltage on C2, y2 OTA2's differential output (X2P - X2N). Each OTA's virtual
+    ground is e(y), from its gain table. With forced (levels of +/-1, one a clock), the
+    DAC follows them instead of the comparator.
     """
     p = setup.parameters
     total = settle + clocks
@@ -355,7 +355,7 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
     error2 = _error_function(setup.gains2)
 
     # precompute each segment's constants, before and after the DAC's change
-    before, after, edges = setup.edges()
+    before, after, _ = setup.edges()
     segments = []
     for count, length in ((before, setup.delay), (after, 1.0 - setup.delay)):
         h = length / count if count else 0.0
