@@ -7,7 +7,7 @@ SCHEMATICS := $(BLOCKS:%=doc/schematics/%.png)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png test pytest signoff clean
+.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png logic selftest-cases test pytest signoff clean
 
 all: convert
 
@@ -81,12 +81,27 @@ extracted: layout
 layout-png:
 	$(PYTHON_EXE) layout/integrator1_png.py build/layout/integrator1.gds doc/integrator1_layout.png
 
+# compile the self-test logic for its Icarus testbench and for the co-simulation
+logic: build/logic/selftest_bench build/logic/selftest_cosim
+
+build/logic/selftest_bench: rtl/selftest.sv benches/selftest_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s selftest_tb -o $@ $^
+
+build/logic/selftest_cosim: rtl/selftest.sv benches/selftest_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s selftest_cosim -o $@ $^
+
+# rewrite the self-test bitstreams in tests/cases from the ideal loop
+selftest-cases:
+	$(PYTHON) model/selftest_cases.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them failed. Each run's
 # time is taken from its deck and log files, as signoff prints only each check's.
-signoff: netlists extracted
+signoff: netlists extracted logic
 	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml; do \
 		echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
 		name=$$(basename $$config .toml); echo "== run times of $$name (bench, point, seconds)"; \
@@ -96,7 +111,7 @@ signoff: netlists extracted
 			echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
 		done; done; exit $$status
 
-test: netlists pytest signoff
+test: netlists logic pytest signoff
 
 clean:
 	rm -rf build

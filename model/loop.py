@@ -412,5 +412,39 @@ def main(argv):
     return 0
 
 
+# DC input
+
+def simulate_dc(tau1, tau2, dac2_ratio, zero_ratio, delay, level, clocks, rho=1.0):
+    """Bits (1 or 0) of the ideal loop converting DC levels, one row a level, from empty integrators.
+
+    level is the differential input in volts, held from the first clock. The decision
+    made at clock n is bits[..., n]; the DAC follows it delay periods later.
+    """
+    level = np.atleast_1d(np.asarray(level, dtype=float))
+    if not np.all(np.isfinite(level)):
+        raise ValueError("DC level must be finite")
+    if not 0.0 <= delay < 1.0:
+        raise ValueError("DAC delay must lie in [0, 1) of a period")
+    t1, t2 = rho * tau1, rho * tau2
+
+    def advance(x1, w, v, dt):
+        slope = (level - v) / t1
+        area = x1 * dt + slope * dt * dt / 2.0
+        return x1 + slope * dt, w + (area - dac2_ratio * v * dt) / t2
+
+    x1 = np.zeros(level.shape)
+    w = np.zeros(level.shape)
+    v = np.full(level.shape, -VREF)
+    bits = np.empty(level.shape + (clocks,), dtype=np.int8)
+    for n in range(clocks):
+        x2 = w + zero_ratio * (x1 - dac2_ratio * v)
+        new = np.where(x2 >= 0.0, VREF, -VREF)
+        bits[..., n] = new > 0.0
+        x1, w = advance(x1, w, v, delay)
+        v = new
+        x1, w = advance(x1, w, v, 1.0 - delay)
+    return bits
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
