@@ -111,13 +111,15 @@ let taken = bits[0,590]*((vector(591)+1) ge 67)*((vector(591)+1) le 578)
 let step_errors = floor(mean(abs(step-taken))*591+0.5)
 
 * A window shifted by one clock can hold the same count, so every clock in
-* which done is at the wrong level adds to the mismatch.
+* which done is at the wrong level, or the count register took another bit
+* than BIT held, adds to the mismatch.
 let count_difference = abs(logic_count-software_count)
-let count_mismatch = count_difference+done_errors
+let count_mismatch = count_difference+done_errors+step_errors
 let register_count = register[591]
+let pass_pin = flag[591]
 let expected_pass = (software_count ge 290)*(software_count le 305)
 print software_count logic_count register_count count_difference done_errors step_errors
-print serial_pass flag[591] expected_pass
+print serial_pass pass_pin expected_pass
 print count_mismatch
 quit
 .endc

@@ -119,7 +119,7 @@ module selftest_tb;
             else serial_pass = int'(sdo);
             shift = 1'b1;
             @(negedge clk);
-            if (done !== 1'b1 || pass !== 1'(expected_pass)) fail("done or pass moved while shifting");
+            if (done !== 1'b1 || pass !== 1'(expected_pass)) fail("done or pass wrong while shifting");
         end
         shift = 1'b0;
         if (sdo !== 1'b0) fail("sdo not low after the result");

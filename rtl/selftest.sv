@@ -11,6 +11,7 @@ module selftest #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    // test has no synchroniser, so the tester must change it while rst_n is low
     input  logic        test,
     input  logic        bit_in,
     input  logic [12:0] window_low,
