@@ -57,7 +57,7 @@ AOUT [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0]
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 .option method=gear
-.save v(bit) v(sdo) v(done) v(pass) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4)
+.save v(bit) v(xmod.q) v(sdo) v(done) v(pass) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4)
 + v(c3) v(c2) v(c1) v(c0)
 
 .csparam vdd={vdd}
@@ -78,6 +78,7 @@ let threshold = vdd/2
 let stamps = tramp-0.5e-9+tclk*vector(592)
 setscale stamps
 let bits = interpolate(tran1.v(bit)) gt threshold
+let decided = interpolate(tran1.v(xmod.q)) gt threshold
 let done = interpolate(tran1.v(done)) gt threshold
 let serial = interpolate(tran1.v(sdo)) gt threshold
 let flag = interpolate(tran1.v(pass)) gt threshold
@@ -88,9 +89,11 @@ foreach node c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12
   let weight = weight*2
 end
 
-* software count over the counted edges 67 to 578
+* software count over the counted edges 67 to 578, and the retimed bits
+* against the comparator's decisions there
 let counted = bits[66,577]
 let software_count = floor(mean(counted)*512+0.5)
+let decision_errors = floor(mean(abs(counted-decided[66,577]))*512+0.5)
 
 * count and pass flag from the serial output, MSB first
 let logic_count = 0
@@ -119,6 +122,7 @@ let register_count = register[591]
 let pass_pin = flag[591]
 let expected_pass = (software_count ge 290)*(software_count le 305)
 print software_count logic_count register_count count_difference done_errors step_errors
+print decision_errors
 print serial_pass pass_pin expected_pass
 print count_mismatch
 quit
