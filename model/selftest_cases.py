@@ -74,13 +74,13 @@ def main():
     parameters = design()
     print(f"window {WINDOW_LOW} to {WINDOW_HIGH}, {CLOCKS} clocks a file")
 
-    # offsets at the limit and at zero
+    # write offsets at the limit and at zero
     results = []
     for name, offset in (("plus_4p5mv", 4.5), ("minus_4p5mv", -4.5), ("zero", 0.0)):
         results.append(write_case(CASES / f"selftest_{name}.bits", parameters, offset,
                                   f"test mode at {offset:+.1f} mV offset"))
 
-    # one count either side of each window edge
+    # find one count either side of each window edge
     for name, target in (("below_low", WINDOW_LOW - 1), ("at_low", WINDOW_LOW),
                          ("at_high", WINDOW_HIGH), ("above_high", WINDOW_HIGH + 1)):
         offset = offset_for_count(parameters, target)
