@@ -116,7 +116,12 @@ signoff: netlists extracted logic
 			echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
 		done; done; exit $$status
 
-test: netlists logic pytest signoff
+# The Python tests take about three minutes on one core, so they run beside the sign-off
+test: netlists extracted logic
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+		status=0; $(MAKE) --no-print-directory signoff || status=1; \
+		echo "== Python tests"; wait $$tests || status=1; cat build/pytest.log; exit $$status
 
 clean:
 	rm -rf build

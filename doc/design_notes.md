@@ -198,11 +198,21 @@ runs would take the whole sign-off past 30 minutes.
 ## Sine run on transistors
 
 `make sine` converts a -6 dBFS tone (bin 5 of 4096 counted clocks, 12.5 kHz) at tt and ff_cold
-on the extracted core, with gear at a 1 ns step and no device noise, and
-`benches/sine_spectrum.py` reads SNDR, HD2, HD3 and decision errors from BIT sampled once a clock.
-It was started on commit 743ff01 beside the CI and crossings runs and had not finished after
-80 minutes on a loaded machine, so no SNDR from transistors is recorded yet. The comparison with
-the ideal loop on the same record stays open.
+on the extracted core with no device noise, and `benches/sine_spectrum.py` reads SNDR, HD2, HD3
+and decision errors from BIT sampled once a clock.
+
+**SNDR of 57 dB from a simulator tolerance.** The first complete run (tt, commit 9f68863, gear
+at a 1 ns step, default reltol) gave an SNDR of 57.3 dB with HD2 at -57.8 dBc and HD3 at
+-73.8 dBc, where the ideal loop gives 83 dB on the same record. The second harmonic pointed at
+a fixed charge at each DAC bit change (L8). The dac bench, which runs a 50 ps step at
+reltol=1e-4 and reads 0.0055 mV a change, was rerun at the modulator's settings: 1.28 mV a
+change at a 1 ns step with the default reltol. Other settings gave 9.9 mV (reltol=3e-4),
+-0.12 mV (reltol=2e-4), 0.026 mV (trtol=1), 0.23 mV (0.2 ns step, default reltol) and
+0.0011 mV (1 ns step, reltol=1e-4), all at tt. The error does not fall steadily as the tolerance
+tightens, so it is the Newton tolerance around each switching edge, not the circuit. The sine
+deck now runs reltol=1e-4. On the dc deck (tt, +0.2 V, 512 counted clocks, one core each on a
+loaded machine) reltol=1e-4 took 15.7 min against 15.0 min for the default, with the same count
+(320 ones) and swings within 11 mV.
 
 ## Run time
 
