@@ -97,6 +97,50 @@ finger as a device of its own, so `make extracted` merges parallel fingers into 
 nf (`layout/merge_fingers.py`), which keeps every wiring capacitance and runs the dc bench about
 four times faster.
 
+## Model
+
+`model/model.py` runs the loop clock by clock from its state equations with each corner's block
+figures: every OTA's DC gain against its output voltage, its in-place crossover as a first-order
+lag, both integrators' offsets and RC products, the input path's ratio error and the series
+switch's Ron against voltage, the comparator's delay and offset, the retiming delay, the
+stage-2 resistors' distributed delay, the DAC's charge per bit change, and each stage's white
+and 1/f noise as seeded sequences. SNDR at -6 dBFS uses 2^16 clocks and a Hann window over the
+40 kHz band, and the DC error at +0.2 V uses 2^17 clocks. The model bench (`benches/model_bench.py`)
+runs the block decks at the corner beside one transistor dc conversion at +0.2 V, then the
+model, and prints every parameter with the figures. On its own,
+`python3 model/model.py PARAMS [--transistor-error-mv X] [--no-noise]` runs the model on one
+corner's parameter file in about 15 s.
+
+## Self-test logic
+
+`rtl/selftest.sv` counts BIT in test mode. After reset is released through two flip-flops it
+waits 64 clocks, counts ones over 4096 clocks (the parameter COUNT_LENGTH), compares the count
+with a window from its pins, and raises done and pass exactly 2 + 64 + COUNT_LENGTH clocks
+after release. While shift is high it sends the 13-bit count MSB first, then the pass flag.
+Zero offset counts 2048, and 1 mV of offset moves the count by 2.56.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | modulator clock, BIT is sampled on its rising edge |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released through two flip-flops |
+| test | in | 1 | test mode, low holds the counter cleared; change it only while rst_n is low, since it has no synchroniser |
+| bit_in | in | 1 | the modulator's BIT (`bit` is a SystemVerilog keyword) |
+| window_low | in | 13 | lowest passing count |
+| window_high | in | 13 | highest passing count |
+| shift | in | 1 | after done, shifts the result one place a clock while high |
+| sdo | out | 1 | serial result, the count MSB first, then the pass flag |
+| done | out | 1 | high from 2 + 64 + COUNT_LENGTH clocks after release until test falls or reset |
+| pass | out | 1 | window_low ≤ count ≤ window_high |
+
+The selftest bench runs `benches/selftest_tb.sv` in Icarus on seven test-mode bitstreams that
+`model/selftest_cases.py` writes into `tests/cases/` (±4.5 mV of offset, zero, and one count
+either side of each edge of the 2037 to 2059 window), with a reset test that fails on any
+unknown output. The cosim bench converts 0.13 V in normal mode on transistors with the counter
+in ngspice's d_cosim (COUNT_LENGTH 512) and compares its count, clock by clock, with a software
+count of the same run's BIT. `flow/run.sh` places and routes the counter on sky130hd with the
+stock OpenROAD flow at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries
+with a 5 % derate, and the flow bench reads its violations and slacks from the flow's reports.
+
 ## Results
 
 All figures below come from `bash .ci/run` on a clean clone of commit 743ff01, which runs
@@ -149,8 +193,9 @@ and the transistor sine run are recorded in `doc/design_notes.md`.
 ## Running
 
 You need the sign-off command `signoff`, ngspice 45, xschem 3.4, Magic 8.3 with netgen, KLayout,
-the SKY130 PDK (`sky130A`) under `$PDK_ROOT`, GNU make, ImageMagick, and Python 3.11 with numpy.
-`.ci/run` installs pytest from PyPI. `signoff` is the project's sign-off: only a run whose last
+the SKY130 PDK (`sky130A`) under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, ImageMagick, and
+Python 3.11 with numpy. `.ci/run` installs pytest from PyPI, and `make plots` installs matplotlib. `signoff` is the project's sign-off: only a run whose last
 line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on the
 rows listed in `signoff/pending`.
 
@@ -163,7 +208,11 @@ rows listed in `signoff/pending`.
 | `make layout`, `make extracted` | draws the core in Magic, then extracts it and merges its fingers |
 | `make schematics`, `make layout-png` | render the schematics and the layout to the PNGs in `doc/` |
 | `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
-| `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (about an hour) |
+| `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (about an hour a corner) |
+| `make logic` | compiles the self-test logic's Icarus benches |
+| `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` |
+| `make flow` | places and routes the self-test logic with the stock flow (about 5 minutes) |
+| `make plots` | runs the loop1 and noise benches at every corner and the model at the corners of the last sign-off run, and draws the datasheet's plots into `doc/plots/` |
 
 One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at one corner.
 
@@ -173,8 +222,10 @@ One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at o
 | `spice/` | bias, integrators, modulator and wire loads |
 | `layout/` | the Magic script of the first-integrator core and its finger merge |
 | `benches/` | ngspice decks, one a row family, and the sine run's spectrum script |
-| `model/` | loop coefficients and allocation |
+| `model/` | loop coefficients, allocation, the error and noise model, the self-test bitstream generator |
+| `rtl/` | the self-test logic |
+| `flow/` | the stock flow's configuration and script for the self-test logic |
 | `tests/` | Python tests, their cases and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations run by make targets outside CI |
-| `doc/` | the design review, the design notes and the pictures |
+| `doc/` | the datasheet, the design review, the design notes, the pictures and the plot script |
