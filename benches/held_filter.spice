@@ -11,7 +11,7 @@
 * to 100 Hz. The OTA outputs (O1, O2) and their load sides (X1, X2) are
 * separate nodes, so a deck can put a probe between them.
 .subckt held_filter VDD VSS VREF IBIAS INP INN O1P O1N X1P X1N O2P O2N X2P X2N
-+ params: hold1=0.2 hold2=0.3 dacbit=1 sum2_design=0.55 v_ref_design=0.8
++ params: hold1=0.2 hold2=0.3 dacbit=1 sum2_design=0.55 v_ref_design=0.8 out1_diff=0 out2_diff=0
 
 XBIAS VDD VSS IBIAS VREF VCM VOCM1 IB1 IB2 bias
 XINT1 VDD VSS INP INN DAC1P DAC1N X1P X1N VOCM1 VCM TEST IB1 O1P O1N SUM1P SUM1N integrator1
@@ -52,13 +52,13 @@ BCLAMP2N SUM2N VSS I={0.01*pow(max(v(SUM2N,VSS)-sum2_design-0.08,0),2)}
 .nodeset v(xdac.q)={dacbit*vdd} v(xdac.qb)={(1-dacbit)*vdd} v(BIT)={dacbit*vdd}
 .nodeset v(xdac.sel)={dacbit*vdd} v(xdac.selb)={(1-dacbit)*vdd}
 
-* DC holds
-VHOLD1P X1P HOLD1P {hold1}
+* DC holds, split by out1_diff and out2_diff to set a differential output
+VHOLD1P X1P HOLD1P {hold1+out1_diff/2}
 LHOLD1P HOLD1P SUM1N 1e9
-VHOLD1N X1N HOLD1N {hold1}
+VHOLD1N X1N HOLD1N {hold1-out1_diff/2}
 LHOLD1N HOLD1N SUM1P 1e9
-VHOLD2P X2P HOLD2P {hold2}
+VHOLD2P X2P HOLD2P {hold2+out2_diff/2}
 LHOLD2P HOLD2P SUM2N 1e9
-VHOLD2N X2N HOLD2N {hold2}
+VHOLD2N X2N HOLD2N {hold2-out2_diff/2}
 LHOLD2N HOLD2N SUM2P 1e9
 .ends held_filter
