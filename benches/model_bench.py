@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -150,6 +151,27 @@ def finish(process, deck):
         raise BenchError(f"{deck}: ngspice exited with {code} (see {process.log})")
 
 
+def stop(process):
+    if process is not None and process.poll() is None:
+        process.kill()
+        process.wait()
+
+
+def run_model(parameters, transistor_mv, folder):
+    """Run the loop model on the parameters; its own copies of them are not printed again."""
+    path = folder / "parameters.txt"
+    path.write_text("".join(f"{name} = {value!r}\n" for name, value in parameters.items()))
+    command = [sys.executable, str(ROOT / "model" / "model.py"), str(path),
+               "--transistor-error-mv", repr(transistor_mv)]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    for line in process.stdout:
+        match = PRINTED.match(line)
+        if match and match.group(1) in parameters:
+            continue
+        print(line, end="", flush=True)
+    return process.wait()
+
+
 def main(argv):
     started = time.time()
     try:
@@ -162,21 +184,31 @@ def main(argv):
         return 2
     only = argv[1:] if argv and argv[0] == "--decks" else None
 
+    # a time-out ends the simulations this bench started
     dc_run = None
+    children = []
+
+    def terminate(number, frame):
+        for child in children:
+            stop(child)
+        sys.exit(1)
+
+    signal.signal(signal.SIGTERM, terminate)
     try:
-        # long transistor conversion in the background
+        # transistor conversion at +0.2 V in the background
         if only is None:
             run = prepare(DC_DECK, header, netlist, folder / DC_DECK, DC_SETTINGS)
             dc_run = start(run)
+            children.append(dc_run)
             report(f"dc conversion at +0.2 V started at {corner}")
 
-        # short block decks one after another
+        # block decks one after another beside it
         parameters = {}
-        decks = list(BLOCK_DECKS) + [DAC_DECK[0]]
-        for deck in decks if only is None else only:
+        for deck in (list(BLOCK_DECKS) + [DAC_DECK[0]]) if only is None else only:
             began = time.time()
             run = prepare(deck, header, netlist, folder / deck)
             process = start(run)
+            children.append(process)
             finish(process, deck)
             if deck == DAC_DECK[0]:
                 values = figures(process.log, list(DAC_DECK[1]), deck)
@@ -189,13 +221,23 @@ def main(argv):
                 print(f"{name} = {value:.6g}", flush=True)
         if only is not None:
             return 0
+
+        # transistor error, counted as dc.sp counts it
+        report("waiting for the dc conversion")
+        finish(dc_run, DC_DECK)
+        transistor = figures(dc_run.log, ["error_signed_mv"], DC_DECK)["error_signed_mv"]
+        report(f"dc conversion done after {time.time() - started:.0f} s")
+        print(f"transistor_error_mv = {transistor:.6g}", flush=True)
     except BenchError as error:
         report(f"failed: {error}")
-        if dc_run is not None and dc_run.poll() is None:
-            dc_run.kill()
-            dc_run.wait()
+        stop(dc_run)
         return 1
-    return 0
+
+    # loop model
+    report("running the loop model")
+    code = run_model(parameters, transistor, folder)
+    report(f"{'model failed' if code else 'done'} after {time.time() - started:.0f} s")
+    return 1 if code else 0
 
 
 if __name__ == "__main__":
