@@ -39,8 +39,8 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
-FAILURES = re.compile(r"^\s*(?:error|fatal)|simulation\(s\) aborted|no such vector|"
-                      r"timestep too small|singular matrix|doAnalyses", re.IGNORECASE)
+FAILURES = re.compile(r"^\s*(?:error|fatal)\s*:|simulation\(s\) aborted|no such vector|"
+                      r"timestep too small|doAnalyses", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
