@@ -25,7 +25,7 @@ def flat_gains(ota, decibels):
 
 
 def corner_parameters(**values):
-    """A slow-OTA, low-RC set of test values in the range the block benches print."""
+    """Test values for a slow-OTA, low-RC loop with every error term switched on."""
     parameters = model.ideal_parameters()
     for volts, gain in zip(model.GAIN_OUTPUTS, (72.0, 71.0, 69.0, 65.0, 58.0, 48.0, 35.0)):
         parameters[f"ota1_gain_db_{model._suffix(volts)}"] = gain
@@ -66,7 +66,7 @@ def test_ideal_parameters_reproduce_loop_sqnr():
 
 @pytest.mark.parametrize("rho", [0.72, 1.34])
 def test_forced_response_matches_loop_filter(rho):
-    # the same DAC levels through both models give the same comparator input
+    # drive both models with the same DAC levels and compare the comparator input
     rng = np.random.default_rng(11)
     forced = np.where(rng.random(300) < 0.5, 1.0, -1.0)
     parameters = with_values(rc1_ns=rho * loop.TAU1 * model.PERIOD_NS,
@@ -85,8 +85,54 @@ def test_forced_response_matches_loop_filter(rho):
     assert worst < 1e-6
 
 
+@pytest.mark.parametrize("rho, spread, pair", [(0.72, 0.85, "fast"), (0.72, 1.15, "slow"),
+                                               (1.34, 1.15, "fast"), (1.34, 0.85, "slow")])
+def test_rc_and_delay_sweep_follows_lagged_loop(rho, spread, pair):
+    # take the corners of model/loop.py's grid (RC product, delay, OTA speeds)
+    clocks = 2**14
+    signal_bin = loop.coherent_bin(clocks)
+    delay = loop.NOMINAL_DELAY * rho * spread
+    crossover1, crossover2 = loop.OTA_CROSSOVERS[pair]
+    lagged = loop.simulate_lagged(loop.TAU1, loop.TAU2, model.DAC2_RATIO, model.ZERO_RATIO,
+                                  delay, rho=rho, crossover1=crossover1, crossover2=crossover2,
+                                  clocks=clocks, signal_bin=signal_bin)
+    expected = float(loop.sqnr_db(lagged["bits"], signal_bin)[0])
+    parameters = with_values(rc1_ns=rho * loop.TAU1 * model.PERIOD_NS,
+                             rc2_ns=rho * loop.TAU2 * model.PERIOD_NS,
+                             retiming_delay_ns=delay * model.PERIOD_NS,
+                             ota1_crossover_mhz=crossover1 / 1e6,
+                             ota2_crossover_mhz=crossover2 / 1e6)
+    figures = model.sndr(parameters, noise=False, clocks=clocks)
+    print(f"\nrho {rho}, delay {delay:.4f} T, {pair} OTAs: model {figures['sndr_db']:.2f} dB, "
+          f"lagged loop {expected:.2f} dB")
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["ota2_peak_v"] == pytest.approx(float(lagged["peak2"][0]), rel=0.05)
+
+
+def test_stage2_line_delay_acts_as_ota1_lag():
+    # With ideal gains OTA1's output feeds only stage 2, so a line delay d must act
+    # as OTA1's lag at a crossover of 1 / (2 pi d), which loop.simulate_lagged covers.
+    delay_ns = 3.0
+    rng = np.random.default_rng(3)
+    forced = np.where(rng.random(400) < 0.5, 1.0, -1.0)
+    omega = 2.0 * math.pi * 3 / 300
+    line = model.simulate(model.LoopSetup(with_values(stage2_delay_ns=delay_ns)), (0.4, omega),
+                          300, settle=100, noise=False, forced=forced)["sampled"]
+    crossover_mhz = 1e3 / (2.0 * math.pi * delay_ns)
+    lag = model.simulate(model.LoopSetup(with_values(ota1_crossover_mhz=crossover_mhz)),
+                         (0.4, omega), 300, settle=100, noise=False, forced=forced)["sampled"]
+    none = model.simulate(model.LoopSetup(model.ideal_parameters()), (0.4, omega), 300,
+                          settle=100, noise=False, forced=forced)["sampled"]
+    difference = np.max(np.abs(line - lag))
+    effect = np.max(np.abs(line - none))
+    print(f"\nline delay {delay_ns} ns against OTA1 at {crossover_mhz:.1f} MHz: {difference:.2e} V, "
+          f"the delay itself moves the comparator input by {effect:.2e} V")
+    assert difference < 1e-4 * effect
+    assert effect > 1e-3
+
+
 def test_step_halving_moves_loop_response_little():
-    # forced with the loop's own bits, so the states stay in their working range
+    # force the loop's own bits, so the states stay in their working range
     parameters = corner_parameters()
     omega = 2.0 * math.pi * SIGNAL_BIN / model.SNDR_CLOCKS
     own = model.simulate(model.LoopSetup(parameters), (0.4, omega), 2000, settle=0, noise=False)
@@ -131,6 +177,20 @@ def test_flat_gain_moves_dc_error_as_leaky_integrator(gain_db):
     assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
 
 
+def test_ota2_offset_leaks_through_stage1_gain():
+    # Stage 2 balances at x1 = (R2/Rdac2) v + offset2, so with OTA1 at 20 dB the
+    # DAC mean is (vin - 2 offset2 / A) / (1 + 2 (R2/Rdac2) / A).
+    gain = 10.0
+    offset2 = 0.05
+    vin = model.DC_INPUT
+    expected = ((vin - 2.0 * offset2 / gain) / (1.0 + 2.0 * model.DAC2_RATIO / gain) - vin) * 1e3
+    value = model.dc_error_mv(with_values(ota2_offset_mv=offset2 * 1e3, **flat_gains(1, 20.0)),
+                              noise=False)
+    print(f"\nOTA2 offset {offset2 * 1e3} mV, OTA1 at 20 dB: {value:.4f} mV, "
+          f"expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
+
+
 @pytest.mark.parametrize("offset_mv", [3.0, -1.5])
 def test_ota1_offset_moves_dc_error_by_itself(offset_mv):
     value = model.dc_error_mv(with_values(ota1_offset_mv=offset_mv), noise=False)
@@ -158,6 +218,30 @@ def test_bit_change_charge_acts_as_extra_feedback():
     assert value == pytest.approx(-charge_mv * rate, abs=2.0 * COUNT_MV)
 
 
+def test_bit_change_charge_gives_hd2_of_change_rate():
+    # The change rate carries a second harmonic at -6 dBFS. Referred to the input,
+    # the charge is -bit_change_mv at each change, so HD2 follows the changes' own spectrum.
+    charge = -0.47e-3
+    setup = model.LoopSetup(with_values(bit_change_mv=charge * 1e3))
+    omega = 2.0 * math.pi * SIGNAL_BIN / model.SNDR_CLOCKS
+    bits = model.simulate(setup, (loop.AMPLITUDE, omega), model.SNDR_CLOCKS, noise=False)["bits"]
+    measured = model.harmonic_dbc(2.0 * bits - 1.0, SIGNAL_BIN, 2)
+
+    # compare the changes' second harmonic with the tone, Hann window, three bins each
+    changes = np.diff(np.concatenate([[bits[0]], bits])) != 0
+    n = np.arange(model.SNDR_CLOCKS)
+    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * n / model.SNDR_CLOCKS)
+    error = np.abs(np.fft.rfft(charge * changes * window)) ** 2
+    tone = np.abs(np.fft.rfft(loop.AMPLITUDE * np.sin(omega * n) * window)) ** 2
+    harmonic = 2 * SIGNAL_BIN
+    expected = 10.0 * math.log10(error[harmonic - 1: harmonic + 2].sum()
+                                 / tone[SIGNAL_BIN - 1: SIGNAL_BIN + 2].sum())
+    print(f"\n{charge * 1e3} mV a change: HD2 {measured:.2f} dBc, from the change rate "
+          f"{expected:.2f} dBc")
+    assert measured == pytest.approx(expected, abs=0.5)
+    assert measured > -80.0
+
+
 def test_test_mode_counts_offset():
     # 1 mV moves a 4096-clock count by 2.56
     bits = model.test_mode_bits(model.ideal_parameters(), 4.5, 64 + 4096)
@@ -182,13 +266,13 @@ def test_white_noise_gives_band_integral_snr():
     density_nv = 2000.0
     noisy = model.sndr(with_values(noise1_white_nv=density_nv))
 
-    # from the density's integral over the counted bins
+    # integrate the density over the counted bins
     signal_power = loop.AMPLITUDE**2 / 2.0
     frequencies = noise_bin_frequencies()
     thermal = (density_nv * 1e-9) ** 2 * frequencies.size * loop.FS / model.SNDR_CLOCKS
     expected = 10.0 * math.log10(signal_power / thermal)
 
-    # from the drawn sequence itself, free of its own spread
+    # measure the drawn sequence itself, free of its own spread
     rng = np.random.default_rng(model.SNDR_NOISE_SEED)
     drawn = model.noise_sequence(density_nv, 0.0, model.SETTLE + model.SNDR_CLOCKS, rng)
     realised = float(loop.sqnr_db(sine_plus(drawn[model.SETTLE:]), SIGNAL_BIN))
@@ -208,7 +292,7 @@ def test_stage2_noise_is_shaped_by_stage1():
                * loop.FS / model.SNDR_CLOCKS)
     expected = 10.0 * math.log10(loop.AMPLITUDE**2 / 2.0 / thermal)
 
-    # the drawn sequence, differenced once a clock and scaled by tau1
+    # difference the drawn sequence once a clock and scale it by tau1
     rng = np.random.default_rng(model.SNDR_NOISE_SEED)
     total = model.SETTLE + model.SNDR_CLOCKS
     model.noise_sequence(0.0, 0.0, total, rng)
@@ -365,6 +449,14 @@ def test_conflicting_duplicate_is_named(tmp_path):
         handle.write("rc1_ns = 400.0\n")
     with pytest.raises(model.ModelError, match="rc1_ns"):
         model.read_parameters(path)
+
+
+def test_other_names_may_repeat(tmp_path):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
+    with open(path, "a") as handle:
+        handle.write("supply_ma = 0.48\nsupply_ma = 0.52\nrc1_ns = %r\n" % corner_parameters()["rc1_ns"])
+    read = model.check_parameters(model.read_parameters(path))
+    assert read["rc1_ns"] == pytest.approx(corner_parameters()["rc1_ns"])
 
 
 def test_missing_file_fails():
