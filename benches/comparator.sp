@@ -100,7 +100,7 @@ VS2N SUM2N 0 {sum2_design}
 set num_threads=1
 save v(clk) v(q) v(dac1p) i(vs1p) i(vs1n) v(inp) v(inn) v(sum2hp) v(sum2hn)
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 let comparator_delay_ns = 0
 let comparator_offset_mv = 0
 let retiming_delay_ns = 0
@@ -122,7 +122,7 @@ meas tran branch_high max branch_ua from=$&tfirst to=$&tramp
 meas tran branch_low min branch_ua from=$&tfirst to=$&tramp
 let branch_half = (branch_high+branch_low)/2
 
-* Q and the DAC1 current after each of the last eight alternating edges,
+* time Q and the DAC1 current after each of the last eight alternating edges,
 * each measure under a name of its own
 let clock = alternating-8
 while clock < alternating
@@ -150,7 +150,7 @@ let retiming_delay_ns = current_total/edges*1e9
 let dac1_node_delay_ns = node_total/edges*1e9
 print dac1_node_delay_ns
 
-* the input at the timed decisions
+* read the input at the timed decisions
 setplot new
 let timed = tfirst+tclk*(alternating-8+vector(8))-0.5n
 setscale timed
@@ -178,7 +178,7 @@ let comparator_offset_mv = -(ramp_centre_mv+(ramp_clocks-ones)*ramp_step_mv/2)
 let point_error = abs(mean(stage2_level)-stage2_target)
 print ones ramp_centre_mv ramp_step_mv point_error
 
-* figures only when both ramps cross the trip point at stage 2's running level
+* print figures only when both ramps cross the trip point at stage 2's running level
 if ones > 2 & ones < 2*ramp_clocks-2 & edges = 8 & point_error < 0.02 & step_input_mv > 0.9*step_mv
   print comparator_delay_ns comparator_offset_mv retiming_delay_ns
 else

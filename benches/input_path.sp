@@ -41,9 +41,9 @@ XINT1 VDD 0 INP INN DAC1P DAC1N X1P X1N VOCM1 VCM TEST IB X1P X1N SUMP SUMN inte
 .csparam supply_level={vdd}
 .control
 set num_threads=1
-save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit) v(inp) v(inn) v(xint1.swp) v(xint1.swn)
+save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit) v(srcp) v(srcn) v(vref) v(inp) v(inn) v(xint1.swp) v(xint1.swn)
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 let bit_level = 0
 let ratio_error_pct = 0
 let level_volts = 0.2
@@ -51,16 +51,18 @@ foreach level 0p2 0p4 0p6
   let switch_ron_ohm_{$level} = 0
 end
 
-* input path (source, switch and Rin) over DAC path (switch and Rdac1), as ratio1
+* Input path (source, switch and Rin) against DAC path (switch and Rdac1),
+* each from its own current at full scale. The sum of the held virtual grounds'
+* currents that ratio1 takes cancels between the two sides, so it shows side
+* mismatch but no error common to both sides.
 op
 let bit_level = v(bit)
-let input_current = i(vsourcep)-i(vsourcen)
-let feedback_current = i(vsump)+i(vsumn)+input_current
-let ratio = abs(feedback_current/input_current)
-let ratio_error_pct = (ratio-1)*100
-print bit_level ratio
+let input_conductance = (abs(i(vsourcep))+abs(i(vsourcen)))/(v(srcp)-v(srcn))
+let dac_conductance = (abs(i(vsump)+i(vsourcen))+abs(i(vsumn)+i(vsourcep)))/v(vref)
+let ratio_error_pct = (dac_conductance/input_conductance-1)*100
+print bit_level input_conductance dac_conductance
 
-* Series switch resistance at each input level, both sides at that level,
+* measure the series switch at each input level, both sides at that level,
 * from the small-signal drop across it
 foreach level 0p2 0p4 0p6
   alterparam source_p=$&level_volts
@@ -75,7 +77,7 @@ foreach level 0p2 0p4 0p6
   let level_volts = level_volts+0.2
 end
 
-* figures only with the DAC holding its one
+* print figures only with the DAC holding its one
 if bit_level > supply_level/2
   print ratio_error_pct switch_ron_ohm_0p2 switch_ron_ohm_0p4 switch_ron_ohm_0p6
 else

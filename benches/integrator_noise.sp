@@ -63,7 +63,7 @@ XRCHECK CHECK 0 0 sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
 .control
 set num_threads=1
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 let noise1_white_nv = 0
 let noise1_flicker_nv = 0
 let noise2_white_nv = 0
@@ -74,7 +74,7 @@ let check_ratio = 0
 let point_error = 1
 let check_ohm = 0
 
-* operating points against the running modulator's levels
+* compare the operating points with the running modulator's levels
 op
 let sum1_level = (v(xf.sum1p)+v(xf.sum1n))/2
 let sum2_level = (v(sum2pb)+v(sum2nb))/2
@@ -82,7 +82,7 @@ let check_ohm = v(check)/1e-6
 print sum1_level sum2_level check_ohm
 let point_error = max(abs(sum1_level-0.5*v(vrefa)), abs(sum2_level-v(levels)))
 
-* a resistor's density against 4kTR at 300 K, which covers -40 to 85 C within a factor of 1.6
+* compare a resistor's density with 4kTR at 300 K, within 0.6 to 1.6 for -40 to 85 C
 noise v(check) icheck dec 1 1k 10k
 setplot previous
 let check_density = onoise_spectrum^2
@@ -118,7 +118,7 @@ foreach stage 1 2
   end
 end
 
-* densities only from good operating points with noisy resistors
+* print densities only from good operating points with noisy resistors
 if point_error < 0.02 & check_ratio > 0.6 & check_ratio < 1.6 & noise1_white_nv > 0 & noise1_flicker_nv > 0 & noise2_white_nv > 0 & noise2_flicker_nv > 0
   print noise1_white_nv noise1_flicker_nv noise2_white_nv noise2_flicker_nv
 else

@@ -81,7 +81,7 @@ set num_threads=1
 save v(servoa) v(x1pa) v(x1na) v(sum1pa) v(sum1na) v(x1pb) v(x1nb) v(x2pb) v(x2nb) v(sum2pb) v(sum2nb) v(vref)
 op
 
-* virtual grounds against the running modulator's levels
+* compare the virtual grounds with the running modulator's levels
 let sum1_level = (v(sum1pa)+v(sum1na))/2
 let sum2_level = (v(sum2pb)+v(sum2nb))/2
 let sum2_target = v(vref)*(0.75+0.5*0.3371)/(1+0.3371)

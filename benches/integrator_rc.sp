@@ -52,7 +52,7 @@ VOUT2N X2N 0 DC {vref} AC {-drive2}
 set num_threads=1
 save v(vref) v(bit) v(x1p) v(x1n) v(x2p) v(x2n) i(vsum1p) i(vsum1n) i(vsum2p) i(vsum2n)
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 let bit_level = 0
 let rdac1_kohm = 0
 let c1_pf = 0
@@ -60,7 +60,7 @@ let r2_kohm = 0
 let stage2_delay_ns = 0
 let c2_pf = 0
 
-* Rdac1 with its DAC switch, from the DAC1 currents at the running levels
+* measure Rdac1 with its DAC switch from the DAC1 currents
 op
 let bit_level = v(bit)
 let rdac1p = (v(vref)-sum1_design)/abs(i(vsum1p))
@@ -68,7 +68,7 @@ let rdac1n = sum1_design/abs(i(vsum1n))
 let rdac1_kohm = (rdac1p+rdac1n)/2/1e3
 print bit_level rdac1_kohm
 
-* stage 1 outputs driven: C1 at 100 kHz, R2 at 1 kHz and its current's lag at 1 MHz
+* drive stage 1's outputs for C1 at 100 kHz, R2 at 1 kHz and R2's lag at 1 MHz
 alterparam drive1=0.5
 reset
 ac dec 1 1k 1meg
@@ -80,7 +80,7 @@ let lag = -cph(admittance2)/(2*pi*frequency)
 let stage2_delay_ns = real(lag[3])*1e9
 print c1_pf r2_kohm
 
-* stage 2 outputs driven: C2 behind Rz2 at 100 kHz
+* drive stage 2's outputs for C2 behind Rz2 at 100 kHz
 alterparam drive1=0
 alterparam drive2=0.5
 reset
@@ -89,7 +89,7 @@ let impedance = (v(x2p)-v(x2n))/(i(vsum2n)-i(vsum2p))
 let c2_pf = real(1/abs(imag(impedance[2])*2*pi*frequency[2]))*1e12
 print c2_pf
 
-* products only with the DAC holding its one
+* print products only with the DAC holding its one
 if bit_level > supply_level/2
   let rc1_ns = rdac1_kohm*c1_pf
   let rc2_ns = r2_kohm*c2_pf

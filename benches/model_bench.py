@@ -13,7 +13,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
-# Block decks and the parameters each must print
+# list the block decks and the parameters each prints
 BLOCK_DECKS = {
     "ota_gain": [f"ota{ota}_gain_db_{level}" for ota in (1, 2)
                  for level in ("0p0", "0p2", "0p4", "0p6", "0p8", "1p0", "1p2")],
@@ -27,7 +27,7 @@ BLOCK_DECKS = {
     "comparator": ["comparator_delay_ns", "comparator_offset_mv", "retiming_delay_ns"],
 }
 
-# dac.sp prints the signed error under a name of its own
+# rename dac.sp's signed error, printed under a name of its own
 DAC_DECK = ("dac", {"bit_change_signed_mv": "bit_change_mv"})
 
 DC_DECK = "dc"
@@ -184,7 +184,7 @@ def main(argv):
         return 2
     only = argv[1:] if argv and argv[0] == "--decks" else None
 
-    # a time-out ends the simulations this bench started
+    # end this bench's simulations on a time-out
     dc_run = None
     children = []
 
@@ -195,14 +195,14 @@ def main(argv):
 
     signal.signal(signal.SIGTERM, terminate)
     try:
-        # transistor conversion at +0.2 V in the background
+        # start the transistor conversion at +0.2 V in the background
         if only is None:
             run = prepare(DC_DECK, header, netlist, folder / DC_DECK, DC_SETTINGS)
             dc_run = start(run)
             children.append(dc_run)
             report(f"dc conversion at +0.2 V started at {corner}")
 
-        # block decks one after another beside it
+        # run the block decks one after another beside it
         parameters = {}
         for deck in (list(BLOCK_DECKS) + [DAC_DECK[0]]) if only is None else only:
             began = time.time()
@@ -222,7 +222,7 @@ def main(argv):
         if only is not None:
             return 0
 
-        # transistor error, counted as dc.sp counts it
+        # read the transistor error, counted as dc.sp counts it
         report("waiting for the dc conversion")
         finish(dc_run, DC_DECK)
         transistor = figures(dc_run.log, ["error_signed_mv"], DC_DECK)["error_signed_mv"]
@@ -233,7 +233,7 @@ def main(argv):
         stop(dc_run)
         return 1
 
-    # loop model
+    # run the loop model
     report("running the loop model")
     code = run_model(parameters, transistor, folder)
     report(f"{'model failed' if code else 'done'} after {time.time() - started:.0f} s")

@@ -38,16 +38,16 @@ save v(o1p) v(o1n) v(x1p) v(x1n) v(o2p) v(o2n) v(x2p) v(x2n) i(vprobe1p) i(vprob
 + v(xf.sum1p) v(xf.sum1n) v(xf.sum2p) v(xf.sum2n) v(vref) v(levels)
 let worst_point = 0
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 let ota1_crossover_mhz = 1e6
 let ota2_crossover_mhz = 1e6
 
-* each DAC state, then each OTA's differential loop
+* probe each OTA's differential loop in each DAC state
 foreach bit 1 0
   alterparam dacbit=$bit
   foreach ota 1 2
 
-    * operating point against the running modulator's levels
+    * compare the operating point with the running modulator's levels
     alterparam vprobe{$ota}=0
     alterparam iprobe{$ota}=0
     reset

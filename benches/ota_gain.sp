@@ -29,7 +29,7 @@ save v(x1p) v(x1n) v(x2p) v(x2n) v(xf.sum1p) v(xf.sum1n) v(xf.sum2p) v(xf.sum2n)
 let worst_point = 0
 let steps = 0
 
-* results live in the constants plot, so later analyses keep them
+* keep results in the constants plot, which later analyses leave alone
 foreach ota 1 2
   foreach level 0p0 0p2 0p4 0p6 0p8 1p0 1p2
     let ota{$ota}_gain_db_{$level} = -1000
@@ -65,7 +65,7 @@ foreach ota 1 2
   let steps = 0
 end
 
-* gains only from good operating points, every one of them measured
+* print gains only from good operating points, every one measured
 let lowest = 1000
 foreach ota 1 2
   foreach level 0p0 0p2 0p4 0p6 0p8 1p0 1p2
