@@ -37,8 +37,9 @@ foreach ota 1 2
 end
 
 * Each OTA's outputs are pulled apart by its hold sources while the other OTA
-* sits at zero. The gain is the ratio of output to input at 0.1 Hz, where the
-* OTAs have their DC gain and the 1 GH holds no longer short them.
+* sits at zero. The gain is the ratio of output to input at 3 Hz. Below about
+* 1 Hz the 1 GH holds load OTA1's outputs (0.9 dB at 10 mHz), and the gain is
+* flat from 1 to 10 Hz at every corner.
 foreach ota 1 2
   foreach level 0p0 0p2 0p4 0p6 0p8 1p0 1p2
     let diff = steps*0.2
@@ -57,7 +58,7 @@ foreach ota 1 2
     print sum1_level sum2_level out_diff
     let point_error = max(abs(sum1_level-0.5*v(vref)), abs(sum2_level-v(levels)))
     let worst_point = max(worst_point, point_error)
-    ac lin 1 0.1 0.1
+    ac lin 1 3 3
     let gain = (v(x{$ota}p)-v(x{$ota}n))/(v(xf.sum{$ota}p)-v(xf.sum{$ota}n))
     let ota{$ota}_gain_db_{$level} = db(gain)
     let steps = steps+1
