@@ -91,8 +91,8 @@ print check_ratio
 
 * Each stage's input-referred density S is fitted as a + b (1 kHz / f) from
 * 100 Hz to 40 kHz with relative weights, so the white floor and the flicker
-* part at 1 kHz come from the same spectrum. Means stand in for sums, which
-* the control language lacks.
+* part at 1 kHz come from the same spectrum. The normal equations take means,
+* as the control language has no sum.
 foreach stage 1 2
   if $stage = 1
     noise v(x1pa,x1na) vsignal1 dec 20 100 40k
@@ -103,14 +103,14 @@ foreach stage 1 2
   let density = inoise_spectrum^2
   let flicker_weight = 1000/frequency
   let weight = 1/density^2
-  let sum_w = mean(weight)
-  let sum_wu = mean(weight*flicker_weight)
-  let sum_wuu = mean(weight*flicker_weight^2)
-  let sum_ws = mean(weight*density)
-  let sum_wsu = mean(weight*density*flicker_weight)
-  let determinant = sum_w*sum_wuu-sum_wu^2
-  let white = real((sum_ws*sum_wuu-sum_wu*sum_wsu)/determinant)
-  let flicker = real((sum_w*sum_wsu-sum_wu*sum_ws)/determinant)
+  let mean_w = mean(weight)
+  let mean_wu = mean(weight*flicker_weight)
+  let mean_wuu = mean(weight*flicker_weight^2)
+  let mean_ws = mean(weight*density)
+  let mean_wsu = mean(weight*density*flicker_weight)
+  let determinant = mean_w*mean_wuu-mean_wu^2
+  let white = real((mean_ws*mean_wuu-mean_wu*mean_wsu)/determinant)
+  let flicker = real((mean_w*mean_wsu-mean_wu*mean_ws)/determinant)
   print white flicker
   if white > 0 & flicker > 0
     let noise{$stage}_white_nv = sqrt(white)*1e9
