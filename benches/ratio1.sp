@@ -41,9 +41,12 @@ set num_threads=1
 save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit)
 op
 print v(bit)
-* input path (source, switch and Rin) over DAC path (switch and Rdac1), designed as 1
+* input path (source, switch and Rin) over DAC path (switch and Rdac1), designed as 1.
+* INP's path ends at SUMN and DAC1P's at SUMP, so the DAC's differential current is the
+* held virtual grounds' difference less input_current, the sources' own differential
+* current. Their sum would cancel any error that both sides share.
 let input_current = i(vsourcep)-i(vsourcen)
-let feedback_current = i(vsump)+i(vsumn)+input_current
+let feedback_current = i(vsump)-i(vsumn)-input_current
 let ratio = abs(feedback_current/input_current)
 let error_pct = (ratio-1)*100
 print ratio error_pct

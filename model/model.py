@@ -142,9 +142,6 @@ def check_parameters(mapping):
 
     # check physical ranges
     for name, value in values.items():
-        if "_gain_db_" in name and value < GAIN_FLOOR_DB:
-            raise ModelError(f"parameter {name} is {value} dB, under the model's "
-                             f"{GAIN_FLOOR_DB} dB floor")
         if (name.endswith("_crossover_mhz") or name.startswith("rc")) and value <= 0.0:
             raise ModelError(f"parameter {name} must be positive, got {value}")
         if (name.startswith(("noise", "switch_ron")) or name.endswith("delay_ns")) and value < 0.0:
@@ -191,6 +188,11 @@ def gain_error_table(gains_db, step=ERROR_TABLE_STEP, span=ERROR_TABLE_SPAN):
     slope = (gains_db[-1] - gains_db[-2]) / (outputs[-1] - outputs[-2])
     beyond = np.maximum(gains_db[-1] + slope * (grid - outputs[-1]), min(GAIN_FLOOR_DB, gains_db[-1]))
     decibels = np.where(grid <= outputs[-1], np.interp(grid, outputs, gains_db), beyond)
+
+    # Clamp the clipped end of the table. Past its swing an OTA's incremental gain falls
+    # under 0 dB (OTA1 reads -14 dB at 1.2 V at tt), and the integration stays stable with
+    # the input error growing by half the output from the floor on.
+    decibels = np.maximum(decibels, GAIN_FLOOR_DB)
     inverse = 10.0 ** (-decibels / 20.0)
     error = np.concatenate([[0.0], np.cumsum((inverse[1:] + inverse[:-1]) * step / 2.0)])
     return grid, error, inverse

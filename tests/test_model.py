@@ -429,11 +429,23 @@ def test_garbled_parameter_is_named(tmp_path, text):
 
 @pytest.mark.parametrize("name, value", [("ota1_crossover_mhz", 0.0), ("rc1_ns", -1.0),
                                          ("noise2_white_nv", -5.0), ("stage2_delay_ns", -0.1),
-                                         ("retiming_delay_ns", 100.0),
-                                         ("ota2_gain_db_1p0", 3.0)])
+                                         ("retiming_delay_ns", 100.0)])
 def test_out_of_range_parameter_is_named(name, value):
     with pytest.raises(model.ModelError, match=name):
         model.check_parameters(corner_parameters(**{name: value}))
+
+
+def test_clipped_gain_is_clamped_at_the_floor():
+    # OTA1 at its swing's end, as the gain deck measures it
+    gains = [77.4, 77.3, 77.0, 76.5, 74.9, 65.1, -14.1]
+    model.check_parameters(corner_parameters(ota1_gain_db_1p2=-14.1))
+    grid, error, inverse = model.gain_error_table(gains)
+    floor = 10.0 ** (-model.GAIN_FLOOR_DB / 20.0)
+    print(f"\n1/A at 1.2 V {inverse[1200]:.4f}, floor {floor:.4f}")
+    assert inverse.max() == pytest.approx(floor)
+    assert inverse[1200] == pytest.approx(floor)
+    assert inverse[1000] == pytest.approx(10.0 ** (-65.1 / 20.0), rel=1e-6)
+    assert error[2000] - error[1200] == pytest.approx(0.8 * floor, rel=1e-3)
 
 
 def test_nan_in_mapping_is_named():
