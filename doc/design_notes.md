@@ -168,6 +168,50 @@ and ran the same dc point in 4 min 24 s. With the per-finger netlist, offset1 le
 samples (3 of 40 on the first layout cut) at a wrong operating point of its servo. The merged
 netlist left none, with the offset at -1.89 to 1.98 mV (mean ± 3σ, tt).
 
+**ratio1 could not see a shared ratio error.** The ratio bench added the two held virtual
+grounds' currents. INP's path ends at SUMN and DAC1P's at SUMP, so an error that Rin and Rdac1
+share cancels between the sides, and the bench read only the side-to-side mismatch (about
+1.000 at every corner). It now takes the DAC's differential current. At the corners' means
+(ratio1, 40 samples each, extracted core) the error reads -0.06 % at tt, -0.29 % at ss_cold,
+-0.40 % at ss_hot and +0.39 % at ff_cold, because the 1 kohm source does not move with the
+kit's resistors. The row itself runs at tt, where mean ± 3σ is -0.16 to +0.04 %. The model's
+input-path deck takes each path's own current and agrees in sign.
+
+**Retiming delay longer than planned.** The loop's excess delay, from the clock edge to the
+DAC1 branch current's half-way change, reads 13.2 ns (0.136 T) at tt and 18.1 ns (0.186 T) at
+ss_hot in the model's comparator deck, against about 0.1 T in the plan. About 2.9 ns of it is
+Rdac1's own distributed body capacitance. The extracted C1 is 9.62 pF against 9.14 pF
+allocated, so rc1 is 1.05 times nominal at tt and 1.38 times at ss_hot, outside the 0.72 to
+1.34 range that the coefficient search covered. The model takes both from the decks, so its
+SNDR at each corner includes them.
+
+**Series switch above its target.** The series input switch reads 11.1 ohm at ss_cold and
+13.5 ohm at ss_hot at 0.6 V (input path deck), over the 10 ohm aim of the plan. The model takes
+Ron at 0.2, 0.4 and 0.6 V, and its HD3 stays under -94 dBc at every corner run.
+
+**Comparator decisions inside ±2 mV.** With a 1 kohm source, +0.5 mV decided 0 and -0.5 mV
+decided 1 (comparator deck, tt). The kickback moves the input by about ±2 mV while the latch
+regenerates, so an input that small is decided by the race of the SR latch. The loop shapes
+such an error like quantisation noise. The comparator deck counts ones over rising and falling
+ramps instead of running a servo, which locked near +2.2 mV.
+
+**Model gain table clipped.** OTA1's incremental gain at 1.2 V differential output reads
+-14.1 dB at tt and -14.9 dB at ss_hot (gain deck), because its outputs are past their swing.
+The model first refused such a table. It now clamps the gain at its 6 dB floor, where the
+input error grows by half the output, which the loop never reaches (OTA1 peaks near 0.4 V at
+-6 dBFS).
+
+**Bits move with the step, counts do not.** The dc deck at tt, -0.2 V, 200 counted clocks,
+gave 76 ones at a 1 ns step and 75 at 0.1 ns, with no decision error in either and the same
+start-up, supply current and swings within 10 mV. The bit sequences differ from the first
+counted clock. Sampled at each comparator edge, OTA2's differential output differed by 7 to
+12 mV between the two runs well before the first differing decision, which came at an input
+of +4.7 mV in one run and -7.0 mV in the other. The cosim deck (tt, 0.13 V) differed in 150 of
+592 bits between 1 ns and 0.5 ns and in 104 between 0.5 and 0.2 ns, with BIT equal to every
+decision and 297 ones in all three. The loop is chaotic, so a small numerical difference
+reorders decisions near threshold. The counts and figures that the rows judge agree, and BIT
+equals the comparator's decision at every step size tried, which is the flip-flop's own check.
+
 ## Layout
 
 **First cut was loose.** The first script placed OTA1, the resistor array and C1 in three fields
