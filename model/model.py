@@ -467,10 +467,11 @@ def harmonic_dbc(levels, signal_bin, order):
 
 
 def sndr(parameters, amplitude=loop.AMPLITUDE, clocks=SNDR_CLOCKS, noise=True,
-         seed=SNDR_NOISE_SEED, substeps=SUBSTEPS):
+         seed=SNDR_NOISE_SEED, substeps=SUBSTEPS, signal_bin=None):
     """SNDR, HD2, HD3 and OTA peaks of a coherent sine over the 40 kHz band."""
     setup = LoopSetup(parameters, substeps=substeps)
-    signal_bin = loop.coherent_bin(clocks)
+    if signal_bin is None:
+        signal_bin = loop.coherent_bin(clocks)
     omega = 2.0 * math.pi * signal_bin / clocks
     run = simulate(setup, (amplitude, omega), clocks, noise=noise, seed=seed)
     levels = 2.0 * run["bits"] - 1.0
@@ -507,6 +508,9 @@ def main(argv):
     parser.add_argument("parameter_file")
     parser.add_argument("--transistor-error-mv", type=float, default=None)
     parser.add_argument("--no-noise", action="store_true")
+    parser.add_argument("--clocks", type=int, default=SNDR_CLOCKS,
+                        help="sine record length, to match a transistor run")
+    parser.add_argument("--signal-bin", type=int, default=None)
     args = parser.parse_args(argv)
     noise = not args.no_noise
 
@@ -520,9 +524,9 @@ def main(argv):
 
         # run the sine
         started = time.time()
-        print(f"model: sine at -6 dBFS, {SNDR_CLOCKS} clocks, noise {'on' if noise else 'off'}",
+        print(f"model: sine at -6 dBFS, {args.clocks} clocks, noise {'on' if noise else 'off'}",
               file=sys.stderr)
-        figures = sndr(parameters, noise=noise)
+        figures = sndr(parameters, noise=noise, clocks=args.clocks, signal_bin=args.signal_bin)
         print(f"model: sine run took {time.time() - started:.1f} s", file=sys.stderr)
 
         # run the DC input

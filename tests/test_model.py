@@ -507,3 +507,15 @@ def test_main_prints_parameters_and_figures(tmp_path, capsys):
     assert printed["density_difference_mv"] == pytest.approx(
         abs(printed["model_error_mv"] - 1.0), abs=1e-5)
     assert 75.0 < printed["sndr_db"] < 90.0
+
+
+def test_short_record_at_a_given_bin():
+    # the transistor sine run's record: 4096 clocks, tone in bin 5
+    ideal = model.ideal_parameters()
+    figures = model.sndr(ideal, clocks=4096, signal_bin=5, noise=False)
+    design = model._design_ratios()
+    run = loop.simulate(loop.TAU1, loop.TAU2, *design, loop.NOMINAL_DELAY, clocks=4096, signal_bin=5)
+    reference = float(loop.sqnr_db(run["bits"][0], 5))
+    print(f"\nmodel {figures['sndr_db']:.2f} dB, ideal loop {reference:.2f} dB on 4096 clocks")
+    assert figures["sndr_db"] == pytest.approx(reference, abs=1.5)
+    assert figures["hd3_dbc"] < -75.0
