@@ -102,6 +102,7 @@ VS2N3 SUM2N3 0 {sum2_level}
 .csparam tclk={tclk}
 .csparam tsample={tsample}
 .control
+set num_threads=1
 tran 50p $&tend 0 50p
 
 * mean differential current of each pattern, DAC1P side minus DAC1N side

@@ -91,6 +91,7 @@ CVCM VCM 0 2p
 .csparam tend={tend}
 .csparam tstop={tend+20n}
 .control
+set num_threads=1
 tran 1n $&tstop 0 1n uic
 
 * virtual-ground levels, for the noise and loop benches
