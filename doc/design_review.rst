@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who read only the
 specification and the plan. Each finding below is a case they could show to fail, with the fix that
 is now in the design and the run that covers it. A second reading of the plan, done without
-simulation, added S1 and S2. A covering run marked *later* belongs to a part that is not built yet
-and is listed in ``signoff/pending``.
+simulation, added S1 and S2.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +28,8 @@ and is listed in ``signoff/pending``.
      - high
      - Retiming delay of about 0.1 T from a res_high_po and MIM RC. Coefficients chosen for the best
        worst case over RC 0.72 to 1.34 with the delay spread.
-     - model/loop.py sweep test; dc at ff_cold records OTA1's swing; model.sndr_db *later*
+     - model/loop.py sweep test; dc at ff_cold records OTA1's swing; model.sndr_db at every corner,
+       with the measured retiming delay and RC products
    * - R3
      - A loop-gain probe at the OTA input finds no crossing because the integrators have no DC
        feedback, and a common-mode probe there misses the CMFB loop.
@@ -50,13 +50,15 @@ and is listed in ``signoff/pending``.
      - Signed figures judged against a lone maximum fail by their sign alone.
      - high
      - Judged names carry magnitudes. Signed values are printed under other names.
-     - dc (error_mv, supply_ma); selftest *later*
+     - dc (error_mv, supply_ma); selftest count_error with its -4.5 mV case, whose count is below
+       the expected one
    * - R6
      - At zero input the loop settles into short limit cycles, so a test-mode co-simulation cannot see
        a settle or window count that is off by an even number of clocks.
      - high
      - The co-simulation converts 0.13 V in normal mode, and done is checked at its exact clock.
-     - cosim and selftest *later*
+     - cosim (done at its exact clock, count_mismatch) and selftest; the planted settle count of 63
+       is caught by selftest_bench
    * - R7
      - The offset bench nulls through the input pins, so the integrator's input offset is twice
        OTA1's. A large low-offset pair loads C1 and lowers the feedback factor.
@@ -73,7 +75,7 @@ and is listed in ``signoff/pending``.
      - A 100 ohm series input switch gives HD3 of about -76 dBc at ss_cold.
      - medium
      - Series NMOS sized for at most 10 ohm at ss_cold.
-     - input switch Ron at 0.2, 0.4 and 0.6 V; model HD3 *later*
+     - the model bench's input-path deck (Ron at 0.2, 0.4 and 0.6 V at every corner); model HD3
    * - R10
      - The whole-modulator transients and mismatch runs overrun the CI time.
      - medium
@@ -88,15 +90,16 @@ and is listed in ``signoff/pending``.
        0.25 V). OTA1's output devices are low-threshold and keep over 70 dB of gain at 0.245 V. The
        model will take gain against output voltage.
      - the project's rows stage1_swing and stage2_swing (lowest OTA output while converting, at
-       least 0.2 V at every corner); model *later*
+       least 0.2 V at every corner); the model's gain deck, which reads each OTA's gain against its
+       output up to 1.2 V at every corner
    * - S2
      - Stage-2 resistors of a few hundred kilohm drawn 4 um wide carry about 2 pF to substrate, which
        delays their current by about a clock period. End-lumped capacitance shows none of it.
      - high
      - R2 and Rdac2 are 0.35 um wide and simulated as ten series sections, each with the kit's own
        body capacitance.
-     - model/allocate.py test of the delay limit; dc and loop2 at every corner; model delay term
-       *later*
+     - model/allocate.py test of the delay limit; dc and loop2 at every corner; the model's
+       stage2_delay_ns from the integrator_rc deck at every corner
 
 Review of the first landing
 ---------------------------
@@ -157,8 +160,9 @@ Each finding below names the fix now in the design and the run that covers it.
    * - L7
      - Block figures in the design notes came from scratch testbenches outside the repository.
      - low
-     - The model's block decks will replace them.
-     - the model bench *later*
+     - The model's block decks replace them and run at every corner.
+     - the block decks in benches/ (ota_gain, ota_crossover, integrator_offset, integrator_noise,
+       integrator_rc, input_path, comparator, dac) run by the model bench at every corner
    * - L8
      - The DAC lost a fixed charge at every bit change, because sel and selb reached the switches
        through chains of unequal length.
@@ -173,13 +177,16 @@ Each finding below names the fix now in the design and the run that covers it.
      - medium
      - model/loop.py models each OTA as a first-order lag at its measured crossover and searches
        the stage-2 coefficients over the RC spread, the delay spread and both OTA speeds.
-     - model/loop.py tests and ``make coefficients``; model.sndr_db *later*
+     - model/loop.py tests and ``make coefficients``; model.sndr_db at every corner with the
+       measured crossovers
    * - L10
      - ratio1 counts the 1 kohm source in the input path, so the resistor corners move the gain by
        about +0.42 % and -0.32 %.
      - low
-     - The gain error over the corners goes into the datasheet.
-     - ratio1 at every corner and the datasheet *later*
+     - The gain error over the corners goes into the datasheet. ratio1 now takes the DAC's
+       differential current, because the sum of both sides, which it took before, cancelled any
+       error that Rin and Rdac1 share and read only the side-to-side mismatch.
+     - ratio1 at every corner (design notes and the datasheet's gain-error table)
    * - L11
      - The whole modulator on transistors read about 77 dB SNDR at -6 dBFS without device noise.
      - high
