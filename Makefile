@@ -54,7 +54,7 @@ allocation:
 coefficients:
 	$(PYTHON) model/loop.py
 
-# convert a -6 dBFS sine on transistors at tt and ff_cold, about two and a half hours a corner
+# convert a -6 dBFS sine on transistors at tt and ff_cold, about one and a half to two hours a corner
 sine: netlists extracted
 	@mkdir -p build
 	@status=0; signoff sim sweeps/sine.toml sine -j 2 --out build/sine > build/sine.log 2>&1 || status=$$?; \

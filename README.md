@@ -208,7 +208,7 @@ rows listed in `signoff/pending`.
 | `make layout`, `make extracted` | draws the core in Magic, then extracts it and merges its fingers |
 | `make schematics`, `make layout-png` | render the schematics and the layout to the PNGs in `doc/` |
 | `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
-| `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (about an hour a corner) |
+| `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (one and a half to two hours a corner) |
 | `make logic` | compiles the self-test logic's Icarus benches |
 | `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` |
 | `make flow` | places and routes the self-test logic with the stock flow (about 5 minutes) |

@@ -258,6 +258,22 @@ deck now runs reltol=1e-4. On the dc deck (tt, +0.2 V, 512 counted clocks, one c
 loaded machine) reltol=1e-4 took 15.7 min against 15.0 min for the default, with the same count
 (320 ones) and swings within 11 mV.
 
+**Transistors against the model.** With reltol=1e-4 (`make sine`, commit e7121f6, extracted
+core, no device noise) the tt run gave an SNDR of 84.5 dB, HD2 at -98.0 dBc and HD3 at
+-85.9 dBc, no decision error, and lowest outputs of 0.402 V (OTA1) and 0.679 V (OTA2), which
+are differential peaks of about 0.40 V and 0.24 V. The model without noise, on the same record
+(4096 clocks, bin 5) with the block parameters that the model bench measured at tt, gives
+84.5 dB, HD2 at -92.9 dBc, HD3 at -86.3 dBc and OTA peaks of 0.37 V and 0.24 V
+(`python3 model/model.py PARAMS --no-noise --clocks 4096 --signal-bin 5`). On a record this
+short a harmonic holds little more than the noise in its three bins, and the loop is chaotic, so
+single records of the same loop spread by a few dB. At ff_cold the transistors gave
+81.0 dB, HD2 at -91.3 dBc and HD3 at -81.6 dBc, no decision error, and lowest outputs of
+0.327 V and 0.590 V (differential peaks of about 0.55 V and 0.42 V), against 81.6 dB, -97.5 dBc,
+-81.9 dBc and 0.53 V and 0.42 V from the model on the same record. Both corners agree within
+0.6 dB, so the model needs no further term for the circuit as it stands. On its own 2^16-clock
+record without noise the model gives 86.5 dB at tt and 85.3 dB at ff_cold. The two runs took 98
+and 117 minutes on a machine loaded with about eight other simulations.
+
 ## Run time
 
 The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)

@@ -1,0 +1,148 @@
+# Molvex datasheet
+
+Molvex is a second-order, single-bit, continuous-time delta-sigma modulator for the bridge
+front end of an industrial pressure sensor. You feed it the front end's differential output,
+a 10.24 MHz clock, a 10 µA bias current and a 0.8 V reference, and it returns a bitstream whose
+ones density follows the input across a 40 kHz band (oversampling ratio 128). Full scale is
+±0.8 V differential. The IP is built in SKY130 on 1.8 V devices. A test input shorts the input
+to its common mode, and the self-test counter beside the modulator turns the resulting
+bitstream into an offset count that a production tester can read and judge.
+
+## Block diagram
+
+```
+            TEST  VCM                                        CLK rise      CLK rise + 0.1 T
+              |    |                                            |                 |
+INP --1k--+--------------+       +--------+       +---------+     +------------+  D  +-----+
+          | input_switch |--Rin->| ota1   |--R2-->| ota2    |---->| comparator |---->| dac |--+--> BIT
+INN --1k--+--------------+       | C1     |       | Rz2+C2  |     | StrongARM  |     | DFF |  |
+                                 +--------+       +---------+     +------------+     +-----+  |
+                                      ^ Rdac1          ^ Rdac2                    VREF/VSS    |
+                                      +------ DAC1 ----+------ DAC2 <-------------------------+
+                                                                                              |
+                                    selftest (clk, rst_n, test, window_low/high, shift) <-----+
+```
+
+Two active-RC integrators with distributed feedback form the loop filter. The comparator
+decides on each rising clock edge, and a sense-amplifier flip-flop in the DAC retimes the
+decision about 0.1 T later from an RC delay of the same resistor and capacitor types as the
+loop, so the loop delay tracks the loop's own RC spread. Rz2 in series with C2 is the direct
+path that compensates this delay. The 1 kΩ resistors at the inputs are the source impedance of
+the bridge-and-gain front end and are not part of the IP, but the sizing counts them as part
+of Rin.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog and DAC supply |
+| INP, INN | input | 0.4 V common mode, ±0.8 V differential full scale | signal input, to be driven through about 1 kΩ a side |
+| VREF | input | 0.8 V | DAC reference, also sets VCM = VREF/2 |
+| VCM | output | 0.4 V | input common mode for the front end, 37.5 kΩ source impedance, 2 pF load |
+| IBIAS | input | 10 µA into the pin | bias current |
+| CLK | input | 0 to VDD, 10.24 MHz, 50 % duty | modulator clock |
+| TEST | input | 0 to VDD | high shorts the input to VCM (test mode) |
+| BIT | output | 0 to VDD | bitstream, changes about 10 ns after each rising CLK, 20 fF load |
+
+The self-test counter is synthesised from `rtl/selftest.sv` and sits in the digital domain
+beside the modulator.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | modulator clock, BIT is sampled on its rising edge |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released through two flip-flops |
+| test | in | 1 | test mode, low holds the counter cleared; change it only while rst_n is low |
+| bit_in | in | 1 | the modulator's BIT |
+| window_low | in | 13 | lowest passing count |
+| window_high | in | 13 | highest passing count |
+| shift | in | 1 | after done, shifts the result out one place a clock while high |
+| sdo | out | 1 | serial result, the count MSB first, then the pass flag |
+| done | out | 1 | high from exactly 2 + 64 + 4096 clocks after reset release until test falls or reset |
+| pass | out | 1 | window_low ≤ count ≤ window_high |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Clock frequency | | 10.24 | | MHz |
+| Reference VREF | | 0.8 | | V |
+| Bias current IBIAS | | 10 | | µA |
+| Source impedance, each input | | 1 | | kΩ |
+| Signal band | | | 40 | kHz |
+
+## Electrical characteristics
+
+{{CHARACTERISTICS}}
+
+## Gain error over the corners
+
+The input-to-feedback resistor ratio sets the modulator's gain. Each corner moves both arrays
+together, but not the 1 kΩ source, so the gain moves slightly with the corner. The figures
+below are the mean of the 40 mismatch samples of ratio1 at each corner (extracted core,
+{{RATIO_RUN}}). A positive ratio error means less gain.
+
+| Corner | Ratio error, mean | Ratio error, mean ± 3σ |
+|---|---|---|
+{{RATIO_TABLE}}
+
+## Test mode and self-test
+
+In test mode the input switches short both integrator inputs to VCM, so the modulator
+converts its own offset. Raise TEST and hold the counter's rst_n low with test high, then
+release rst_n. The counter waits 64 clocks for the loop to settle, counts the ones of BIT over
+the next 4096 clocks and compares the count with window_low and window_high. Zero offset counts
+2048, and each millivolt of input-referred offset moves the count by 2.56. A window of 2037 to
+2059 passes parts within ±4.5 mV. done rises exactly 4162 clocks after rst_n is released, and
+pass is valid from then on. Raise shift for 14 clocks to read the 13-bit count, MSB first,
+followed by the pass flag on sdo.
+
+At zero input the loop settles into short limit cycles, so a part with less offset than one
+count reads nearly the same count in every window. The modulator's own test-mode offset is
+{{TEST_OFFSET}} at worst over the corners (dc bench, extracted core, 512 counted clocks, one
+count is 3.1 mV). A switch from normal to test mode settles within the 64 clocks.
+
+The counter is placed and routed on sky130hd by the stock OpenROAD flow ({{FLOW_FIGURES}}).
+
+## Plots
+
+The plots are made by `make plots` (`doc/plots.py`) from the output of the runs named in each
+caption.
+
+![Output spectrum](plots/model_spectrum.png)
+
+Output spectrum at -6 dBFS from the model with the block parameters of tt and of the corner
+with the lowest SNDR ({{SPECTRUM_RUN}}).
+
+![SNDR against input level](plots/model_sndr_level.png)
+
+SNDR against input level from the model at tt ({{SPECTRUM_RUN}}).
+
+![Input-referred noise density](plots/noise_density.png)
+
+Input-referred noise density of both integrators in cascade at each corner. This is a .noise
+estimate of the loop filter with its DC points held (noise bench, extracted core), because
+ngspice has no periodic noise analysis of the clocked circuit.
+
+![Loop gain](plots/loop1_gain.png)
+
+First-integrator differential loop gain and phase in place, with the DAC holding a one (loop1
+bench, extracted core). The grey line marks the 55° margin.
+
+## Schematics and layout
+
+![OTA1](schematics/ota1.png)
+
+![OTA2](schematics/ota2.png)
+
+![Comparator](schematics/comparator.png)
+
+![DAC](schematics/dac.png)
+
+![Input switch](schematics/input_switch.png)
+
+The first-integrator core (OTA1, Rin and Rdac1 arrays, C1 and the input switches) is drawn in
+Magic and measures 382.6 µm × 341.9 µm.
+
+![integrator1 layout](integrator1_layout.png)
