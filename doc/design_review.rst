@@ -190,5 +190,8 @@ Each finding below names the fix now in the design and the run that covers it.
    * - L11
      - The whole modulator on transistors read about 77 dB SNDR at -6 dBFS without device noise.
      - high
-     - L8 and L9 are mended and a sine run on transistors is kept as a make target.
-     - ``make sine`` at tt and ff_cold (built, its first run not finished; see the design notes)
+     - L8 and L9 are mended and a sine run on transistors is kept as a make target. Its first run
+       read 57 dB, from a charge error that the simulator's default step control left at each
+       bit change; the sine deck runs reltol=1e-4 and the whole-modulator benches trtol=0.5.
+     - ``make sine``: 84.5 dB at tt and 81.0 dB at ff_cold without device noise, within 0.6 dB of
+       the model on the same record (design notes); model.sndr_db at every corner
