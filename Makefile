@@ -8,7 +8,7 @@ PYTHON ?= python3
 comma := ,
 JOBS ?= 8
 
-.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png flow logic selftest-cases plots test pytest signoff clean
+.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png flow logic selftest-cases plots test pytest signoff signoff-runs clean
 
 all: convert
 
@@ -117,20 +117,26 @@ pytest:
 # Every configuration runs, and the target fails if any of them failed. Each run's
 # time is taken from its deck and log files, as signoff prints only each check's.
 signoff: netlists extracted logic
+	@$(MAKE) --no-print-directory signoff-runs
+
+# run both configurations on what is built, with each run's time
+signoff-runs:
 	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml; do \
 		echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
 		name=$$(basename $$config .toml); echo "== run times of $$name (bench, point, seconds)"; \
 		for run in build/signoff/$$name/spec/*/*/; do \
-			test -f $$run/run.sp && test -f $$run/run.log || continue; \
-			seconds=$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )); \
-			echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
+			for kind in run command; do \
+				test -f $$run/$$kind.log.cmd && test -f $$run/$$kind.log || continue; \
+				seconds=$$(( $$(stat -c %Y $$run/$$kind.log) - $$(stat -c %Y $$run/$$kind.log.cmd) )); \
+				echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
+			done; \
 		done; done; exit $$status
 
 # The Python tests take about three minutes on one core, so they run beside the sign-off
 test: netlists extracted logic
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-		status=0; $(MAKE) --no-print-directory signoff || status=1; \
+		status=0; $(MAKE) --no-print-directory signoff-runs || status=1; \
 		echo "== Python tests"; wait $$tests || status=1; cat build/pytest.log; exit $$status
 
 clean:
