@@ -73,7 +73,7 @@ plots: netlists extracted
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/molvex.toml loop1 noise --corner $(subst $(eval) ,$(comma),$(PLOT_CORNERS)) -j $(JOBS) --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc/plots \
-		$(foreach corner,$(PLOT_CORNERS),--parameters $(corner)=build/signoff/molvex/spec/model/$(corner)/command.log)
+		$(foreach corner,$(PLOT_CORNERS),--parameters $(corner)=build/signoff/molvex/spec/model/$(corner)/parameters.txt)
 
 # place and route the self-test logic with the stock flow, about 5 minutes
 flow:

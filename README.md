@@ -143,34 +143,41 @@ with a 5 % derate, and the flow bench reads its violations and slacks from the f
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 743ff01, which runs
+All figures below come from `bash .ci/run` on a clean clone of commit 83d2830, which runs
 `signoff run` on both configurations. Each figure is the worst over the four sign-off corners,
 tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V,
 -40 °C), with the passives at their matching corners, and over the row's inputs. The mismatch
 rows use 40 fixed-seed samples at tt. "Extracted" means that the first-integrator core was
 simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged) with the
-other blocks on their schematics. "Schematic" means that the block in question is not drawn
-yet. The noise figure is a .noise estimate of the loop filter with its DC points held, because
-ngspice has no periodic noise analysis.
+other blocks on their schematics. "Model" means `model/model.py` on the block parameters that
+the model bench measured on that netlist at the same corner. The noise figure is a .noise
+estimate of the loop filter with its DC points held, because ngspice has no periodic noise
+analysis.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| Ones-density error at ±0.2 V, typical | at most 16 mV | 3.1 mV (one count) | tt, -0.2 V | extracted |
-| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | tt, -0.2 V | extracted |
+| Ones-density error at ±0.2 V, typical | at most 16 mV | 0 mV | tt | extracted |
+| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ff_cold, +0.2 V | extracted |
 | Start-up from the supply ramp | at most 6.25 µs | 2.18 µs | ss_hot, +0.2 V | extracted |
 | Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
 | First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
 | First-integrator common-mode phase margin | at least 45° | 50.9° | ff_cold | extracted |
-| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.9° | ff_cold | extracted |
-| Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | schematic (OTA2) |
-| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | schematic (OTA2) |
+| First-integrator loop phase margin, core alone (integrator1) | at least 55° | INTEGRATOR1_MARGIN | ff_cold | extracted |
+| Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | extracted stage 1, OTA2 schematic |
+| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | extracted stage 1, OTA2 schematic |
 | First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
-| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.06 to 0.15 % | tt, 40 samples | extracted |
+| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.16 to 0.03 % | tt, 40 samples | extracted |
 | Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot | extracted |
-| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.388 V | ff_cold, +0.2 V | extracted |
-| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.656 V | ff_cold, +0.2 V | extracted |
-| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.444 V and 0.682 V | ff_cold | extracted |
-| Offset read in test mode (own row) | at most 4.5 mV | 3.1 mV (one count) | tt, TEST raised after 100 clocks | extracted |
+| SNDR at -6 dBFS in 40 kHz | at least 78 dB (stretch 84 dB) | 81.4 dB | ss_hot | model |
+| Model against transistors, DC error at +0.2 V | at most 12 mV | 2.2 mV | ff_cold | model and extracted |
+| Self-test bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic |
+| Self-test count against the model's offset | at most 3 counts | 0.48 counts | Icarus | logic |
+| Co-simulated count against a software count (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
+| Self-test flow: violations, setup and hold slack | 0, at least 0 ns | 0, 68.5 ns, 0.13 ns | slow and fast, 5 % derate | routed |
+| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.383 V | ff_cold, -0.2 V | extracted |
+| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.651 V | ff_cold, +0.2 V | extracted |
+| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.443 V and 0.680 V | ff_cold | extracted |
+| Offset read in test mode (own row) | at most 4.5 mV | 0 mV | every corner, both cases | extracted |
 | Clocks in which BIT differs from the decision (own rows) | 0 | 0 | every corner, both modes | extracted |
 | Retimed bits that differ from the data, DAC alone (own row) | 0 | 0 | every corner | schematic |
 | DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0055 mV | ff_cold | schematic |
@@ -178,26 +185,29 @@ ngspice has no periodic noise analysis.
 The dc bench counts 512 clocks, so its density and test-mode offsets resolve one count, 3.125
 mV. The rows marked as own are the project's. They keep each OTA's output devices out of
 triode, show that the bitstream equals the comparator's decisions, and hold the DAC's charge
-per bit change small enough for HD2 under -90 dBc. The drawn core passes DRC in Magic and
-KLayout and LVS, and its planted fault (one C1 unit on the wrong side) is caught by LVS. The
-whole-modulator fault (OTA2's Miller capacitors at a quarter) is caught by loop2's margin.
+per bit change small enough for HD2 under -90 dBc. The stretch SNDR row (84 dB) is missed at
+every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
 
-The model rows (SNDR and its agreement with the transistors), the self-test logic, its
-co-simulation and its flow are not built yet. They stand in `signoff/pending`, so the
-whole-modulator sign-off ends `SIGNOFF OPEN`, and `signoff/integrator1.toml` ends
-`SIGNOFF PASS`. The loop search alone (`make coefficients`, first-order OTA lags) gives a
-worst SQNR of 82.6 dB at -6 dBFS over the RC, delay and OTA spread. That is not the SNDR row,
-which needs the model with the corner's block parameters. Runs at the crossings of the ranges
-and the transistor sine run are recorded in `doc/design_notes.md`.
+Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
+Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
+inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in
+the self-test logic (the selftest bench). VERDICTS
+
+A -6 dBFS sine on transistors (`make sine`, commit e7121f6, no device noise) gives 84.5 dB at
+tt and 81.0 dB at ff_cold, within 0.6 dB of the model on the same record. The datasheet,
+`doc/datasheet.md`, collects these figures with the gain error over the corners and the plots.
+Runs at the crossings of the ranges, the sine runs and each design failure are recorded in
+`doc/design_notes.md`.
 
 ## Running
 
 You need the sign-off command `signoff`, ngspice 45, xschem 3.4, Magic 8.3 with netgen, KLayout,
 the SKY130 PDK (`sky130A`) under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, ImageMagick, and
-Python 3.11 with numpy. `.ci/run` installs pytest from PyPI, and `make plots` installs matplotlib. `signoff` is the project's sign-off: only a run whose last
-line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on the
-rows listed in `signoff/pending`.
+Python 3.11 with numpy. `.ci/run` installs pytest from PyPI, and `make plots` installs
+matplotlib. `signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS`
+is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|

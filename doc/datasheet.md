@@ -74,18 +74,49 @@ beside the modulator.
 
 ## Electrical characteristics
 
-{{CHARACTERISTICS}}
+Unless a row says otherwise, each figure comes from `bash .ci/run` on a clean clone of commit
+83d2830, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
+-40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives at their
+matching corners. "Extracted" means the first-integrator core simulated from its drawn layout
+with the other blocks on their schematics. "Model" means `model/model.py` run on the block
+parameters that the model bench measured on the extracted core at that corner.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run, netlist |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks | 81.4 (ss_hot) | 82.4 | 83.0 (ff_cold) | dB | model bench, model |
+| SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
+| HD3 at -6 dBFS | with device noise | | -96.6 | -94.2 (ff_cold) | dBc | model bench, model |
+| HD2 at -6 dBFS | with device noise | | -105.6 | -101.3 (ss_cold) | dBc | model bench, model |
+| Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 3.1 (ff_cold) | mV | dc, extracted |
+| Model against transistors, DC error | +0.2 V | | 0.02 | 2.2 (ff_cold) | mV | model bench, model and extracted |
+| Input-referred noise, 100 Hz to 40 kHz | .noise estimate | 12.3 (ff_cold) | 14.6 | 16.6 (ss_hot) | µVrms | noise, extracted |
+| Input offset before trim | mean ± 3σ, 40 samples | -1.89 | | 1.98 | mV | offset1, extracted |
+| Offset read in test mode | from the ramp and switched after 100 clocks | | 0 | 0 | mV | dc, extracted (one count is 3.1 mV) |
+| Input-to-feedback ratio error | mean ± 3σ, 40 samples | -0.16 | | 0.03 | % | ratio1, extracted |
+| Supply current | reference and input excluded | | 0.479 | | mA | dc, extracted |
+| Start-up from the supply ramp | output common modes within 20 mV | | | 2.18 (ss_hot) | µs | dc, extracted |
+| First-integrator loop phase margin | both DAC states | 66.1 (ff_cold) | | | deg | loop1, extracted |
+| First-integrator common-mode margin | both DAC states | 50.9 (ff_cold) | | | deg | loop1, extracted |
+| Second-integrator loop phase margin | both DAC states | 60.9 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
+| Second-integrator common-mode margin | both DAC states | 62.1 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
+| Lowest OTA1 output | converting ±0.2 V | 0.383 (ff_cold) | | | V | dc, extracted |
+| Lowest OTA1 output | -6 dBFS sine, no noise | 0.327 (ff_cold) | 0.402 | | V | `make sine` on commit e7121f6, extracted |
+| DAC error per bit change | input-referred | | 0.0004 | 0.0055 (ff_cold) | mV | dac, schematic |
+| Clocks in which BIT differs from the decision | every corner, both modes | | 0 | 0 | clocks | dc, extracted |
 
 ## Gain error over the corners
 
 The input-to-feedback resistor ratio sets the modulator's gain. Each corner moves both arrays
 together, but not the 1 kΩ source, so the gain moves slightly with the corner. The figures
 below are the mean of the 40 mismatch samples of ratio1 at each corner (extracted core,
-{{RATIO_RUN}}). A positive ratio error means less gain.
+`signoff sim signoff/molvex.toml ratio1 --corner tt,ss_cold,ss_hot,ff_cold` on commit 8c7e9fb). A positive ratio error means less gain.
 
 | Corner | Ratio error, mean | Ratio error, mean ± 3σ |
 |---|---|---|
-{{RATIO_TABLE}}
+| tt | -0.06 % | -0.16 to +0.04 % |
+| ss_cold | -0.29 % | -0.39 to -0.19 % |
+| ss_hot | -0.40 % | -0.50 to -0.31 % |
+| ff_cold | +0.39 % | +0.29 to +0.49 % |
 
 ## Test mode and self-test
 
@@ -100,10 +131,10 @@ followed by the pass flag on sdo.
 
 At zero input the loop settles into short limit cycles, so a part with less offset than one
 count reads nearly the same count in every window. The modulator's own test-mode offset is
-{{TEST_OFFSET}} at worst over the corners (dc bench, extracted core, 512 counted clocks, one
+0 mV at worst over the corners (dc bench, extracted core, 512 counted clocks, one
 count is 3.1 mV). A switch from normal to test mode settles within the 64 clocks.
 
-The counter is placed and routed on sky130hd by the stock OpenROAD flow ({{FLOW_FIGURES}}).
+The counter is placed and routed on sky130hd by the stock OpenROAD flow with no routing violation, a worst setup slack of 68.5 ns and a worst hold slack of 0.13 ns over its slow and fast corners with a 5 % derate (flow bench, commit 83d2830).
 
 ## Plots
 
@@ -113,11 +144,11 @@ caption.
 ![Output spectrum](plots/model_spectrum.png)
 
 Output spectrum at -6 dBFS from the model with the block parameters of tt and of the corner
-with the lowest SNDR ({{SPECTRUM_RUN}}).
+with the lowest SNDR (parameters from the model bench in the sign-off run of commit 83d2830).
 
 ![SNDR against input level](plots/model_sndr_level.png)
 
-SNDR against input level from the model at tt ({{SPECTRUM_RUN}}).
+SNDR against input level from the model at tt (parameters from the model bench in the sign-off run of commit 83d2830).
 
 ![Input-referred noise density](plots/noise_density.png)
 

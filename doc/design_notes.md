@@ -277,11 +277,23 @@ and 117 minutes on a machine loaded with about eight other simulations.
 ## Run time
 
 The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
-runs gear at a 1 ns maximum step on the extracted core with merged fingers. In the clean-clone
-CI run of commit 743ff01 (`bash .ci/run`, 8 cores shared with a crossings run and a sine run,
-load average about 12) the dc runs took 470 to 575 s at tt, ss_cold and ss_hot and 970 to
-1100 s at ff_cold, the dac runs about 240 s, and the loop, noise, offset and ratio runs seconds
-each. The whole `.ci/run` took 38 minutes there, of which the molvex spec check was 2161 s and
-the integrator1 configuration about 2 minutes. The ff_cold dc runs set the length, so on an idle
-machine the run is expected near 25 minutes. `make test` prints every run's time after each
-configuration.
+runs gear at a 1 ns maximum step with trtol=0.5 on the extracted core with merged fingers. Most
+of its time goes into device evaluation (about 70 %), and the linear solver takes about a fifth,
+so KLU gave nothing. With 200 counted clocks one run took 296 s of CPU at tt and 462 s at ff_cold
+on a loaded machine, against 190 s and 350 s at the default trtol, which was wrong at each DAC
+bit change (see the sine run).
+
+In the clean-clone CI run of commit 83d2830 (`bash .ci/run`, 8 cores shared with two sine runs
+for its first half hour) the spec check took 3111 s. Its runs added up to 15,480 s for the 16 dc
+runs (968 s on average, 1248 s at most at ff_cold), 4296 s for the four model bench runs, 1134 s
+for the co-simulation, 606 s for the four dac runs, 415 s for the flow, and seconds for the loop,
+noise, offset, ratio and selftest runs. The planted faults then run after the spec check, and
+signoff gives each of them two cores: the DAC driver fault reruns the model bench at all four
+corners, two at a time, which adds about 25 minutes. That run was stopped after it had caught
+the fault at tt and ss_cold (56.7 and 62.2 dB), to free the machine for the CI run of the final
+commit. The whole CI therefore takes about an hour and a half on this machine, and an estimated
+50 minutes or more on an idle one, against the 30 minutes that the specification aims at (the
+plan's limit is 120 minutes). The 21 whole-modulator transients that the rows need (16 dc runs,
+four model runs and the co-simulation) and the model fault's four more set this, and no row was
+dropped to shorten it. `make test` runs the Python tests (about three
+minutes on one core) beside the sign-off and prints every run's time.
