@@ -162,7 +162,7 @@ analysis.
 | Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
 | First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
 | First-integrator common-mode phase margin | at least 45° | 50.9° | ff_cold | extracted |
-| First-integrator loop phase margin, core alone (integrator1) | at least 55° | INTEGRATOR1_MARGIN | ff_cold | extracted |
+| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.9° | ff_cold | extracted |
 | Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | extracted stage 1, OTA2 schematic |
 | Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | extracted stage 1, OTA2 schematic |
 | First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
@@ -191,7 +191,13 @@ every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
 Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
 Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
 inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in
-the self-test logic (the selftest bench). VERDICTS
+the self-test logic (the selftest bench). The drawn core passes DRC in Magic and KLayout
+and LVS, and `signoff run signoff/integrator1.toml` on commit 0bbbd39 ended `SIGNOFF PASS`. The
+whole-modulator spec check passed all 29 items, and `signoff/pending` is empty.
+
+A whole `bash .ci/run` takes about an hour or more on this machine, against the 30 minutes that
+the specification aims at, because the rows need 21 whole-modulator transients at four corners
+and the model fault reruns the model bench at all four. The design notes give each run's time.
 
 A -6 dBFS sine on transistors (`make sine`, commit e7121f6, no device noise) gives 84.5 dB at
 tt and 81.0 dB at ff_cold, within 0.6 dB of the model on the same record. The datasheet,
