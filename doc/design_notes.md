@@ -291,8 +291,11 @@ noise, offset, ratio and selftest runs. The planted faults then run after the sp
 signoff gives each of them two cores: the DAC driver fault reruns the model bench at all four
 corners, two at a time, which adds about 25 minutes. That run was stopped after it had caught
 the fault at tt and ss_cold (56.7 and 62.2 dB), to free the machine for the CI run of the final
-commit. The whole CI therefore takes about an hour and a half on this machine, and an estimated
-50 minutes or more on an idle one, against the 30 minutes that the specification aims at (the
+commit. That run, `bash .ci/run` on a clean clone of commit 12bda73 with the machine shared with
+the end of the first, exited 0 in 5026 s (84 min): the molvex spec check in 3422 s, its three
+faults in 1535 s, both configurations SIGNOFF PASS and 188 Python tests passed beside them. The
+whole CI therefore takes well over an hour on this machine, and an estimated 50 minutes or more
+on an idle one, against the 30 minutes that the specification aims at (the
 plan's limit is 120 minutes). The 21 whole-modulator transients that the rows need (16 dc runs,
 four model runs and the co-simulation) and the model fault's four more set this, and no row was
 dropped to shorten it. `make test` runs the Python tests (about three
