@@ -9,6 +9,7 @@ import sys
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 PASSIVE = re.compile(r"^sky130_fd_pr__(res|cap)_\w+$")
 AREA_KEYS = ("ad", "as", "pd", "ps")
+MOS_KEYS = {"w", "l", "nf", *AREA_KEYS}
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -73,6 +74,12 @@ def merge(text):
         elif kind == "X" and len(words) >= 6 and MOS.match(words[5]):
             drain, gate, source, body, model = words[1:6]
             parameters = parse_parameters(words[6:], number_)
+
+            # refuse what a merge would drop, such as m or mult copies
+            unknown = sorted(set(parameters) - MOS_KEYS)
+            if unknown:
+                raise NetlistError(f"line {number_}: {words[0]} has {', '.join(unknown)}, "
+                                   "which the merge does not handle")
             for key in ("w", "l"):
                 if key not in parameters:
                     raise NetlistError(f"line {number_}: {words[0]} has no {key}")

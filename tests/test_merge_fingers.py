@@ -67,6 +67,9 @@ def test_passives_and_wiring_pass_unchanged():
     (NETLIST.replace("w=2 l=0.15", "l=0.15"), "has no w"),
     (NETLIST.replace("C0 A VSS 1.2e-15", "L0 A VSS 1n"), "not a device"),
     (NETLIST.replace(".ends\n", ""), "subckt"),
+    (NETLIST.replace("w=2 l=0.15", "w=2 l=0.15 m=2"), "has m, which the merge"),
+    (NETLIST.replace("ps=1.29 w=1 l=0.3", "ps=1.29 w=1 l=0.3 mult=3"), "has mult, which"),
+    (NETLIST.replace("ps=1.29 w=1 l=0.15", "ps=1.29 w=1 l=0.15 sa=0.5", 1), "has sa, which"),
     (NETLIST.replace("X1 VSS", "+ X1 VSS"), "continuation"),
 ])
 def test_garbled_netlist_fails(broken, message):
