@@ -51,11 +51,11 @@ CCMERROR2 CMERROR2 0 1p
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
-* Tighten the step control (trtol=0.5 against the default 7), because at the default
-* the DAC's charge at each bit change depends on where the steps fall. The dac bench
-* at a 1 ns step reads 1.28 mV a change there, and with trtol=0.5 it reads within
-* 0.02 mV of a 50 ps run at tt and ff_cold.
-.option method=gear trtol=0.5
+* Every whole-modulator transient runs gear at reltol=1e-4 and the default trtol. The
+* default reltol leaves a charge error at every DAC bit change (the dac bench at a 1 ns
+* step reads 1.28 mV a change with it, 0.001 mV with reltol=1e-4). trtol=0.5 removes
+* it too, at the same cost.
+.option method=gear reltol=1e-4
 .save v(bit) v(vdd) i(vsupply) v(cmerror1) v(cmerror2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 + v(xmod.vocm1) v(vref) v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) v(xmod.q)
 

@@ -39,9 +39,10 @@ XMOD VDD 0 INP INN VREF VCM IBIAS CLK TEST BIT modulator
 CBIT BIT 0 20f
 CVCM VCM 0 2p
 
-* The default reltol leaves a charge error at every DAC bit change: the dac bench at a
-* 1 ns step reads 1.28 mV a change with it, 0.001 mV with reltol=1e-4, and the error
-* makes a second harmonic as large as the signal's noise floor.
+* Every whole-modulator transient runs gear at reltol=1e-4 and the default trtol. The
+* default reltol leaves a charge error at every DAC bit change (the dac bench at a 1 ns
+* step reads 1.28 mV a change with it, 0.001 mV with reltol=1e-4), which makes a second
+* harmonic as large as the signal's noise floor.
 .option method=gear reltol=1e-4
 .save v(bit) v(xmod.q) v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 .tran {tclk} {tend} {tstart} {step} uic
