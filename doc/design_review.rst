@@ -195,3 +195,190 @@ Each finding below names the fix now in the design and the run that covers it.
        bit change; the sine deck runs reltol=1e-4 and the whole-modulator benches trtol=0.5.
      - ``make sine``: 84.5 dB at tt and 81.0 dB at ff_cold without device noise, within 0.6 dB of
        the model on the same record (design notes); model.sndr_db at every corner
+
+Second and third landings
+-------------------------
+
+The drawn first core, the model, the self-test logic, the flow and the datasheet were reviewed
+by reading the layout, the extraction, the five blocks, the model and the logic, and by rerunning
+the benches with more nodes saved. Findings M1 to M6, M10, M15 and M16 are mended. M7 to M9,
+M11 to M14 and M17 are the next repairs (reference, DAC switch, test mode and the first core's
+symmetry), and M18 waits for the C1 and C2 trim that follows the offset trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CI took 42 minutes on 8 cores. The model fault reran the model bench, with its transistor
+       conversion, at four corners, and each whole-modulator transient costs about 0.6 s a clock
+       at tt, set by the accuracy that the DAC's bit changes need.
+     - high
+     - The model bench is split into ``model`` (block decks and SNDR) and ``agreement`` (block
+       decks, one conversion at +0.2 V and the DC density). The model fault aims at ``model``.
+       Every whole-modulator transient runs gear at reltol=1e-4 with the default trtol, and one
+       dc run at tt is profiled in the design notes.
+     - the clean-clone CI time, with each run's time printed by ``make test``
+   * - M2
+     - The self-test reset test ran with test low, which clears every register, so a design whose
+       reset clears only done and pass passed it.
+     - high
+     - test is high from time zero through the first reset, unknown outputs are counted through
+       the settle and count phases, and sequences for test falling mid-count, shift before done,
+       reset during shift, an inverted window and an all-ones count are added.
+     - selftest bench (rows selftest_reset and selftest_bench); the planted fault
+       selftest_reset_partial.patch must fail it
+   * - M3
+     - The cosim row passed when nothing was counted, because a BIT stuck low gives a software
+       count and a logic count of zero.
+     - high
+     - count_mismatch also counts a software count more than 3 from 298 and every pass pin or
+       serial pass flag that differs from the expected one.
+     - cosim at tt; a scratch run with BIT held low (design notes)
+   * - M4
+     - The model's 2^17-clock mean was compared with the transistors' 512-clock window, which
+       moves in 3.125 mV steps.
+     - medium
+     - The model counts over the dc bench's own window (64 settling and 512 counted clocks from
+       empty integrators). Its long-record mean is printed beside it.
+     - agreement bench at every corner (row model_agreement)
+   * - M5
+     - The self-test bitstreams came from the ideal loop, so count_error was decided before the
+       logic ran.
+     - medium
+     - ``model/selftest_cases.py`` writes them with the model's test-mode bits on the model bench's
+       tt parameters, committed with their generator.
+     - selftest bench (row selftest_model_count)
+   * - M6
+     - The datasheet said the window 2037 to 2059 passes parts within ±4.5 mV, while whole-count
+       edges pass only ±4.30 mV.
+     - medium
+     - The datasheet gives ±4.30 mV and the reason for the window.
+     - the datasheet; the selftest cases at ±4.5 mV, which fail the window
+   * - M7
+     - Each DAC bit change draws about 0.2 pC from VREF, and the mean current follows the signal.
+       A 300 ohm reference with memory took a sine on transistors from 85.6 to 82.7 dB.
+     - high
+     - Open. On-chip VREF decoupling, a stated source impedance, the reference in the model and
+       the benches.
+     - not yet covered
+   * - M8
+     - The DAC's VREF switch has 19 mV of overdrive at ss_cold, so full scale moves about 1.4 %/V
+       with VDD.
+     - medium
+     - Open. A switch with overdrive at 1.62 V and a supply-sensitivity figure.
+     - not yet covered
+   * - M9
+     - Nothing shows that test mode reads the offset of a mismatched part, and leaving test mode
+       is never simulated.
+     - medium
+     - Open. A test-mode servo on the offset samples and a run that leaves test mode.
+     - not yet covered
+   * - M10
+     - The model's SNDR row read one noise seed, which at ss_hot was the best of eight.
+     - medium
+     - The model bench runs eight named seeds and reports the lowest.
+     - model bench at every corner (row sndr)
+   * - M11
+     - The VCM pin's source impedance is 50 kohm, not 37.5 kohm.
+     - low
+     - The datasheet gives 50 kohm.
+     - the datasheet
+   * - M12
+     - Magic counts the metal4 over metal3 overlap of every MIM unit on top of the kit's model,
+       and the schematics use the generic resistor model while the extraction uses the
+       fixed-width ones.
+     - high
+     - Open. Fixed-width models in the schematics, the perimeter term in the allocation, and the
+       coefficient search over the extracted RC and measured delay.
+     - not yet covered
+   * - M13
+     - The virtual-ground routing of the C1 array is unbalanced (SUMN carries 7 % more wiring
+       capacitance than SUMP).
+     - medium
+     - Open. Mirror-symmetric routing and a pair-balance figure of the extracted core.
+     - not yet covered
+   * - M14
+     - No substrate tap near the input pair, no shield over C1, the DAC1N pin beside the SUMP
+       spine, and no dummies on the small resistors or the CMFB mirror row.
+     - medium
+     - Open. Taps, shield, pin placement and dummies.
+     - not yet covered
+   * - M15
+     - ``layout/merge_fingers.py`` dropped any instance parameter other than W, L and the areas.
+     - low
+     - It fails on any MOS parameter it does not handle.
+     - tests/test_merge_fingers.py (m, mult and sa cases)
+   * - M16
+     - The README opened with sizing and blocks before its results, ``make`` printed test-mode
+       rows for a normal-mode conversion, and the DAC's schematic is one row 3000 pixels wide.
+     - low
+     - The README opens with the IP, its diagram and its results, and ``make`` prints only the
+       conversion's figures. The DAC sheet is still one long row.
+     - reading
+   * - M17
+     - The model's Ron table stops at 0.6 V, and the series switch reads 39 ohm at 0.8 V a pin at
+       ss_cold.
+     - low
+     - Open. A Ron table over the whole input range and SNDR against level up to 0 dBFS.
+     - not yet covered
+   * - M18
+     - The stretch SNDR row is missed at every corner. At ss_hot the model is limited by
+       quantisation noise, because the RC product is 1.31 of typical.
+     - medium
+     - Open. A C1 and C2 trim to centre the RC product, planned after the offset trim.
+     - model bench (row sndr_stretch, printed)
+
+Offset-trim plan
+----------------
+
+The plan of the offset trim was reviewed by arithmetic before any of it was built. Its fixes are
+in the plan, and none of the trim is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Keeping a bit while the count stays on the offset's side truncates, so the residual over 40
+       samples is near uniform over one LSB and a ±0.3 mV row fails.
+     - high
+     - One more step at the kept code plus one LSB, keeping the code whose count is nearer
+       mid-scale.
+     - not yet built (trim search bench)
+   * - T2
+     - Two 127-tap multiplexers add about 500 MOSFETs to the 146 of the modulator, and the
+       transient's time follows the device count.
+     - high
+     - An R-2R ladder a side whose legs switch between VCM and a rail, with one dc run timed at tt
+       before it lands.
+     - not yet built (CI time)
+   * - T3
+     - test may change only while rst_n is low and reset clears the code, so a searched code is
+       lost on leaving test mode.
+     - medium
+     - A two-flop synchroniser on test, and trim_load to reload a kept code.
+     - not yet built (selftest bench sequences)
+   * - T4
+     - INP's Rin ends at SUMN, so the ladder into SUMP acts as a rise of INN. A wrong sign in the
+       logic ends at +17.7 mV with the range flag and no check would see it.
+     - medium
+     - The Icarus loop takes each code's step and sign from a table written by the transfer bench,
+       and the cosim runs test mode at a loaded code.
+     - not yet built (selftest bench, cosim)
+   * - T5
+     - A residual-over-temperature row on the model cannot fail, because the model holds one
+       systematic offset a corner.
+     - medium
+     - The 40 samples with their 27 C codes rerun at -40 C, 85 C, 1.62 V and 1.98 V.
+     - not yet built (trim drift bench)

@@ -13,7 +13,7 @@ XMIB1 IB1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMIB2 IB2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reference ladder, VREF to VSS in 1:1:2
-* four equal 50 kohm units (4 um x 620 um): 4 uA from VREF, VCM source impedance 37.5 kohm
+* four equal 50 kohm units (4 um x 620 um): 4 uA from VREF, VCM source impedance 50 kohm
 XRTOP VREF VOCM1 VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
 XRMID VOCM1 VCM VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
 XRBOT1 VCM LADDER VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1

@@ -38,7 +38,7 @@ of Rin.
 | VDD, VSS | supply | 1.62 to 1.98 V | analog and DAC supply |
 | INP, INN | input | 0.4 V common mode, ±0.8 V differential full scale | signal input, to be driven through about 1 kΩ a side |
 | VREF | input | 0.8 V | DAC reference, also sets VCM = VREF/2 |
-| VCM | output | 0.4 V | input common mode for the front end, 37.5 kΩ source impedance, 2 pF load |
+| VCM | output | 0.4 V | input common mode for the front end, 50 kΩ source impedance (100 kΩ of the VREF ladder above it and 100 kΩ below), 2 pF load |
 | IBIAS | input | 10 µA into the pin | bias current |
 | CLK | input | 0 to VDD, 10.24 MHz, 50 % duty | modulator clock |
 | TEST | input | 0 to VDD | high shorts the input to VCM (test mode) |
