@@ -276,8 +276,35 @@ and 117 minutes on a machine loaded with about eight other simulations.
 
 ## Run time
 
-The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
-runs gear at a 1 ns maximum step with trtol=0.5 on the extracted core with merged fingers. Most
+**One transient setting.** Every whole-modulator transient (dc, the agreement bench's
+conversion, cosim and sine) runs gear at a 1 ns maximum step with reltol=1e-4 and the default
+trtol. trtol=0.5, which the dc and cosim decks used before, also removes the charge error at each
+DAC bit change, and costs the same: over the first 150 clocks at tt (extracted core, +0.2 V, one
+core each, side by side) reltol=1e-4 took 92.9 s for 63,668 timepoints, trtol=0.5 took 99.9 s for
+70,138, and the default tolerances 46.8 s for 29,077. Raising itl4 to 30 changed nothing, since
+every rejected step is rejected on truncation error, not on Newton convergence. The whole dc run
+at tt and +0.2 V gave the same figures at both settings (320 ones, no decision error, supply
+0.479 mA, start-up 2.04 µs against 2.03 µs, lowest OTA1 output 0.461 V against 0.460 V). The same
+run at a 0.5 ns maximum step again counted 320 ones with no decision error, start-up 2.04 µs,
+supply 0.479 mA and lowest outputs within 1 mV, and a -0.2 V run counted 192 ones, with BIT
+equal to the comparator's decision at every sampled edge and both output common modes settled
+2.0 µs after the ramp (waveforms looked at once, not kept).
+
+**Where a clock goes.** One dc run at tt, +0.2 V (commit 328a800's deck, extracted first core
+with merged fingers, ngspice `rusage all`, one core on an otherwise quiet machine) took 370 s for
+the 1 µs ramp and 577 clocks: 241,959 timepoints, of which 56,409 (23 %) were rejected, and
+903,270 Newton iterations, 3.7 a timepoint. The circuit has 989 equations, 146 MOSFETs and
+80 kit resistors and capacitors. Device evaluation (matrix load) took 264 s (71 %), LU
+factorisation 62 s (17 %), the solve 18 s (5 %) and truncation-error control 13 s (3.5 %).
+Netlist parsing and subcircuit expansion took under 2 s. A clock therefore costs about 0.63 s,
+413 timepoints and 1,540 iterations, and each iteration loads every device once (about
+0.29 ms). The cost of a block still to come is roughly proportional to the devices it adds, at
+about 2 µs a MOSFET an iteration, or 1.8 s a MOSFET in each dc run at tt, as long as it adds no
+faster edges that shorten the steps. Fifty more switches would add about 90 s, or a quarter, to
+every dc run.
+
+**Earlier measurements.** The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
+ran gear at a 1 ns maximum step with trtol=0.5 then, on the extracted core with merged fingers. Most
 of its time goes into device evaluation (about 70 %), and the linear solver takes about a fifth,
 so KLU gave nothing. With 200 counted clocks one run took 296 s of CPU at tt and 462 s at ff_cold
 on a loaded machine, against 190 s and 350 s at the default trtol, which was wrong at each DAC
