@@ -41,10 +41,20 @@ doc/schematics/%.png: xschem/%.sch
 	convert -font DejaVu-Sans -density 300 build/schematics/$*.inline.svg -background white -flatten \
 		-trim +repage -bordercolor white -border 20 -colors 32 -strip PNG8:$@
 
-# convert +/-0.2 V at typical and print the ones density
+# convert -0.2 V and +0.2 V at typical on transistors and print the conversion's figures
+CONVERSION_FIGURES := 'BEGIN { count = split("ones density error_signed_mv startup_us supply_ma decision_errors", names, " ") } ; \
+	$$2 == "=" && $$3 ~ /^[-+0-9.eE]+$$/ { value[$$1] = $$3 } ; \
+	END { for (i = 1; i <= count; i++) if (!(names[i] in value)) { print "no " names[i] " in " file; exit 1 } ; \
+	printf "vin %+.1f V: %d ones of 512 (density %.4f), error %+.2f mV, start-up %.2f us, supply %.3f mA, decision errors %d\n", \
+	vin, value["ones"], value["density"], value["error_signed_mv"], value["startup_us"], value["supply_ma"], value["decision_errors"] }'
+
 convert: netlists extracted
-	signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 --at mode=0 -j 2 --out build/convert | tee build/convert.log
-	@grep -q "density=" build/convert.log || { echo "no ones density in the run"; exit 1; }
+	@mkdir -p build
+	@echo "converting -0.2 V and +0.2 V at tt, about 7 minutes"
+	@signoff sim signoff/molvex.toml dc --corner tt --at vin=-0.2,0.2 --at mode=0 -j 2 --out build/convert > build/convert.log 2>&1 \
+		|| { cat build/convert.log; exit 1; }
+	@for vin in -0.2 0.2; do log=build/convert/spec/dc/tt_mode_0.0_vin_$$vin/run.log; \
+		awk -v vin=$$vin -v file=$$log $(CONVERSION_FIGURES) $$log || exit 1; done
 
 # print the resistor and capacitor allocation
 allocation:
