@@ -132,8 +132,9 @@ signoff: netlists extracted logic
 # run both configurations on what is built, with each run's time
 signoff-runs:
 	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml; do \
-		echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
-		name=$$(basename $$config .toml); echo "== run times of $$name (bench, point, seconds)"; \
+		echo "== signoff run $$config"; began=$$(date +%s); signoff run $$config -j $(JOBS) || status=1; \
+		name=$$(basename $$config .toml); echo "== $$name took $$(( $$(date +%s) - began )) s"; \
+		echo "== run times of $$name (bench, point, seconds)"; \
 		for run in build/signoff/$$name/spec/*/*/; do \
 			for kind in run command; do \
 				test -f $$run/$$kind.log.cmd && test -f $$run/$$kind.log || continue; \
