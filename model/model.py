@@ -22,10 +22,28 @@ DC_CLOCKS = 2**17
 DC_INPUT = 0.2
 FLICKER_REFERENCE_HZ = 1e3
 
-# seeds of the noise sequences, one for each kind of run
-SNDR_NOISE_SEED = 20261223
+# the dc bench's count
+WINDOW_SETTLE = 64
+WINDOW_CLOCKS = 512
+
+# One SNDR record moves by about a decibel from seed to seed, so the SNDR is taken
+# at each of these seeds and the lowest is reported.
+SNDR_NOISE_SEEDS = {
+    "seed1": 20261223,
+    "seed2": 20261231,
+    "seed3": 20261232,
+    "seed4": 20261233,
+    "seed5": 20261234,
+    "seed6": 20261235,
+    "seed7": 20261236,
+    "seed8": 20261237,
+}
+
+# seeds of the other runs, one for each kind
+SNDR_NOISE_SEED = SNDR_NOISE_SEEDS["seed1"]
 DC_NOISE_SEED = 20261224
 TEST_MODE_NOISE_SEED = 20261225
+WINDOW_NOISE_SEED = 20261226
 
 # R1 as allocated: Rin with the 1 kohm source and the switch at 0.4 V
 INPUT_PATH_OHM = 46542.0
@@ -170,12 +188,17 @@ def ideal_parameters():
     return values
 
 
-def density_difference_mv(model_mv, transistor_mv):
-    """Magnitude of the model's DC error against the transistors'."""
+def density_difference_signed_mv(model_mv, transistor_mv):
+    """The model's DC error minus the transistors'."""
     difference = float(model_mv) - float(transistor_mv)
     if not math.isfinite(difference):
         raise ModelError(f"density difference of {model_mv} and {transistor_mv} is not finite")
-    return abs(difference)
+    return difference
+
+
+def density_difference_mv(model_mv, transistor_mv):
+    """Magnitude of the model's DC error against the transistors'."""
+    return abs(density_difference_signed_mv(model_mv, transistor_mv))
 
 
 # loop elements
@@ -493,6 +516,70 @@ def dc_error_mv(parameters, vin=DC_INPUT, clocks=DC_CLOCKS, noise=True, seed=DC_
     return (2.0 * density - 1.0) * loop.VREF * 1e3 - float(vin) * 1e3
 
 
+def lowest_sndr(by_seed):
+    """Name and SNDR of the seed that gave the lowest SNDR, from name -> dB."""
+    if not by_seed:
+        raise ModelError("no SNDR runs to choose from")
+    for name, value in by_seed.items():
+        if not math.isfinite(value):
+            raise ModelError(f"SNDR at {name} is not finite: {value}")
+    name = min(by_seed, key=by_seed.get)
+    return name, by_seed[name]
+
+
+def sndr_over_seeds(parameters, seeds=None, clocks=SNDR_CLOCKS, substeps=SUBSTEPS, progress=None):
+    """SNDR at -6 dBFS at every named noise seed, with the lowest, its seed and the mean.
+
+    HD2, HD3 and the OTA peaks are the highest over the seeds. progress, if given, is
+    called with each seed's name, seed, figures and run time.
+    """
+    seeds = SNDR_NOISE_SEEDS if seeds is None else seeds
+    by_seed = {}
+    for name, seed in seeds.items():
+        started = time.time()
+        by_seed[name] = sndr(parameters, clocks=clocks, seed=seed, substeps=substeps)
+        if progress is not None:
+            progress(name, seed, by_seed[name], time.time() - started)
+
+    # pick the lowest SNDR and the worst of the other figures
+    lowest, value = lowest_sndr({name: figures["sndr_db"] for name, figures in by_seed.items()})
+    result = {
+        "by_seed": by_seed,
+        "lowest_seed": lowest,
+        "sndr_db": value,
+        "sndr_mean_db": float(np.mean([figures["sndr_db"] for figures in by_seed.values()])),
+    }
+    for name in ("hd2_dbc", "hd3_dbc", "ota1_peak_v", "ota2_peak_v"):
+        result[name] = max(figures[name] for figures in by_seed.values())
+    return result
+
+
+def window_error_mv(bits, vin=DC_INPUT):
+    """Ones and signed DC error of one 512-clock window, (2 ones / 512 - 1) x VREF - vin, in mV."""
+    bits = np.asarray(bits)
+    if bits.shape != (WINDOW_CLOCKS,):
+        raise ModelError(f"a DC window holds {WINDOW_CLOCKS} bits, not {bits.size}")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("a DC window holds bits other than 0 and 1")
+    ones = int(bits.sum())
+    return ones, (2.0 * ones / WINDOW_CLOCKS - 1.0) * loop.VREF * 1e3 - float(vin) * 1e3
+
+
+def dc_window(parameters, vin=DC_INPUT, noise=True, seed=WINDOW_NOISE_SEED, substeps=SUBSTEPS):
+    """Ones and DC error over the dc bench's window, from empty integrators.
+
+    dc.sp samples BIT 0.5 ns before the rising edges at tramp + (65 + k) T for k = 0 to 511
+    (tsample), and BIT there still holds the previous edge's decision. With the first edge
+    after the ramp as edge 0, the bench counts the decisions of edges 64 to 575, which are
+    simulate's clocks 64 to 575 with settle = 64. Its tcount, 2 ns after edge 65, starts the
+    supply and swing measures only.
+    """
+    setup = LoopSetup(parameters, substeps=substeps)
+    run = simulate(setup, float(vin), WINDOW_CLOCKS, settle=WINDOW_SETTLE, noise=noise, seed=seed)
+    ones, error = window_error_mv(run["bits"], vin)
+    return {"model_window_ones": ones, "model_window_error_mv": error}
+
+
 def test_mode_bits(parameters, offset_mv, clocks, seed=TEST_MODE_NOISE_SEED, noise=True):
     """Bits from the first clock of test mode, input shorted, offset_mv as stage 1's offset."""
     setup = LoopSetup(parameters)
@@ -503,46 +590,105 @@ def test_mode_bits(parameters, offset_mv, clocks, seed=TEST_MODE_NOISE_SEED, noi
     return run["bits"].astype(int)
 
 
+def say(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def run_sine(parameters, noise, clocks, signal_bin):
+    """One sine at the first seed and the long DC record, as the design notes run them."""
+    # run the sine
+    started = time.time()
+    say(f"sine at -6 dBFS, {clocks} clocks, noise {'on' if noise else 'off'}")
+    figures = sndr(parameters, noise=noise, clocks=clocks, signal_bin=signal_bin)
+    say(f"sine run took {time.time() - started:.1f} s")
+
+    # run the DC input
+    started = time.time()
+    say(f"DC at {DC_INPUT} V, {DC_CLOCKS} clocks")
+    figures["model_error_mv"] = dc_error_mv(parameters, noise=noise)
+    say(f"DC run took {time.time() - started:.1f} s")
+    return figures
+
+
+def run_seeds(parameters):
+    """SNDR at every named seed, each printed, then the lowest as sndr_db."""
+    def progress(name, seed, figures, seconds):
+        say(f"{name} ({seed}): SNDR {figures['sndr_db']:.2f} dB in {seconds:.1f} s")
+
+    say(f"sine at -6 dBFS, {SNDR_CLOCKS} clocks, {len(SNDR_NOISE_SEEDS)} noise seeds")
+    result = sndr_over_seeds(parameters, progress=progress)
+
+    # list each seed's SNDR, then the lowest
+    lowest = result["lowest_seed"]
+    say(f"lowest SNDR {result['sndr_db']:.2f} dB at {lowest} ({SNDR_NOISE_SEEDS[lowest]}), "
+        f"mean {result['sndr_mean_db']:.2f} dB")
+    figures = {f"sndr_{name}_db": run["sndr_db"] for name, run in result["by_seed"].items()}
+    figures.update(sndr_db=result["sndr_db"], sndr_mean_db=result["sndr_mean_db"],
+                   sndr_lowest_seed=SNDR_NOISE_SEEDS[lowest])
+    for name in ("hd2_dbc", "hd3_dbc", "ota1_peak_v", "ota2_peak_v"):
+        figures[name] = result[name]
+    return figures
+
+
+def run_agreement(parameters, transistor_mv):
+    """DC error over the dc bench's window against the transistors', and the long record."""
+    if not math.isfinite(transistor_mv):
+        raise ModelError(f"transistor error is not finite: {transistor_mv}")
+
+    # count the dc bench's window
+    started = time.time()
+    say(f"DC at {DC_INPUT} V, {WINDOW_CLOCKS} clocks counted after {WINDOW_SETTLE}, "
+        f"seed {WINDOW_NOISE_SEED}")
+    figures = dc_window(parameters)
+    say(f"window run took {time.time() - started:.1f} s")
+
+    # run the long record
+    started = time.time()
+    say(f"DC at {DC_INPUT} V, {DC_CLOCKS} clocks, seed {DC_NOISE_SEED}")
+    figures["model_error_mv"] = dc_error_mv(parameters)
+    say(f"long run took {time.time() - started:.1f} s")
+
+    # compare the window with the transistors
+    window_mv = figures["model_window_error_mv"]
+    figures["density_difference_signed_mv"] = density_difference_signed_mv(window_mv, transistor_mv)
+    figures["density_difference_mv"] = density_difference_mv(window_mv, transistor_mv)
+    return figures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Molvex loop model at one corner's parameters")
     parser.add_argument("parameter_file")
-    parser.add_argument("--transistor-error-mv", type=float, default=None)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--seeds", action="store_true",
+                      help="SNDR at -6 dBFS at every named noise seed, the lowest as sndr_db")
+    mode.add_argument("--agreement", type=float, metavar="TRANSISTOR_MV",
+                      help="DC error over the dc bench's window against the transistors' error")
     parser.add_argument("--no-noise", action="store_true")
-    parser.add_argument("--clocks", type=int, default=SNDR_CLOCKS,
+    parser.add_argument("--clocks", type=int, default=None,
                         help="sine record length, to match a transistor run")
     parser.add_argument("--signal-bin", type=int, default=None)
     args = parser.parse_args(argv)
-    noise = not args.no_noise
+    single = args.no_noise or args.clocks is not None or args.signal_bin is not None
+    if single and (args.seeds or args.agreement is not None):
+        parser.error("--no-noise, --clocks and --signal-bin apply to the single sine run only")
 
     try:
         parameters = check_parameters(read_parameters(args.parameter_file))
-        transistor = args.transistor_error_mv
-        if transistor is not None and not math.isfinite(transistor):
-            raise ModelError(f"--transistor-error-mv is not finite: {transistor}")
         for name, value in parameters.items():
-            print(f"{name} = {value:.6g}")
-
-        # run the sine
-        started = time.time()
-        print(f"model: sine at -6 dBFS, {args.clocks} clocks, noise {'on' if noise else 'off'}",
-              file=sys.stderr)
-        figures = sndr(parameters, noise=noise, clocks=args.clocks, signal_bin=args.signal_bin)
-        print(f"model: sine run took {time.time() - started:.1f} s", file=sys.stderr)
-
-        # run the DC input
-        started = time.time()
-        print(f"model: DC at {DC_INPUT} V, {DC_CLOCKS} clocks", file=sys.stderr)
-        figures["model_error_mv"] = dc_error_mv(parameters, noise=noise)
-        print(f"model: DC run took {time.time() - started:.1f} s", file=sys.stderr)
-        if transistor is not None:
-            figures["density_difference_mv"] = density_difference_mv(figures["model_error_mv"],
-                                                                      transistor)
+            print(f"{name} = {value:.6g}", flush=True)
+        if args.seeds:
+            figures = run_seeds(parameters)
+        elif args.agreement is not None:
+            figures = run_agreement(parameters, args.agreement)
+        else:
+            clocks = SNDR_CLOCKS if args.clocks is None else args.clocks
+            figures = run_sine(parameters, not args.no_noise, clocks, args.signal_bin)
     except ValueError as error:
-        print(f"model: {error}", file=sys.stderr)
+        say(str(error))
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -386,8 +386,169 @@ def test_comparator_slower_than_retiming_adds_a_clock():
 def test_density_difference_is_a_magnitude_in_both_orders():
     assert model.density_difference_mv(1.5, -2.0) == pytest.approx(3.5)
     assert model.density_difference_mv(-2.0, 1.5) == pytest.approx(3.5)
+    assert model.density_difference_signed_mv(1.5, -2.0) == pytest.approx(3.5)
+    assert model.density_difference_signed_mv(-2.0, 1.5) == pytest.approx(-3.5)
     with pytest.raises(model.ModelError):
         model.density_difference_mv(float("nan"), 1.0)
+    with pytest.raises(model.ModelError):
+        model.density_difference_signed_mv(1.0, float("inf"))
+
+
+# SNDR over the noise seeds
+
+def test_sndr_seeds_are_eight_and_distinct():
+    seeds = list(model.SNDR_NOISE_SEEDS.values())
+    others = {model.DC_NOISE_SEED, model.TEST_MODE_NOISE_SEED, model.WINDOW_NOISE_SEED}
+    assert len(seeds) == 8
+    assert len(set(seeds)) == 8
+    assert not others & set(seeds)
+    assert model.SNDR_NOISE_SEED in seeds
+
+
+@pytest.mark.parametrize("by_seed", [{"seed1": 81.4, "seed2": 80.2, "seed3": 80.9},
+                                     {"seed3": 80.9, "seed2": 80.2, "seed1": 81.4},
+                                     {"seed2": 80.2, "seed1": 81.4, "seed3": 80.9}])
+def test_lowest_sndr_whatever_the_order(by_seed):
+    assert model.lowest_sndr(by_seed) == ("seed2", 80.2)
+
+
+def test_lowest_sndr_of_two_in_both_orders():
+    assert model.lowest_sndr({"a": 79.0, "b": 82.0}) == ("a", 79.0)
+    assert model.lowest_sndr({"b": 82.0, "a": 79.0}) == ("a", 79.0)
+
+
+@pytest.mark.parametrize("by_seed", [{}, {"seed1": 80.0, "seed2": float("nan")},
+                                     {"seed1": float("-inf"), "seed2": 80.0}])
+def test_lowest_sndr_fails_without_finite_runs(by_seed):
+    with pytest.raises(model.ModelError):
+        model.lowest_sndr(by_seed)
+
+
+def fake_sndr(table):
+    """Stand-in for model.sndr that returns fixed figures by seed and records the calls."""
+    calls = []
+
+    def sndr(parameters, clocks=model.SNDR_CLOCKS, seed=None, substeps=model.SUBSTEPS, **rest):
+        model.check_parameters(parameters)
+        calls.append(seed)
+        value = table[seed]
+        return {"sndr_db": value, "hd2_dbc": -120.0 + value / 10.0, "hd3_dbc": -100.0 - value / 10.0,
+                "ota1_peak_v": value / 100.0, "ota2_peak_v": 2.0 - value / 100.0}
+
+    return sndr, calls
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sndr_over_seeds_reports_the_lowest_and_mean(monkeypatch, order):
+    seeds = dict(list({"first": 11, "second": 12, "third": 13, "fourth": 14}.items())[::order])
+    table = {11: 81.0, 12: 80.2, 13: 82.6, 14: 81.4}
+    sndr, calls = fake_sndr(table)
+    monkeypatch.setattr(model, "sndr", sndr)
+    result = model.sndr_over_seeds(model.ideal_parameters(), seeds=seeds)
+    assert calls == list(seeds.values())
+    assert result["lowest_seed"] == "second"
+    assert result["sndr_db"] == 80.2
+    assert result["sndr_mean_db"] == pytest.approx((81.0 + 80.2 + 82.6 + 81.4) / 4.0)
+    assert {name: run["sndr_db"] for name, run in result["by_seed"].items()} == {
+        "first": 81.0, "second": 80.2, "third": 82.6, "fourth": 81.4}
+
+    # the other figures are the worst over the seeds
+    assert result["hd2_dbc"] == pytest.approx(-120.0 + 8.26)
+    assert result["hd3_dbc"] == pytest.approx(-100.0 - 8.02)
+    assert result["ota1_peak_v"] == pytest.approx(0.826)
+    assert result["ota2_peak_v"] == pytest.approx(2.0 - 0.802)
+
+
+def test_sndr_over_seeds_uses_the_named_seeds(monkeypatch):
+    table = {seed: 80.0 + index / 10.0 for index, seed in enumerate(model.SNDR_NOISE_SEEDS.values())}
+    sndr, calls = fake_sndr(table)
+    monkeypatch.setattr(model, "sndr", sndr)
+    result = model.sndr_over_seeds(model.ideal_parameters())
+    assert calls == list(model.SNDR_NOISE_SEEDS.values())
+    assert result["lowest_seed"] == "seed1"
+    assert result["sndr_db"] == 80.0
+
+
+def test_sndr_seeds_give_different_records():
+    parameters = corner_parameters()
+    first = model.sndr(parameters, clocks=2**14, seed=model.SNDR_NOISE_SEEDS["seed1"])
+    second = model.sndr(parameters, clocks=2**14, seed=model.SNDR_NOISE_SEEDS["seed2"])
+    print(f"\nseed1 {first['sndr_db']:.2f} dB, seed2 {second['sndr_db']:.2f} dB on 2^14 clocks")
+    assert first["sndr_db"] != second["sndr_db"]
+
+
+# DC window
+
+@pytest.mark.parametrize("ones, expected_mv", [(320, 0.0), (321, 3.125), (319, -3.125),
+                                               (192, -400.0), (0, -1000.0), (512, 600.0)])
+def test_window_error_of_constructed_bits(ones, expected_mv):
+    bits = np.zeros(model.WINDOW_CLOCKS, dtype=np.int8)
+    bits[np.random.default_rng(ones).permutation(model.WINDOW_CLOCKS)[:ones]] = 1
+    assert model.window_error_mv(bits) == (ones, pytest.approx(expected_mv, abs=1e-9))
+
+
+def test_window_error_at_minus_0p2_v():
+    bits = np.zeros(model.WINDOW_CLOCKS, dtype=np.int8)
+    bits[:192] = 1
+    assert model.window_error_mv(bits, vin=-0.2) == (192, pytest.approx(0.0, abs=1e-9))
+
+
+@pytest.mark.parametrize("count", [511, 513, 576, 0])
+def test_window_of_the_wrong_length_fails(count):
+    with pytest.raises(model.ModelError, match="512"):
+        model.window_error_mv(np.ones(count, dtype=np.int8))
+
+
+@pytest.mark.parametrize("value", [2, -1])
+def test_window_of_other_values_fails(value):
+    bits = np.zeros(model.WINDOW_CLOCKS, dtype=np.int8)
+    bits[7] = value
+    with pytest.raises(model.ModelError, match="bits other than 0 and 1"):
+        model.window_error_mv(bits)
+
+
+def test_dc_window_counts_after_the_settling_clocks(monkeypatch):
+    # ones in every settling clock and 320 of the 512 counted clocks
+    pattern = np.concatenate([np.ones(64, dtype=np.int8), np.tile([1, 1, 0, 1, 0, 1, 1, 0], 64)])
+    calls = []
+
+    def simulate(setup, signal, clocks, settle=model.SETTLE, noise=True, seed=None, **rest):
+        calls.append((signal, clocks, settle, noise, seed))
+        return {"bits": pattern[settle:settle + clocks]}
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    window = model.dc_window(model.ideal_parameters())
+    assert calls == [(0.2, 512, 64, True, model.WINDOW_NOISE_SEED)]
+    assert window == {"model_window_ones": 320, "model_window_error_mv": 0.0}
+
+
+@pytest.mark.parametrize("vin, ones", [(0.2, 320), (-0.2, 192), (0.0, 256), (0.1, 288)])
+def test_ideal_loop_window_counts_the_exact_density(vin, ones):
+    # 512 is a whole number of the ideal loop's bit pattern at these levels
+    window = model.dc_window(model.ideal_parameters(), vin=vin, noise=False)
+    print(f"\nideal loop at {vin} V: {window['model_window_ones']} ones")
+    assert window == {"model_window_ones": ones, "model_window_error_mv": 0.0}
+
+
+def test_dc_window_matches_a_longer_run_from_the_same_start():
+    parameters = corner_parameters()
+    whole = model.simulate(model.LoopSetup(parameters), 0.2, 576, settle=0,
+                           seed=model.WINDOW_NOISE_SEED)["bits"]
+    window = model.dc_window(parameters)
+    ones = int(whole[64:].sum())
+    print(f"\nwindow {window['model_window_ones']} ones, clocks 64 to 575 of one run {ones}")
+    assert window["model_window_ones"] == ones
+    steps = window["model_window_error_mv"] / 3.125
+    assert steps == pytest.approx(round(steps), abs=1e-9)
+
+
+def test_dc_window_fails_on_a_missing_parameter():
+    parameters = corner_parameters()
+    del parameters["comparator_offset_mv"]
+    with pytest.raises(model.ModelError, match="comparator_offset_mv"):
+        model.dc_window(parameters)
+    with pytest.raises(model.ModelError, match="rc2_ns"):
+        model.sndr_over_seeds(corner_parameters(rc2_ns="4.4e2,0"))
 
 
 # parameters
@@ -482,31 +643,92 @@ def test_parameter_table_is_complete():
         assert unit and meaning, name
 
 
-def test_main_fails_with_the_missing_name(tmp_path, capsys):
+@pytest.mark.parametrize("mode", [[], ["--seeds"], ["--agreement", "1.0"]])
+def test_main_fails_with_the_missing_name(tmp_path, capsys, mode):
     path = write_parameters(tmp_path / "parameters.txt", corner_parameters(),
                             skip=("noise1_flicker_nv",))
-    assert model.main([str(path)]) != 0
+    assert model.main([str(path), *mode]) != 0
     assert "noise1_flicker_nv" in capsys.readouterr().err
-    assert model.main([str(tmp_path / "absent.txt")]) != 0
+    assert model.main([str(tmp_path / "absent.txt"), *mode]) != 0
+
+
+@pytest.mark.parametrize("mode", [["--seeds"], ["--agreement", "1.0"]])
+def test_main_fails_with_a_garbled_parameter(tmp_path, capsys, mode):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(),
+                            replace={"rc1_ns": "4.47e+02,0.0e+00"})
+    assert model.main([str(path), *mode]) != 0
+    assert "rc1_ns" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_main_fails_on_a_transistor_error_that_is_not_finite(tmp_path, value):
     path = write_parameters(tmp_path / "good.txt", corner_parameters())
-    assert model.main([str(path), "--transistor-error-mv", "nan"]) != 0
+    assert model.main([str(path), "--agreement", value]) != 0
+
+
+@pytest.mark.parametrize("extra", [["--no-noise"], ["--clocks", "4096"], ["--signal-bin", "5"]])
+def test_main_keeps_sine_options_to_the_sine(tmp_path, extra):
+    path = write_parameters(tmp_path / "good.txt", corner_parameters())
+    for mode in (["--seeds"], ["--agreement", "1.0"]):
+        with pytest.raises(SystemExit):
+            model.main([str(path), *mode, *extra])
+    with pytest.raises(SystemExit):
+        model.main([str(path), "--seeds", "--agreement", "1.0"])
+
+
+def printed_figures(text):
+    printed = {}
+    for line in text.splitlines():
+        name, value = (part.strip() for part in line.split("="))
+        assert name not in printed, name
+        printed[name] = float(value)
+    return printed
 
 
 def test_main_prints_parameters_and_figures(tmp_path, capsys):
     path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
-    assert model.main([str(path), "--transistor-error-mv", "1.0"]) == 0
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = (part.strip() for part in line.split("="))
-        printed[name] = float(value)
+    assert model.main([str(path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
     for name in list(model.PARAMETERS) + ["sndr_db", "hd2_dbc", "hd3_dbc", "ota1_peak_v",
-                                          "ota2_peak_v", "model_error_mv",
-                                          "density_difference_mv"]:
+                                          "ota2_peak_v", "model_error_mv"]:
         assert name in printed, name
     print(f"\nsndr_db {printed['sndr_db']:.2f}, model_error_mv {printed['model_error_mv']:.3f}")
-    assert printed["density_difference_mv"] == pytest.approx(
-        abs(printed["model_error_mv"] - 1.0), abs=1e-5)
+    assert "density_difference_mv" not in printed
     assert 75.0 < printed["sndr_db"] < 90.0
+
+
+def test_main_prints_every_seed_and_the_lowest(tmp_path, capsys, monkeypatch):
+    values = [81.3, 80.6, 82.0, 80.9, 81.7, 80.4, 81.1, 82.2]
+    table = dict(zip(model.SNDR_NOISE_SEEDS.values(), values))
+    sndr, _ = fake_sndr(table)
+    monkeypatch.setattr(model, "sndr", sndr)
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters())
+    assert model.main([str(path), "--seeds"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    for name, value in zip(model.SNDR_NOISE_SEEDS, values):
+        assert printed[f"sndr_{name}_db"] == pytest.approx(value)
+    assert printed["sndr_db"] == pytest.approx(80.4)
+    assert printed["sndr_mean_db"] == pytest.approx(sum(values) / 8.0)
+    assert printed["sndr_lowest_seed"] == model.SNDR_NOISE_SEEDS["seed6"]
+    assert "model_error_mv" not in printed
+
+
+@pytest.mark.parametrize("transistor_mv", [9.375, -9.375])
+def test_main_agreement_is_a_magnitude_with_its_sign_kept(tmp_path, capsys, transistor_mv):
+    parameters = corner_parameters(ota1_offset_mv=4.0)
+    path = write_parameters(tmp_path / "parameters.txt", parameters)
+    assert model.main([str(path), f"--agreement={transistor_mv}"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    window = model.dc_window(parameters)
+    signed = window["model_window_error_mv"] - transistor_mv
+    print(f"\nwindow {printed['model_window_error_mv']:.3f} mV, transistors {transistor_mv} mV, "
+          f"long record {printed['model_error_mv']:.3f} mV")
+    assert printed["model_window_ones"] == window["model_window_ones"]
+    assert printed["model_window_error_mv"] == pytest.approx(window["model_window_error_mv"])
+    assert printed["density_difference_signed_mv"] == pytest.approx(signed, abs=1e-4)
+    assert printed["density_difference_mv"] == pytest.approx(abs(signed), abs=1e-4)
+    assert printed["model_error_mv"] == pytest.approx(model.dc_error_mv(parameters), abs=1e-4)
+    assert "sndr_db" not in printed
 
 
 def test_short_record_at_a_given_bin():
