@@ -105,11 +105,35 @@ lag, both integrators' offsets and RC products, the input path's ratio error and
 switch's Ron against voltage, the comparator's delay and offset, the retiming delay, the
 stage-2 resistors' distributed delay, the DAC's charge per bit change, and each stage's white
 and 1/f noise as seeded sequences. SNDR at -6 dBFS uses 2^16 clocks and a Hann window over the
-40 kHz band, and the DC error at +0.2 V uses 2^17 clocks. The model bench (`benches/model_bench.py`)
-runs the block decks at the corner beside one transistor dc conversion at +0.2 V, then the
-model, and prints every parameter with the figures. On its own,
-`python3 model/model.py PARAMS [--transistor-error-mv X] [--no-noise]` runs the model on one
-corner's parameter file in about 15 s.
+40 kHz band. One record's SNDR moves by about a decibel with the noise seed, so the model takes
+it at eight fixed seeds (`SNDR_NOISE_SEEDS` in `model/model.py`) and reports the lowest as
+sndr_db, with the seed that gave it and the mean.
+
+`benches/model_bench.py` serves two benches, which share no results:
+
+| Bench | Runs | Time at tt |
+|---|---|---|
+| model | the block decks, with the dac deck in the background beside the others, then the model's SNDR over the eight seeds | 2.1 min |
+| agreement | the block decks beside one transistor dc conversion at +0.2 V, then the model's DC count over the dc bench's window | 6.6 min |
+
+The SNDR rows read the model bench, which runs no transistor transient. The agreement bench
+counts the model's bits as `benches/dc.sp` counts BIT, 512 clocks after 64 settling clocks from
+empty integrators, with the noise on and a fixed seed. Both sides therefore move in steps of
+3.125 mV. The model_agreement row reads density_difference_mv, the magnitude of the model's
+window error minus the transistors' error, and the signed difference is printed as
+density_difference_signed_mv. The model's mean error over 2^17 clocks is printed beside it as
+model_error_mv. The times above are the benches' own, from `signoff sim` at tt on commit
+2272e53. Each bench writes the parameters it measured to parameters.txt in its run folder, and
+`make model-parameters` copies the one from a model bench run at tt to
+`tests/cases/model_parameters_tt.txt`.
+
+You can also run the model on one corner's parameter file:
+
+| Command | Prints | Time |
+|---|---|---|
+| `python3 model/model.py PARAMS [--no-noise] [--clocks N] [--signal-bin B]` | one sine at the first seed and the 2^17-clock DC error | about 8 s |
+| `python3 model/model.py PARAMS --seeds` | each seed's SNDR, then the lowest as sndr_db | about 20 s |
+| `python3 model/model.py PARAMS --agreement MV` | the window count and the long-record error, against a transistor error of MV | about 5 s |
 
 ## Self-test logic
 
