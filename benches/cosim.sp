@@ -56,8 +56,10 @@ AOUT [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0]
 + [SDO DONE PASS C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-* same step control as the dc bench
-.option method=gear trtol=0.5
+* Every whole-modulator transient runs gear at reltol=1e-4 and the default trtol. The
+* default reltol leaves a charge error at every DAC bit change (the dac bench at a 1 ns
+* step reads 1.28 mV a change with it, 0.001 mV with reltol=1e-4).
+.option method=gear reltol=1e-4
 .save v(bit) v(xmod.q) v(sdo) v(done) v(pass) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4)
 + v(c3) v(c2) v(c1) v(c0)
 
@@ -67,6 +69,10 @@ AOUT [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0]
 .csparam tramp={tramp}
 .csparam tstop={tend}
 .csparam tstep={tstep}
+.csparam expected_count=298
+.csparam count_tolerance=3
+.csparam window_low=290
+.csparam window_high=305
 .control
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep uic
@@ -114,15 +120,23 @@ let step = register[1,591]-register[0,590]
 let taken = bits[0,590]*((vector(591)+1) ge 67)*((vector(591)+1) le 578)
 let step_errors = floor(mean(abs(step-taken))*591+0.5)
 
+* A dead BIT counts 0 in both the logic and the software, so the software count
+* must also lie within 3 of the 298 that 0.13 V gives over 512 clocks, and both
+* pass outputs must match the window applied to 298.
+let software_error = abs(software_count-expected_count)-count_tolerance
+let software_error = software_error*(software_error gt 0)
+let expected_pass = (expected_count ge window_low)*(expected_count le window_high)
+let pass_pin = flag[591]
+let pass_errors = abs(pass_pin-expected_pass)+abs(serial_pass-expected_pass)
+
 * A window shifted by one clock can hold the same count, so every clock in
 * which done is at the wrong level, or the count register took another bit
 * than BIT held, adds to the mismatch.
 let count_difference = abs(logic_count-software_count)
-let count_mismatch = count_difference+done_errors+step_errors
+let count_mismatch = count_difference+done_errors+step_errors+software_error+pass_errors
 let register_count = register[591]
-let pass_pin = flag[591]
-let expected_pass = (software_count ge 290)*(software_count le 305)
 print software_count logic_count register_count count_difference done_errors step_errors
+print software_error pass_errors
 print decision_errors
 print serial_pass pass_pin expected_pass
 print count_mismatch
