@@ -107,7 +107,8 @@ build/logic/selftest_cosim: rtl/selftest.sv benches/selftest_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s selftest_cosim -o $@ $^
 
-# rewrite the self-test bitstreams in tests/cases from the ideal loop
+# rewrite the self-test bitstreams in tests/cases from the model at tt, on the model
+# bench's parameters in tests/cases/model_parameters_tt.txt
 selftest-cases:
 	$(PYTHON) model/selftest_cases.py
 
