@@ -176,3 +176,30 @@ def test_lagged_loop_rejects_crossover(crossover):
     with pytest.raises(ValueError):
         loop.simulate_lagged(1.0, 1.0, 0.3, 0.1, 0.1, crossover1=crossover, clocks=64, settle=0,
                              signal_bin=1)
+
+
+# DC loop
+
+def design_dc():
+    values = design_loop()
+    return (values["tau1"], values["tau2"], values["dac2_ratio"], values["zero_ratio"],
+            loop.NOMINAL_DELAY)
+
+
+def test_dc_loop_matches_loop_at_zero_input():
+    reference = loop.simulate(*design_dc(), amplitude=0.0, clocks=600, settle=0)["bits"][0]
+    bits = loop.simulate_dc(*design_dc(), 0.0, 600)[0]
+    assert np.array_equal(bits, (reference > 0).astype(np.int8))
+
+
+@pytest.mark.parametrize("level, ones", [(0.2, 2560), (-0.2, 1536), (0.0045, 2059.52)])
+def test_dc_loop_density(level, ones):
+    bits = loop.simulate_dc(*design_dc(), level, 4162)[0]
+    count = int(bits[66:].sum())
+    print(f"\n{level * 1000:+.1f} mV: {count} ones of 4096, {ones} expected")
+    assert abs(count - ones) <= 2
+
+
+def test_dc_loop_rejects_bad_level():
+    with pytest.raises(ValueError):
+        loop.simulate_dc(*design_dc(), float("nan"), 100)
