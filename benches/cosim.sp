@@ -46,12 +46,15 @@ VRESET RSTN 0 PWL(0 0 {trelease} 0 {trelease+1n} {vdd})
 VSELFTEST STEST 0 {vdd}
 VSHIFT SHIFT 0 PWL(0 0 {tshift} 0 {tshift+1n} {vdd})
 
-* Bridge into the logic at mid-supply. Every bridge and the counter get a 10 ps
-* delay because the 1 ns default would move the counter's edges.
+* Bridge into the logic at mid-supply. The input bridge gets a 10 ps delay
+* because the 1 ns default would move the counter's edges. The counter's outputs
+* come 1 ns late, the longest step: with a shorter delay d_cosim cuts the analog
+* step back to each output change, and at reltol=1e-4 ngspice then stepped
+* behind Icarus's time ("time reversal" errors). They are sampled 96 ns later.
 AIN [CLK RSTN STEST BIT SHIFT] [DCLK DRSTN DTEST DBIT DSHIFT] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 ACOUNTER [DCLK DRSTN DTEST DBIT DSHIFT] [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0] selftest
-.model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim"] delay=10p
+.model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim"] delay=1n
 AOUT [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0]
 + [SDO DONE PASS C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
@@ -124,7 +127,7 @@ let step_errors = floor(mean(abs(step-taken))*591+0.5)
 * must also lie within 3 of the 298 that 0.13 V gives over 512 clocks, and both
 * pass outputs must match the window applied to 298.
 let software_error = abs(software_count-expected_count)-count_tolerance
-let software_error = software_error*(software_error gt 0)
+let software_error = (software_error+abs(software_error))/2
 let expected_pass = (expected_count ge window_low)*(expected_count le window_high)
 let pass_pin = flag[591]
 let pass_errors = abs(pass_pin-expected_pass)+abs(serial_pass-expected_pass)
