@@ -125,21 +125,27 @@ Zero offset counts 2048, and 1 mV of offset moves the count by 2.56.
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through two flip-flops |
 | test | in | 1 | test mode, low holds the counter cleared; change it only while rst_n is low, since it has no synchroniser |
 | bit_in | in | 1 | the modulator's BIT (`bit` is a SystemVerilog keyword) |
-| window_low | in | 13 | lowest passing count |
-| window_high | in | 13 | highest passing count |
+| window_low | in | 13 | lowest passing count, 2037 for the ±4.5 mV offset limit |
+| window_high | in | 13 | highest passing count, 2059 for the ±4.5 mV offset limit (2037 to 2059 passes whole counts within ±11 of 2048, offsets within ±4.30 mV) |
 | shift | in | 1 | after done, shifts the result one place a clock while high |
 | sdo | out | 1 | serial result, the count MSB first, then the pass flag |
 | done | out | 1 | high from 2 + 64 + COUNT_LENGTH clocks after release until test falls or reset |
 | pass | out | 1 | window_low ≤ count ≤ window_high |
 
 The selftest bench runs `benches/selftest_tb.sv` in Icarus on seven test-mode bitstreams that
-`model/selftest_cases.py` writes into `tests/cases/` (±4.5 mV of offset, zero, and one count
-either side of each edge of the 2037 to 2059 window), with a reset test that fails on any
-unknown output. The cosim bench converts 0.13 V in normal mode on transistors with the counter
-in ngspice's d_cosim (COUNT_LENGTH 512) and compares its count, clock by clock, with a software
-count of the same run's BIT. `flow/run.sh` places and routes the counter on sky130hd with the
-stock OpenROAD flow at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) libraries
-with a 5 % derate, and the flow bench reads its violations and slacks from the flow's reports.
+`model/selftest_cases.py` writes into `tests/cases/` from the model at tt, on the model bench's
+parameters in `tests/cases/model_parameters_tt.txt` (±4.5 mV of offset, zero, and one count
+either side of each edge of the 2037 to 2059 window). Each case is counted from a reset that is
+asserted at power-up with test already high, and unknown outputs are counted through the settle,
+count and read. The bench then drops test mid-count and raises it again, holds shift high before
+done, resets during the read, reverses the window and counts a one at every clock. The cosim
+bench converts 0.13 V in normal mode on transistors with the counter in ngspice's d_cosim
+(COUNT_LENGTH 512). It compares the logic's count, clock by clock, with a software count of the
+same run's BIT, the software count with the 298 that 0.13 V gives, and both pass outputs with
+the pass that the 290 to 305 window gives for 298. `flow/run.sh` places and routes the counter
+on sky130hd with the stock OpenROAD flow at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C,
+1.95 V) libraries with a 5 % derate, and the flow bench reads its violations and slacks from the
+flow's reports.
 
 ## Results
 
@@ -190,10 +196,14 @@ every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
 
 Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
 Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
-inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in
-the self-test logic (the selftest bench). The drawn core passes DRC in Magic and KLayout
-and LVS, and `signoff run signoff/integrator1.toml` on commit 0bbbd39 ended `SIGNOFF PASS`. The
-whole-modulator spec check passed all 29 items, and `signoff/pending` is empty.
+inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in the
+self-test logic (the selftest bench). A fifth fault, a self-test reset that clears only done and
+pass (`tests/faults/selftest_reset_partial.patch`), was added after that run. On a patched copy
+of commit 10a9176 the selftest bench gave 495 failures and 29,232 unknown outputs, so both
+selftest rows fail, and its entry names selftest_reset. No `signoff run` has planted it yet. The
+drawn core passes DRC in Magic and KLayout and LVS, and `signoff run signoff/integrator1.toml`
+on commit 0bbbd39 ended `SIGNOFF PASS`. The whole-modulator spec check passed all 29 items, and
+`signoff/pending` is empty.
 
 A whole `bash .ci/run` takes about an hour or more on this machine, against the 30 minutes that
 the specification aims at, because the rows need 21 whole-modulator transients at four corners
@@ -226,7 +236,7 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 | `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
 | `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (one and a half to two hours a corner) |
 | `make logic` | compiles the self-test logic's Icarus benches |
-| `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` |
+| `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` from the model at tt |
 | `make flow` | places and routes the self-test logic with the stock flow (about 5 minutes) |
 | `make plots` | runs the loop1 and noise benches at every corner and the model at the corners of the last sign-off run, and draws the datasheet's plots into `doc/plots/` |
 

@@ -274,6 +274,52 @@ single records of the same loop spread by a few dB. At ff_cold the transistors g
 record without noise the model gives 86.5 dB at tt and 85.3 dB at ff_cold. The two runs took 98
 and 117 minutes on a machine loaded with about eight other simulations.
 
+## Self-test logic
+
+**Reset test hidden by test low.** The selftest bench ran its reset test with test low, and the
+test-low branch clears every register at each clock, so a reset branch that cleared only done and
+pass still passed. The bench now holds rst_n low and test high from time zero, counts unknown
+outputs through the settle, count and read, and adds test falling mid-count, shift held high
+before done, reset during the read, a reversed window and an all-ones count to every case. The
+RTL passed all of them unchanged. `tests/faults/selftest_reset_partial.patch` plants that reset
+branch. On patched copies of commit 10a9176 (`make -B logic`, then `python3 benches/selftest.py`)
+it gave 495 failures, 29,232 unknown outputs and a count error of 2060.00, and the settle count
+of 63 gave 152 failures, no unknown output and 0.52 counts. The clean design gives 0, 0 and
+0.48 counts.
+
+**Cases from the ideal loop.** The seven bitstreams came from the ideal loop. They now come from
+`model.test_mode_bits` on the model bench's parameters at tt (commit 3037df1). The offsets and
+counts stayed the same (2060, 2036 and 2048 at ±4.5 mV and zero, and 2036, 2037, 2059 and 2060 at
+-4.688, -4.297, +4.297 and +4.688 mV), and the bits changed.
+
+**Window edge.** A scratch sweep of `model.test_mode_bits` at tt on the same parameters, not
+kept in the repository, took offsets from 4.2 to 4.8 mV of both signs in 0.005 mV steps
+(commit 3037df1). Each count lay between 0.85 counts below and 0.93 counts above
+2048 + 2.56 × offset, so the 2037 to 2059 window passed -4.525 mV (2037), and no offset inside
+±4.5 mV fell outside 2036 to 2060. The window stays 2037 to 2059, and the datasheet gives
+2038 to 2058 where a full count of guard band is needed.
+
+**Co-simulation passed a dead bitstream.** With BIT stuck low, the software count and the
+logic's count were both 0, and count_mismatch was 0. It now also adds the software count's
+distance beyond 3 counts from 298 and one for each pass output (pin and serial flag) that differs
+from the pass of 298 in the 290 to 305 window. `signoff sim signoff/molvex.toml cosim --corner tt`
+on commit 10a9176 gave a software count, logic count and register count of 298, no count, done,
+step, software-count or pass error, no decision error, both pass outputs high and a
+count_mismatch of 0, in 661 s. A scratch copy of that run's deck, with the modulator's output
+moved to its own node and the BIT node that the counter and the software count read held at 0 V
+by a source, gave counts of 0, a software-count error of 295, 2 pass errors, 297 decision errors
+and a count_mismatch of 297, where the terms that existed before give 0. That copy is not a
+bench and is not kept.
+
+**Time reversal in d_cosim.** At reltol=1e-4 the first cosim run (tt, commit cc919f8) printed
+612 "time reversal" errors from the Icarus shim, from the first count change on, and signoff
+voided it, although its counts agreed (297 in both). With a 10 ps output delay d_cosim cuts an
+accepted step back to each output change, and ngspice then stepped behind the Icarus time. The
+counter's outputs now have a 1 ns delay, the deck's longest step, so every output is sent from
+the step in which it arose. Shortened scratch runs of 130 clocks gave no such error at 1 ns, and
+none with the earlier trtol=0.5. Note that ngspice sets trtol to 1 in any deck with XSPICE
+devices, so "the default trtol" is 1 in this deck.
+
 ## Run time
 
 The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
