@@ -23,10 +23,13 @@ LINE = 64
 SEARCH_SPAN_MV = 0.6
 SEARCH_STEP_MV = 0.01
 
-# Tester window for a 4.5 mV offset limit, whole counts inside the limit
+# Tester window for the 4.5 mV offset limit. Each edge keeps one count of guard band
+# inside the limit, because the test-mode count of a given offset spreads by up to about
+# one count, and a part beyond the limit must not pass.
 OFFSET_LIMIT_MV = 4.5
-WINDOW_LOW = int(np.ceil(COUNT_LENGTH / 2 - OFFSET_LIMIT_MV * COUNTS_PER_MV))
-WINDOW_HIGH = int(np.floor(COUNT_LENGTH / 2 + OFFSET_LIMIT_MV * COUNTS_PER_MV))
+GUARD_COUNTS = 1
+WINDOW_LOW = int(np.ceil(COUNT_LENGTH / 2 - OFFSET_LIMIT_MV * COUNTS_PER_MV + GUARD_COUNTS))
+WINDOW_HIGH = int(np.floor(COUNT_LENGTH / 2 + OFFSET_LIMIT_MV * COUNTS_PER_MV - GUARD_COUNTS))
 
 
 def parameters(path=PARAMETER_FILE):

@@ -149,8 +149,8 @@ Zero offset counts 2048, and 1 mV of offset moves the count by 2.56.
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through two flip-flops |
 | test | in | 1 | test mode, low holds the counter cleared; change it only while rst_n is low, since it has no synchroniser |
 | bit_in | in | 1 | the modulator's BIT (`bit` is a SystemVerilog keyword) |
-| window_low | in | 13 | lowest passing count, 2037 for the ±4.5 mV offset limit |
-| window_high | in | 13 | highest passing count, 2059 for the ±4.5 mV offset limit (2037 to 2059 passes whole counts within ±11 of 2048, offsets within ±4.30 mV) |
+| window_low | in | 13 | lowest passing count, 2038 for the ±4.5 mV offset limit |
+| window_high | in | 13 | highest passing count, 2058 for the ±4.5 mV offset limit (2038 to 2058 keeps one count of guard band inside ±4.5 mV, so it passes offsets within ±3.91 mV) |
 | shift | in | 1 | after done, shifts the result one place a clock while high |
 | sdo | out | 1 | serial result, the count MSB first, then the pass flag |
 | done | out | 1 | high from 2 + 64 + COUNT_LENGTH clocks after release until test falls or reset |
@@ -159,7 +159,7 @@ Zero offset counts 2048, and 1 mV of offset moves the count by 2.56.
 The selftest bench runs `benches/selftest_tb.sv` in Icarus on seven test-mode bitstreams that
 `model/selftest_cases.py` writes into `tests/cases/` from the model at tt, on the model bench's
 parameters in `tests/cases/model_parameters_tt.txt` (±4.5 mV of offset, zero, and one count
-either side of each edge of the 2037 to 2059 window). Each case is counted from a reset that is
+either side of each edge of the 2038 to 2058 window). Each case is counted from a reset that is
 asserted at power-up with test already high, and unknown outputs are counted through the settle,
 count and read. The bench then drops test mid-count and raises it again, holds shift high before
 done, resets during the read, reverses the window and counts a one at every clock. The cosim

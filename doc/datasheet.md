@@ -53,8 +53,8 @@ beside the modulator.
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through two flip-flops |
 | test | in | 1 | test mode, low holds the counter cleared; change it only while rst_n is low |
 | bit_in | in | 1 | the modulator's BIT |
-| window_low | in | 13 | lowest passing count, 2037 for the ±4.5 mV offset limit |
-| window_high | in | 13 | highest passing count, 2059 for the ±4.5 mV offset limit |
+| window_low | in | 13 | lowest passing count, 2038 for the ±4.5 mV offset limit |
+| window_high | in | 13 | highest passing count, 2058 for the ±4.5 mV offset limit |
 | shift | in | 1 | after done, shifts the result out one place a clock while high |
 | sdo | out | 1 | serial result, the count MSB first, then the pass flag |
 | done | out | 1 | high from exactly 2 + 64 + 4096 clocks after reset release until test falls or reset |
@@ -131,15 +131,16 @@ shift has no effect before done. If test falls, the counter clears at the next c
 and pass stay low. If test then rises without a reset, the settle restarts at the first rising
 clock edge that sees it high, and done rises at the 4160th such edge.
 
-Set the window to 2037 to 2059 for the ±4.5 mV offset limit. It passes whole counts within ±11
-of 2048, which are offsets within ±4.30 mV, since 4.5 mV is 11.52 counts. It is the widest
-window whose edges lie inside the limit, so every part it passes reads inside the specification.
-The 0.20 mV between its edges and the limit is a guard band of about half of the count's own
-one-count uncertainty (0.39 mV). Near the edges the model at tt counts up to 0.93 counts away
-from 2048 + 2.56 × offset, so a part just beyond the limit can still pass (4.525 mV was the
-largest in a sweep of the model, see the design notes). If no part beyond ±4.5 mV may pass, use
-2038 to 2058, which keeps more than a full count of guard band. The window 2036 to 2060 would
-pass every part inside ±4.5 mV, but it also passes counts that read up to 4.69 mV of offset.
+Set the window to 2038 to 2058 for the ±4.5 mV offset limit. It passes counts within ±10 of
+2048, which are offsets within ±3.91 mV, since one count is 0.39 mV and 4.5 mV is 11.52 counts.
+Each edge keeps a full count of guard band inside the limit, because the count of a given offset
+spreads by up to about one count (the model at tt counts up to 0.93 counts away from
+2048 + 2.56 × offset near the edges, see the design notes). So every part that this window
+passes is inside ±4.5 mV. The parts that it fails inside the limit lie beyond 3.9 mV, about six
+standard deviations of the offset sample run (σ about 0.65 mV), so the guard band costs no
+measurable yield. The wider window 2037 to 2059 passes nominal offsets within ±4.30 mV, and in
+the same model sweep it passed a part at -4.525 mV. The window 2036 to 2060 passes every part
+inside ±4.5 mV and also counts that read up to 4.69 mV.
 
 At zero input the loop settles into short limit cycles, so a part with less offset than one
 count reads nearly the same count in every window. The modulator's own test-mode offset is

@@ -289,15 +289,15 @@ of 63 gave 152 failures, no unknown output and 0.52 counts. The clean design giv
 
 **Cases from the ideal loop.** The seven bitstreams came from the ideal loop. They now come from
 `model.test_mode_bits` on the model bench's parameters at tt (commit 3037df1). The offsets and
-counts stayed the same (2060, 2036 and 2048 at ±4.5 mV and zero, and 2036, 2037, 2059 and 2060 at
--4.688, -4.297, +4.297 and +4.688 mV), and the bits changed.
+counts at ±4.5 mV and zero stayed the same (2060, 2036 and 2048), and the bits changed.
 
 **Window edge.** A scratch sweep of `model.test_mode_bits` at tt on the same parameters, not
 kept in the repository, took offsets from 4.2 to 4.8 mV of both signs in 0.005 mV steps
 (commit 3037df1). Each count lay between 0.85 counts below and 0.93 counts above
-2048 + 2.56 × offset, so the 2037 to 2059 window passed -4.525 mV (2037), and no offset inside
-±4.5 mV fell outside 2036 to 2060. The window stays 2037 to 2059, and the datasheet gives
-2038 to 2058 where a full count of guard band is needed.
+2048 + 2.56 × offset, so the window 2037 to 2059 (whole counts inside ±4.5 mV) passed a part at
+-4.525 mV, and no offset inside ±4.5 mV fell outside 2036 to 2060. The tester window is now
+2038 to 2058, one count of guard band inside the limit, and the cases one count either side of
+its edges sit at ±3.906 mV (2038 and 2058) and ±4.297 mV (2037 and 2059).
 
 **Co-simulation passed a dead bitstream.** With BIT stuck low, the software count and the
 logic's count were both 0, and count_mismatch was 0. It now also adds the software count's
