@@ -27,6 +27,74 @@ rising and on a falling bit. Rz2 in series with C2 is the direct
 path that compensates that delay. Input, first virtual ground and DAC all sit at
 VCM = VREF/2 = 0.4 V, so resistor mismatch adds no offset through common-mode current.
 
+## Results
+
+All figures below come from `bash .ci/run` on a clean clone of commit 83d2830, which runs
+`signoff run` on both configurations. Each figure is the worst over the four sign-off corners,
+tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V,
+-40 °C), with the passives at their matching corners, and over the row's inputs. The mismatch
+rows use 40 fixed-seed samples at tt. "Extracted" means that the first-integrator core was
+simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged) with the
+other blocks on their schematics. "Model" means `model/model.py` on the block parameters that
+the model bench measured on that netlist at the same corner. The noise figure is a .noise
+estimate of the loop filter with its DC points held, because ngspice has no periodic noise
+analysis.
+
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| Ones-density error at ±0.2 V, typical | at most 16 mV | 0 mV | tt | extracted |
+| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ff_cold, +0.2 V | extracted |
+| Start-up from the supply ramp | at most 6.25 µs | 2.18 µs | ss_hot, +0.2 V | extracted |
+| Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
+| First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
+| First-integrator common-mode phase margin | at least 45° | 50.9° | ff_cold | extracted |
+| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.9° | ff_cold | extracted |
+| Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | extracted stage 1, OTA2 schematic |
+| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | extracted stage 1, OTA2 schematic |
+| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
+| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.16 to 0.03 % | tt, 40 samples | extracted |
+| Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot | extracted |
+| SNDR at -6 dBFS in 40 kHz | at least 78 dB (stretch 84 dB) | 81.4 dB | ss_hot | model |
+| Model against transistors, DC error at +0.2 V | at most 12 mV | 2.2 mV | ff_cold | model and extracted |
+| Self-test bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic |
+| Self-test count against the model's offset | at most 3 counts | 0.48 counts | Icarus | logic |
+| Co-simulated count against a software count (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
+| Self-test flow: violations, setup and hold slack | 0, at least 0 ns | 0, 68.5 ns, 0.13 ns | slow and fast, 5 % derate | routed |
+| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.383 V | ff_cold, -0.2 V | extracted |
+| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.651 V | ff_cold, +0.2 V | extracted |
+| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.443 V and 0.680 V | ff_cold | extracted |
+| Offset read in test mode (own row) | at most 4.5 mV | 0 mV | every corner, both cases | extracted |
+| Clocks in which BIT differs from the decision (own rows) | 0 | 0 | every corner, both modes | extracted |
+| Retimed bits that differ from the data, DAC alone (own row) | 0 | 0 | every corner | schematic |
+| DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0055 mV | ff_cold | schematic |
+
+The dc bench counts 512 clocks, so its density and test-mode offsets resolve one count, 3.125
+mV. The rows marked as own are the project's. They keep each OTA's output devices out of
+triode, show that the bitstream equals the comparator's decisions, and hold the DAC's charge
+per bit change small enough for HD2 under -90 dBc. The stretch SNDR row (84 dB) is missed at
+every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
+
+Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
+Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
+inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in the
+self-test logic (the selftest bench). A fifth fault, a self-test reset that clears only done and
+pass (`tests/faults/selftest_reset_partial.patch`), was added after that run. On a patched copy
+of commit 10a9176 the selftest bench gave 495 failures and 29,232 unknown outputs, so both
+selftest rows fail, and its entry names selftest_reset. No `signoff run` has planted it yet. The
+drawn core passes DRC in Magic and KLayout and LVS, and `signoff run signoff/integrator1.toml`
+on commit 0bbbd39 ended `SIGNOFF PASS`. The whole-modulator spec check passed all 29 items, and
+`signoff/pending` is empty.
+
+A whole `bash .ci/run` takes about an hour or more on this machine, against the 30 minutes that
+the specification aims at, because the rows need 21 whole-modulator transients at four corners
+and the model fault reruns the model bench at all four. The design notes give each run's time.
+
+A -6 dBFS sine on transistors (`make sine`, commit e7121f6, no device noise) gives 84.5 dB at
+tt and 81.0 dB at ff_cold, within 0.6 dB of the model on the same record. The datasheet,
+`doc/datasheet.md`, collects these figures with the gain error over the corners and the plots.
+Runs at the crossings of the ranges, the sine runs and each design failure are recorded in
+`doc/design_notes.md`.
+
 ## Sizing
 
 The resistors and capacitors come from noise-shaping-aware sizing after L. de Lamarre,
@@ -171,74 +239,6 @@ on sky130hd with the stock OpenROAD flow at the slow (ss, 100 °C, 1.60 V) and f
 1.95 V) libraries with a 5 % derate, and the flow bench reads its violations and slacks from the
 flow's reports.
 
-## Results
-
-All figures below come from `bash .ci/run` on a clean clone of commit 83d2830, which runs
-`signoff run` on both configurations. Each figure is the worst over the four sign-off corners,
-tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V,
--40 °C), with the passives at their matching corners, and over the row's inputs. The mismatch
-rows use 40 fixed-seed samples at tt. "Extracted" means that the first-integrator core was
-simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged) with the
-other blocks on their schematics. "Model" means `model/model.py` on the block parameters that
-the model bench measured on that netlist at the same corner. The noise figure is a .noise
-estimate of the loop filter with its DC points held, because ngspice has no periodic noise
-analysis.
-
-| Row | Limit | Worst figure | Where | From |
-|---|---|---|---|---|
-| Ones-density error at ±0.2 V, typical | at most 16 mV | 0 mV | tt | extracted |
-| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ff_cold, +0.2 V | extracted |
-| Start-up from the supply ramp | at most 6.25 µs | 2.18 µs | ss_hot, +0.2 V | extracted |
-| Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
-| First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
-| First-integrator common-mode phase margin | at least 45° | 50.9° | ff_cold | extracted |
-| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.9° | ff_cold | extracted |
-| Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | extracted stage 1, OTA2 schematic |
-| Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | extracted stage 1, OTA2 schematic |
-| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
-| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.16 to 0.03 % | tt, 40 samples | extracted |
-| Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot | extracted |
-| SNDR at -6 dBFS in 40 kHz | at least 78 dB (stretch 84 dB) | 81.4 dB | ss_hot | model |
-| Model against transistors, DC error at +0.2 V | at most 12 mV | 2.2 mV | ff_cold | model and extracted |
-| Self-test bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic |
-| Self-test count against the model's offset | at most 3 counts | 0.48 counts | Icarus | logic |
-| Co-simulated count against a software count (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
-| Self-test flow: violations, setup and hold slack | 0, at least 0 ns | 0, 68.5 ns, 0.13 ns | slow and fast, 5 % derate | routed |
-| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.383 V | ff_cold, -0.2 V | extracted |
-| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.651 V | ff_cold, +0.2 V | extracted |
-| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.443 V and 0.680 V | ff_cold | extracted |
-| Offset read in test mode (own row) | at most 4.5 mV | 0 mV | every corner, both cases | extracted |
-| Clocks in which BIT differs from the decision (own rows) | 0 | 0 | every corner, both modes | extracted |
-| Retimed bits that differ from the data, DAC alone (own row) | 0 | 0 | every corner | schematic |
-| DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0055 mV | ff_cold | schematic |
-
-The dc bench counts 512 clocks, so its density and test-mode offsets resolve one count, 3.125
-mV. The rows marked as own are the project's. They keep each OTA's output devices out of
-triode, show that the bitstream equals the comparator's decisions, and hold the DAC's charge
-per bit change small enough for HD2 under -90 dBc. The stretch SNDR row (84 dB) is missed at
-every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
-
-Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
-Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
-inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in the
-self-test logic (the selftest bench). A fifth fault, a self-test reset that clears only done and
-pass (`tests/faults/selftest_reset_partial.patch`), was added after that run. On a patched copy
-of commit 10a9176 the selftest bench gave 495 failures and 29,232 unknown outputs, so both
-selftest rows fail, and its entry names selftest_reset. No `signoff run` has planted it yet. The
-drawn core passes DRC in Magic and KLayout and LVS, and `signoff run signoff/integrator1.toml`
-on commit 0bbbd39 ended `SIGNOFF PASS`. The whole-modulator spec check passed all 29 items, and
-`signoff/pending` is empty.
-
-A whole `bash .ci/run` takes about an hour or more on this machine, against the 30 minutes that
-the specification aims at, because the rows need 21 whole-modulator transients at four corners
-and the model fault reruns the model bench at all four. The design notes give each run's time.
-
-A -6 dBFS sine on transistors (`make sine`, commit e7121f6, no device noise) gives 84.5 dB at
-tt and 81.0 dB at ff_cold, within 0.6 dB of the model on the same record. The datasheet,
-`doc/datasheet.md`, collects these figures with the gain error over the corners and the plots.
-Runs at the crossings of the ranges, the sine runs and each design failure are recorded in
-`doc/design_notes.md`.
-
 ## Running
 
 You need the sign-off command `signoff`, ngspice 45, xschem 3.4, Magic 8.3 with netgen, KLayout,
@@ -251,7 +251,7 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, draws and extracts the core, and converts -0.2 V and +0.2 V at typical |
+| `make` | netlists the schematics, draws and extracts the core, converts -0.2 V and +0.2 V at typical on transistors, and prints each conversion's ones count, density, error, start-up time, supply current and decision errors (about 7 minutes) |
 | `make test` | runs the Python tests and `signoff run` on `signoff/molvex.toml` and `signoff/integrator1.toml` |
 | `make allocation` | prints the resistor and capacitor allocation |
 | `make coefficients` | reruns the loop coefficient search (about a minute) |
@@ -261,6 +261,7 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 | `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (one and a half to two hours a corner) |
 | `make logic` | compiles the self-test logic's Icarus benches |
 | `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` from the model at tt |
+| `make model-parameters` | runs the model bench at tt and copies its parameters to `tests/cases/model_parameters_tt.txt` |
 | `make flow` | places and routes the self-test logic with the stock flow (about 5 minutes) |
 | `make plots` | runs the loop1 and noise benches at every corner and the model at the corners of the last sign-off run, and draws the datasheet's plots into `doc/plots/` |
 
