@@ -59,9 +59,10 @@ AOUT [DSDO DDONE DPASS DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0]
 + [SDO DONE PASS C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-* Every whole-modulator transient runs gear at reltol=1e-4 and the default trtol. The
-* default reltol leaves a charge error at every DAC bit change (the dac bench at a 1 ns
-* step reads 1.28 mV a change with it, 0.001 mV with reltol=1e-4).
+* Every whole-modulator transient runs gear at reltol=1e-4 and the default trtol, which
+* ngspice lowers to 1 in a deck with XSPICE devices. The default reltol leaves a charge
+* error at every DAC bit change (the dac bench at a 1 ns step reads 1.28 mV a change with
+* it, 0.001 mV with reltol=1e-4).
 .option method=gear reltol=1e-4
 .save v(bit) v(xmod.q) v(sdo) v(done) v(pass) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4)
 + v(c3) v(c2) v(c1) v(c0)
