@@ -212,6 +212,27 @@ decision and 297 ones in all three. The loop is chaotic, so a small numerical di
 reorders decisions near threshold. The counts and figures that the rows judge agree, and BIT
 equals the comparator's decision at every step size tried, which is the flip-flop's own check.
 
+**SNDR row on the best seed.** The model bench printed the SNDR of one noise record, and over
+eight seeds at ss_hot the same parameters gave 80.2 to 81.4 dB, so the row read near the top of
+that spread. The model bench now runs eight named seeds and reports the lowest as sndr_db, with
+its seed and the mean. At tt (`signoff sim signoff/molvex.toml model --corner tt`, commit
+2272e53, model on the extracted core's block parameters) the seeds gave 82.44 to 83.42 dB, the
+lowest 82.44 dB and the mean 83.03 dB.
+
+**Agreement over different windows.** The agreement figure compared the model's 2^17-clock mean
+with the transistors' 512-clock window, which moves in 3.125 mV steps, so its small value at tt
+said where the window fell, not how well the model agreed. The agreement bench now counts the
+model's bits over the dc bench's own window (64 settling and 512 counted clocks from empty
+integrators) and prints the long-record mean beside it. At tt (commit 2272e53) both sides
+counted 320 ones, a difference of 0 mV, and the model's long-record error was -0.024 mV.
+
+**The model fault waited for a transistor run.** The DAC-driver fault aims at the SNDR row, and
+its rerun of the old model bench carried a whole-modulator conversion at each corner, about
+10 of the faults' 14 minutes. The split model bench runs no transistor transient and runs the
+dac deck beside the other block decks, so it takes about 2 minutes a corner (125 to 132 s at
+tt). On a patched copy of commit 2272e53 it read 62.1 dB at tt and 56.1 dB at ss_cold, against
+the 78 dB limit.
+
 ## Layout
 
 **First cut was loose.** The first script placed OTA1, the resistor array and C1 in three fields
