@@ -29,21 +29,22 @@ VCM = VREF/2 = 0.4 V, so resistor mismatch adds no offset through common-mode cu
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 83d2830, which runs
-`signoff run` on both configurations. Each figure is the worst over the four sign-off corners,
-tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V,
--40 °C), with the passives at their matching corners, and over the row's inputs. The mismatch
-rows use 40 fixed-seed samples at tt. "Extracted" means that the first-integrator core was
-simulated from its drawn layout (Magic's extraction, capacitance only, fingers merged) with the
-other blocks on their schematics. "Model" means `model/model.py` on the block parameters that
-the model bench measured on that netlist at the same corner. The noise figure is a .noise
-estimate of the loop filter with its DC points held, because ngspice has no periodic noise
-analysis.
+All figures below come from `bash .ci/run` on a clean clone of commit f002801 with an empty
+HOME, on 8 otherwise idle cores, which runs `signoff run` on both configurations. Both ended
+`SIGNOFF PASS`. Each figure is the worst over the four sign-off corners, tt (1.8 V, 27 °C),
+ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives
+at their matching corners, and over the row's inputs. The mismatch rows use 40 fixed-seed
+samples at tt. "Extracted" means that the first-integrator core was simulated from its drawn
+layout (Magic's extraction, capacitance only, fingers merged) with the other blocks on their
+schematics, which signoff reports as "met on the schematic" because those blocks are not drawn.
+"Model" means `model/model.py` on the block parameters that the model or agreement bench
+measured on that netlist at the same corner. The noise figure is a .noise estimate of the loop
+filter with its DC points held, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
 | Ones-density error at ±0.2 V, typical | at most 16 mV | 0 mV | tt | extracted |
-| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ff_cold, +0.2 V | extracted |
+| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ss_cold ±0.2 V, ff_cold +0.2 V | extracted |
 | Start-up from the supply ramp | at most 6.25 µs | 2.18 µs | ss_hot, +0.2 V | extracted |
 | Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
 | First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
@@ -54,46 +55,44 @@ analysis.
 | First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
 | Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.16 to 0.03 % | tt, 40 samples | extracted |
 | Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot | extracted |
-| SNDR at -6 dBFS in 40 kHz | at least 78 dB (stretch 84 dB) | 81.4 dB | ss_hot | model |
-| Model against transistors, DC error at +0.2 V | at most 12 mV | 2.2 mV | ff_cold | model and extracted |
-| Self-test bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic |
+| SNDR at -6 dBFS in 40 kHz, lowest of eight noise seeds | at least 78 dB (stretch 84 dB) | 80.3 dB | ss_hot | model |
+| Model against transistors, DC error at +0.2 V over the same 512 clocks | at most 12 mV | 3.1 mV (one count) | ss_cold, ff_cold | model and extracted |
+| Self-test bench failures, unknown outputs | 0 | 0, 0 | Icarus | logic |
 | Self-test count against the model's offset | at most 3 counts | 0.48 counts | Icarus | logic |
-| Co-simulated count against a software count (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
+| Co-simulated count against a software count and the expected 298 (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
 | Self-test flow: violations, setup and hold slack | 0, at least 0 ns | 0, 68.5 ns, 0.13 ns | slow and fast, 5 % derate | routed |
-| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.383 V | ff_cold, -0.2 V | extracted |
-| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.651 V | ff_cold, +0.2 V | extracted |
-| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.443 V and 0.680 V | ff_cold | extracted |
+| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.385 V | ff_cold, -0.2 V | extracted |
+| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.656 V | ff_cold, +0.2 V | extracted |
+| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.406 V and 0.659 V | ff_cold | extracted |
 | Offset read in test mode (own row) | at most 4.5 mV | 0 mV | every corner, both cases | extracted |
 | Clocks in which BIT differs from the decision (own rows) | 0 | 0 | every corner, both modes | extracted |
 | Retimed bits that differ from the data, DAC alone (own row) | 0 | 0 | every corner | schematic |
 | DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0055 mV | ff_cold | schematic |
 
 The dc bench counts 512 clocks, so its density and test-mode offsets resolve one count, 3.125
-mV. The rows marked as own are the project's. They keep each OTA's output devices out of
-triode, show that the bitstream equals the comparator's decisions, and hold the DAC's charge
-per bit change small enough for HD2 under -90 dBc. The stretch SNDR row (84 dB) is missed at
-every corner, with 81.4 to 83.0 dB; the stretch offset row (±3 mV) is met.
+mV, and so does the model's count over the same window. The model's SNDR over the eight seeds
+is 80.3 dB at ss_hot, 81.3 dB at ss_cold, 82.4 dB at tt and 83.0 dB at ff_cold, so the stretch
+row (84 dB) is missed at every corner. The stretch offset row (±3 mV) is met. The rows marked
+as own are the project's. They keep each OTA's output devices out of triode, show that the
+bitstream equals the comparator's decisions, and hold the DAC's charge per bit change small
+enough for HD2 under -90 dBc.
 
-Four planted faults are caught: one C1 unit on the wrong side of the drawn core (LVS), OTA2's
-Miller capacitors at a quarter (loop2's margin), the DAC's selb driver sized as an ordinary
-inverter (the model's SNDR, 56.7 to 62.2 dB at the corners run), and a settle count of 63 in the
-self-test logic (the selftest bench). A fifth fault, a self-test reset that clears only done and
-pass (`tests/faults/selftest_reset_partial.patch`), was added after that run. On a patched copy
-of commit 10a9176 the selftest bench gave 495 failures and 29,232 unknown outputs, so both
-selftest rows fail, and its entry names selftest_reset. No `signoff run` has planted it yet. The
-drawn core passes DRC in Magic and KLayout and LVS, and `signoff run signoff/integrator1.toml`
-on commit 0bbbd39 ended `SIGNOFF PASS`. The whole-modulator spec check passed all 29 items, and
-`signoff/pending` is empty.
+Five planted faults are caught. One C1 unit on the wrong side of the drawn core fails LVS, and
+OTA2's Miller capacitors at a quarter take loop2's margin to 17.0° (ff_cold). The DAC's selb
+driver sized as an ordinary inverter takes the model's SNDR to 56.1 to 63.4 dB. A settle count
+of 63 in the self-test logic gives 108 selftest bench failures, and a reset that clears only
+done and pass gives 29,232 unknown outputs. The drawn core passes DRC in Magic and KLayout and
+LVS. `signoff/pending` lists the second integrator, which is not drawn yet.
 
-A whole `bash .ci/run` takes about an hour or more on this machine, against the 30 minutes that
-the specification aims at, because the rows need 21 whole-modulator transients at four corners
-and the model fault reruns the model bench at all four. The design notes give each run's time.
-
-A -6 dBFS sine on transistors (`make sine`, commit e7121f6, no device noise) gives 84.5 dB at
-tt and 81.0 dB at ff_cold, within 0.6 dB of the model on the same record. The datasheet,
-`doc/datasheet.md`, collects these figures with the gain error over the corners and the plots.
-Runs at the crossings of the ranges, the sine runs and each design failure are recorded in
-`doc/design_notes.md`.
+The whole `.ci/run` took 2022 s (33.7 minutes), over the 30 minutes that the specification
+aims at. The molvex spec check took 1721 s, its four faults 254 s, the integrator1
+configuration 35 s with its LVS fault, and the build and set-up the rest, with the Python tests
+(123 s) running beside the sign-off. The spec check holds 21 whole-modulator transients of 389
+to 709 s each (16 dc runs, four agreement conversions and the co-simulation). All its runs add
+up to 11,614 s, and the model and agreement benches run a second simulation beside their
+first, so on 8 cores the spec check cannot end much before 25 minutes. No row, corner, input
+point or tolerance was given up to shorten it. The design notes give the profile of one
+transient and where the time goes.
 
 ## Sizing
 

@@ -75,20 +75,20 @@ beside the modulator.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from `bash .ci/run` on a clean clone of commit
-83d2830, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
+f002801, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
 -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives at their
 matching corners. "Extracted" means the first-integrator core simulated from its drawn layout
 with the other blocks on their schematics. "Model" means `model/model.py` run on the block
-parameters that the model bench measured on the extracted core at that corner.
+parameters that the model or agreement bench measured on the extracted core at that corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks | 81.4 (ss_hot) | 82.4 | 83.0 (ff_cold) | dB | model bench, model |
+| SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks, lowest of eight noise seeds | 80.3 (ss_hot) | 82.4 | 83.0 (ff_cold) | dB | model bench, model |
 | SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
-| HD3 at -6 dBFS | with device noise | | -96.6 | -94.2 (ff_cold) | dBc | model bench, model |
-| HD2 at -6 dBFS | with device noise | | -105.6 | -101.3 (ss_cold) | dBc | model bench, model |
-| Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 3.1 (ff_cold) | mV | dc, extracted |
-| Model against transistors, DC error | +0.2 V | | 0.02 | 2.2 (ff_cold) | mV | model bench, model and extracted |
+| HD3 at -6 dBFS | with device noise, at the lowest seed | | -96.6 | -92.4 (ff_cold) | dBc | model bench, model |
+| HD2 at -6 dBFS | with device noise, at the lowest seed | | -100.4 | -98.8 (ss_hot) | dBc | model bench, model |
+| Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 3.1 (ss_cold, ff_cold) | mV | dc, extracted |
+| Model against transistors, DC error | +0.2 V, both counted over 512 clocks after 64 | | 0 | 3.1 (ss_cold, ff_cold) | mV | agreement, model and extracted |
 | Input-referred noise, 100 Hz to 40 kHz | .noise estimate | 12.3 (ff_cold) | 14.6 | 16.6 (ss_hot) | µVrms | noise, extracted |
 | Input offset before trim | mean ± 3σ, 40 samples | -1.89 | | 1.98 | mV | offset1, extracted |
 | Offset read in test mode | from the ramp and switched after 100 clocks | | 0 | 0 | mV | dc, extracted (one count is 3.1 mV) |
@@ -99,7 +99,7 @@ parameters that the model bench measured on the extracted core at that corner.
 | First-integrator common-mode margin | both DAC states | 50.9 (ff_cold) | | | deg | loop1, extracted |
 | Second-integrator loop phase margin | both DAC states | 60.9 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
 | Second-integrator common-mode margin | both DAC states | 62.1 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
-| Lowest OTA1 output | converting ±0.2 V | 0.383 (ff_cold) | | | V | dc, extracted |
+| Lowest OTA1 output | converting ±0.2 V | 0.385 (ff_cold) | | | V | dc, extracted |
 | Lowest OTA1 output | -6 dBFS sine, no noise | 0.327 (ff_cold) | 0.402 | | V | `make sine` on commit e7121f6, extracted |
 | DAC error per bit change | input-referred | | 0.0004 | 0.0055 (ff_cold) | mV | dac, schematic |
 | Clocks in which BIT differs from the decision | every corner, both modes | | 0 | 0 | clocks | dc, extracted |
@@ -147,7 +147,7 @@ count reads nearly the same count in every window. The modulator's own test-mode
 0 mV at worst over the corners (dc bench, extracted core, 512 counted clocks, one
 count is 3.1 mV). A switch from normal to test mode settles within the 64 clocks.
 
-The counter is placed and routed on sky130hd by the stock OpenROAD flow with no routing violation, a worst setup slack of 68.5 ns and a worst hold slack of 0.13 ns over its slow and fast corners with a 5 % derate (flow bench, commit 83d2830).
+The counter is placed and routed on sky130hd by the stock OpenROAD flow with no routing violation, a worst setup slack of 68.5 ns and a worst hold slack of 0.13 ns over its slow and fast corners with a 5 % derate (flow bench, clean-clone CI run of commit f002801).
 
 ## Plots
 
