@@ -196,29 +196,28 @@ def test_counter_counts_one_edge_bits(simulation, tmp_path, monkeypatch):
         assert selftest.run_case("edge", selftest.read_case(path), tmp_path)["count"] == 1
 
 
-def test_testbench_reports_a_wrong_count(simulation, tmp_path):
-    # the testbench itself must fail when told to expect another count
-    bits = [1, 0] * 2081
+def run_alternating(simulation, tmp_path, name, count, flag):
+    """Testbench output on a 1010... stream, which counts 2048, told to expect count and flag."""
     memory = tmp_path / "case.mem"
-    memory.write_text("".join(f"{bit}\n" for bit in bits))
-    run = subprocess.run(["vvp", "-n", str(simulation), "+name=wrong", f"+bits={memory}",
-                          "+count=2047", "+pass=1", "+low=2037", "+high=2059"],
+    memory.write_text("".join(f"{bit}\n" for bit in [1, 0] * 2081))
+    run = subprocess.run(["vvp", "-n", str(simulation), f"+name={name}", f"+bits={memory}",
+                          f"+count={count}", f"+pass={flag}", "+low=2037", "+high=2059"],
                          capture_output=True, text=True, check=True)
     print(run.stdout)
-    assert "FAIL wrong, power-up reset: count 2048 shifted out, expected 2047" in run.stdout
-    assert "failures=0" not in run.stdout
+    return run.stdout
+
+
+def test_testbench_reports_a_wrong_count(simulation, tmp_path):
+    # the testbench itself must fail when told to expect another count
+    output = run_alternating(simulation, tmp_path, "wrong", 2047, 1)
+    assert "FAIL wrong, power-up reset: count 2048 shifted out, expected 2047" in output
+    assert "failures=0" not in output
 
 
 def test_testbench_reports_a_wrong_pass_flag(simulation, tmp_path):
-    bits = [1, 0] * 2081
-    memory = tmp_path / "case.mem"
-    memory.write_text("".join(f"{bit}\n" for bit in bits))
-    run = subprocess.run(["vvp", "-n", str(simulation), "+name=flag", f"+bits={memory}",
-                          "+count=2048", "+pass=0", "+low=2037", "+high=2059"],
-                         capture_output=True, text=True, check=True)
-    print(run.stdout)
-    assert "FAIL flag, power-up reset: pass 1, expected 0" in run.stdout
-    assert "failures=0" not in run.stdout
+    output = run_alternating(simulation, tmp_path, "flag", 2048, 0)
+    assert "FAIL flag, power-up reset: pass 1, expected 0" in output
+    assert "failures=0" not in output
 
 
 def test_testbench_refuses_a_window_it_cannot_reverse(simulation, tmp_path):
