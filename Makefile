@@ -137,19 +137,32 @@ pytest:
 signoff: netlists extracted logic
 	@$(MAKE) --no-print-directory signoff-runs
 
-# run both configurations on what is built, with each run's time
+# Run both configurations on what is built, with each run's time, then the open items. The
+# integrator1 configuration takes under a minute on two cores, so it runs beside molvex, whose
+# spec check leaves cores idle near its end.
+RUN_TIMES = for run in build/signoff/$$name/spec/*/*/; do \
+		for kind in run command; do \
+			test -f $$run/$$kind.log.cmd && test -f $$run/$$kind.log || continue; \
+			seconds=$$(( $$(stat -c %Y $$run/$$kind.log) - $$(stat -c %Y $$run/$$kind.log.cmd) )); \
+			echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
+		done; \
+	done
+
 signoff-runs:
-	@status=0; for config in signoff/molvex.toml signoff/integrator1.toml; do \
-		echo "== signoff run $$config"; began=$$(date +%s); signoff run $$config -j $(JOBS) || status=1; \
-		name=$$(basename $$config .toml); echo "== $$name took $$(( $$(date +%s) - began )) s"; \
-		echo "== run times of $$name (bench, point, seconds)"; \
-		for run in build/signoff/$$name/spec/*/*/; do \
-			for kind in run command; do \
-				test -f $$run/$$kind.log.cmd && test -f $$run/$$kind.log || continue; \
-				seconds=$$(( $$(stat -c %Y $$run/$$kind.log) - $$(stat -c %Y $$run/$$kind.log.cmd) )); \
-				echo "$$(basename $$(dirname $$run)) $$(basename $$run) $$seconds"; \
-			done; \
-		done; done; exit $$status
+	@mkdir -p build; status=0; \
+	began=$$(date +%s); \
+	{ signoff run signoff/integrator1.toml -j 2 > build/integrator1.signoff.log 2>&1; \
+		echo $$? > build/integrator1.signoff.status; date +%s > build/integrator1.signoff.end; } & side=$$!; \
+	echo "== signoff run signoff/molvex.toml"; signoff run signoff/molvex.toml -j $(JOBS) || status=1; \
+	echo "== molvex took $$(( $$(date +%s) - began )) s"; \
+	name=molvex; echo "== run times of molvex (bench, point, seconds)"; $(RUN_TIMES); \
+	wait $$side; echo "== signoff run signoff/integrator1.toml, beside molvex"; cat build/integrator1.signoff.log; \
+	test "$$(cat build/integrator1.signoff.status)" = 0 || status=1; \
+	echo "== integrator1 took $$(( $$(cat build/integrator1.signoff.end) - began )) s"; \
+	name=integrator1; echo "== run times of integrator1 (bench, point, seconds)"; $(RUN_TIMES); \
+	echo "== open items in signoff/pending"; \
+	if test -s signoff/pending; then cat signoff/pending; else echo "none"; fi; \
+	exit $$status
 
 # The Python tests take about three minutes on one core, so they run beside the sign-off
 test: netlists extracted logic

@@ -137,7 +137,7 @@ Each edge keeps a full count of guard band inside the limit, because the count o
 spreads by up to about one count (the model at tt counts up to 0.93 counts away from
 2048 + 2.56 × offset near the edges, see the design notes). So every part that this window
 passes is inside ±4.5 mV. The parts that it fails inside the limit lie beyond 3.9 mV, about six
-standard deviations of the offset sample run (σ about 0.65 mV), so the guard band costs no
+standard deviations of the offset sample run (σ about 0.65 mV, offset1 in the CI run of commit f002801), so the guard band costs no
 measurable yield. The wider window 2037 to 2059 passes nominal offsets within ±4.30 mV, and in
 the same model sweep it passed a part at -4.525 mV. The window 2036 to 2060 passes every part
 inside ±4.5 mV and also counts that read up to 4.69 mV.
