@@ -332,14 +332,16 @@ by a source, gave counts of 0, a software-count error of 295, 2 pass errors, 297
 and a count_mismatch of 297, where the terms that existed before give 0. That copy is not a
 bench and is not kept.
 
-**Co-simulation at a finer step.** The same cosim deck (commit 10a9176, tt) rerun at a 0.5 ns
-maximum step counted 297 where the 1 ns run counted 298. The logic's count, the count register
-and the software count agreed in both (count_mismatch 0), with no decision error, both pass
-outputs high and no time-reversal error. 0.13 V gives 297.6 over 512 clocks, so the loop lands
-on either neighbour as the step moves its bits, and the row's ±3 count window holds both. Its
-waveforms, looked at once and not kept, show the count register stepping once for each BIT
-that is high from edge 67, done rising at edge 578, and the serial result 0000100101001 and a
-pass flag of 1 on sdo.
+**Co-simulation at a finer step.** Scratch copies of the cosim run deck (commit 10a9176, tt,
+run by hand without signoff's ngspice start-up file) at a 1 ns and a 0.5 ns maximum step both
+counted 297, with count_mismatch 0, no decision error, both pass outputs high and no
+time-reversal error. Their sampled bits were identical for the first 154 clocks and differed in
+36 of the 592 after that, as a chaotic loop amplifies a small numerical difference, while the
+count stayed the same. signoff's own run of the same deck at 1 ns counts 298 (commit 10a9176 and
+the CI run of f002801). 0.13 V gives 297.6 over 512 clocks, so the loop lands on either
+neighbour, and the row's ±3 count window holds both. The waveforms of the 0.5 ns copy, looked at
+once and not kept, show the count register stepping once for each BIT that is high from edge 67,
+done rising at edge 578, and the serial result 0000100101001 and a pass flag of 1 on sdo.
 
 **Time reversal in d_cosim.** At reltol=1e-4 the first cosim run (tt, commit cc919f8) printed
 612 "time reversal" errors from the Icarus shim, from the first count change on, and signoff
