@@ -29,7 +29,7 @@ VCM = VREF/2 = 0.4 V, so resistor mismatch adds no offset through common-mode cu
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit f002801 with an empty
+All figures below come from `bash .ci/run` on a clean clone of commit 800e804 with an empty
 HOME, on 8 otherwise idle cores, which runs `signoff run` on both configurations. Both ended
 `SIGNOFF PASS`. Each figure is the worst over the four sign-off corners, tt (1.8 V, 27 °C),
 ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives
@@ -84,15 +84,15 @@ of 63 in the self-test logic gives 108 selftest bench failures, and a reset that
 done and pass gives 29,232 unknown outputs. The drawn core passes DRC in Magic and KLayout and
 LVS. `signoff/pending` lists the second integrator, which is not drawn yet.
 
-The whole `.ci/run` took 2022 s (33.7 minutes), over the 30 minutes that the specification
-aims at. The molvex spec check took 1721 s, its four faults 254 s, the integrator1
-configuration 35 s with its LVS fault, and the build and set-up the rest, with the Python tests
-(123 s) running beside the sign-off. The spec check holds 21 whole-modulator transients of 389
-to 709 s each (16 dc runs, four agreement conversions and the co-simulation). All its runs add
-up to 11,614 s, and the model and agreement benches run a second simulation beside their
-first, so on 8 cores the spec check cannot end much before 25 minutes. No row, corner, input
-point or tolerance was given up to shorten it. The design notes give the profile of one
-transient and where the time goes.
+The whole `.ci/run` took 1851 s (30.9 minutes), just over the 30 minutes that the
+specification aims at. The molvex spec check took 1610 s and its four faults 233 s, the
+integrator1 configuration ran beside it (65 s, with its LVS fault), and the Python tests (139 s)
+ran beside the sign-off. The spec check holds 21 whole-modulator transients of 364 to 683 s
+each (16 dc runs, four agreement conversions and the co-simulation). All its runs add up to
+11,128 s, and the model and agreement benches run a second simulation beside their first, so on
+8 cores the spec check cannot end much before 24 minutes. No row, corner, input point or
+tolerance was given up to shorten it, and `signoff/pending` keeps the CI time as open. The
+design notes give the profile of one transient and where the time goes.
 
 ## Sizing
 

@@ -75,7 +75,7 @@ beside the modulator.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from `bash .ci/run` on a clean clone of commit
-f002801, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
+800e804, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
 -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives at their
 matching corners. "Extracted" means the first-integrator core simulated from its drawn layout
 with the other blocks on their schematics. "Model" means `model/model.py` run on the block
@@ -137,7 +137,7 @@ Each edge keeps a full count of guard band inside the limit, because the count o
 spreads by up to about one count (the model at tt counts up to 0.93 counts away from
 2048 + 2.56 × offset near the edges, see the design notes). So every part that this window
 passes is inside ±4.5 mV. The parts that it fails inside the limit lie beyond 3.9 mV, about six
-standard deviations of the offset sample run (σ about 0.65 mV, offset1 in the CI run of commit f002801), so the guard band costs no
+standard deviations of the offset sample run (σ about 0.65 mV, offset1 in the CI run of commit 800e804), so the guard band costs no
 measurable yield. The wider window 2037 to 2059 passes nominal offsets within ±4.30 mV, and in
 the same model sweep it passed a part at -4.525 mV. The window 2036 to 2060 passes every part
 inside ±4.5 mV and also counts that read up to 4.69 mV.
@@ -147,7 +147,7 @@ count reads nearly the same count in every window. The modulator's own test-mode
 0 mV at worst over the corners (dc bench, extracted core, 512 counted clocks, one
 count is 3.1 mV). A switch from normal to test mode settles within the 64 clocks.
 
-The counter is placed and routed on sky130hd by the stock OpenROAD flow with no routing violation, a worst setup slack of 68.5 ns and a worst hold slack of 0.13 ns over its slow and fast corners with a 5 % derate (flow bench, clean-clone CI run of commit f002801).
+The counter is placed and routed on sky130hd by the stock OpenROAD flow with no routing violation, a worst setup slack of 68.5 ns and a worst hold slack of 0.13 ns over its slow and fast corners with a 5 % derate (flow bench, clean-clone CI run of commit 800e804).
 
 ## Plots
 

@@ -381,20 +381,29 @@ about 2 µs a MOSFET an iteration, or 1.8 s a MOSFET in each dc run at tt, as lo
 faster edges that shorten the steps. Fifty more switches would add about 90 s, or a quarter, to
 every dc run.
 
-**CI over its 30 minutes.** `bash .ci/run` on a clean clone of commit f002801 with an empty
-HOME, on 8 otherwise idle cores, took 2022 s: the molvex spec check 1721 s, its four faults
-254 s, the integrator1 configuration 35 s, and the build and set-up about 12 s, with the Python
-tests (123 s) beside the sign-off. Both configurations ended SIGNOFF PASS. The spec check's runs
-add up to 11,614 s. The 16 dc runs took 389 to 599 s each (ff_cold with the switch to test mode
-the longest), the four agreement runs 447 to 561 s, the co-simulation 709 s (ngspice lowers trtol
-to 1 in a deck with XSPICE devices, and d_cosim adds its own steps), the four model runs 171 to
-199 s and the four dac runs about 150 s each. signoff starts the runs in the order of the rows,
-with the locked rows first, so the eight test-mode dc runs of the project's own rows started
-last, between 10 and 19 minutes in, and the ff_cold one ended the spec check at 28.7 minutes.
-A schedule that started the longest runs first could end near 25 minutes, since the model and
-agreement benches run a second simulation beside their first. So the whole CI cannot come
-inside 30 minutes with every row, corner, input point and tolerance kept, and none was given
-up. The faults, which took about 14 minutes before the model bench was split, now take 4.2.
+**CI over its 30 minutes.** Three attempts were made to bring `bash .ci/run` inside the 30
+minutes that the specification aims at, each on a clean clone with an empty HOME and 8 otherwise
+idle cores, and no row, corner, input point or tolerance was given up in any of them.
+
+1. Transient settings. No setting is both faster and right (above): trtol=0.5 costs what
+   reltol=1e-4 costs, the default tolerances leave a charge error at each bit change, and a
+   larger itl4 changes nothing.
+2. The model bench split (commit f002801). The run took 2022 s: the molvex spec check 1721 s,
+   its four faults 254 s (about 14 minutes before the split), integrator1 35 s after it, and the
+   build and set-up about 12 s, with the Python tests (123 s) beside the sign-off. The 16 dc
+   runs took 389 to 599 s each, the agreement runs 447 to 561 s, the co-simulation 709 s
+   (ngspice lowers trtol to 1 in a deck with XSPICE devices), the model runs 171 to 199 s and
+   the dac runs about 150 s each. signoff starts the runs in the order of the rows, locked rows
+   first, so the eight test-mode dc runs of the project's own rows started last, between 10 and
+   19 minutes in, and the ff_cold one ended the spec check at 28.7 minutes.
+3. integrator1 beside molvex, and signoff/pending printed (commit 800e804). The run took 1851 s
+   (30.9 minutes): the spec check 1610 s, the faults 233 s, integrator1 65 s beside them, and
+   the Python tests 139 s beside the sign-off. Its runs added up to 11,128 s, 364 to 683 s for
+   each transient, against 11,614 s in the run before on the same code paths, so about two
+   minutes of the difference is the machine, not the change.
+
+The spec check's runs need about 24 minutes of the 8 cores even if every core were busy to the
+end, and the faults about four more, so the CI time stays listed in signoff/pending.
 
 **Earlier measurements.** The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
 ran gear at a 1 ns maximum step with trtol=0.5 then, on the extracted core with merged fingers. Most
