@@ -186,6 +186,7 @@ def run_block_decks(header, netlist, folder, decks, children, dac_beside):
     for deck in decks:
         process = start(prepare(deck, header, netlist, folder / deck))
         children.append(process)
+        report(f"{deck} deck started")
         finish(process, deck)
         parameters.update(deck_parameters(process, deck))
 

@@ -142,7 +142,6 @@ def test_parameter_file_has_its_origin_line_and_reads_back(tmp_path):
 FAKE_NGSPICE = """#!{python}
 import pathlib, sys, time
 deck = pathlib.Path(sys.argv[-1])
-(deck.parent / "began").write_text(repr(time.time()))
 code = 0
 for line in deck.read_text().splitlines():
     if line.startswith("*print "):
@@ -151,7 +150,6 @@ for line in deck.read_text().splitlines():
         time.sleep(float(line[7:]))
     elif line.startswith("*exit "):
         code = int(line[6:])
-(deck.parent / "ended").write_text(repr(time.time()))
 sys.exit(code)
 """
 
@@ -177,12 +175,14 @@ def block_decks(tmp_path, monkeypatch):
     return header, netlist, tmp_path / "run"
 
 
-def times(folder, deck):
-    return float((folder / deck / "began").read_text()), float((folder / deck / "ended").read_text())
+def progress(output):
+    """The bench's own progress lines, in the order it printed them."""
+    prefix = "model bench: "
+    return [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
 
 
 @pytest.mark.parametrize("dac_beside", [True, False])
-def test_block_decks_collect_every_parameter(block_decks, dac_beside):
+def test_block_decks_collect_every_parameter(block_decks, dac_beside, capsys):
     header, netlist, folder = block_decks
     children = []
     parameters = model_bench.run_block_decks(header, netlist, folder, ["alpha", "beta", "slow"],
@@ -192,11 +192,13 @@ def test_block_decks_collect_every_parameter(block_decks, dac_beside):
     assert all(child.poll() is not None for child in children)
 
     # the slow deck starts first beside the others, or last after them
-    slow, beta = times(folder, "slow"), times(folder, "beta")
+    steps = [step.split(" in ")[0] for step in progress(capsys.readouterr().out)]
     if dac_beside:
-        assert slow[0] < times(folder, "alpha")[0] and slow[1] > beta[1]
+        assert steps == ["dac deck started", "alpha deck started", "alpha done",
+                         "beta deck started", "beta done", "waiting for the dac deck", "slow done"]
     else:
-        assert slow[0] >= beta[1]
+        assert steps == ["alpha deck started", "alpha done", "beta deck started", "beta done",
+                         "slow deck started", "slow done"]
 
 
 def test_block_deck_that_fails_stops_the_bench(block_decks):
