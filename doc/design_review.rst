@@ -382,3 +382,171 @@ in the plan, and none of the trim is built yet.
      - medium
      - The 40 samples with their 27 C codes rerun at -40 C, 85 C, 1.62 V and 1.98 V.
      - not yet built (trim drift bench)
+
+Fourth landing
+--------------
+
+A clean clone was run as CI runs it, on 8 cores and held to two, and its main command was run as
+a new user would run it. Five slips of the self-test logic that no bench was tuned on each failed
+the selftest bench, and ±0.6 V and a bias current of 8 and 12 µA converted within one count.
+H1 came from held-out -6 dBFS sines on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - `make` exits 2 on a clean clone although it converts -0.2 V and +0.2 V exactly (192 and 320
+       ones), because `signoff sim` on the whole configuration fails the test-mode rows that a
+       normal-mode conversion does not measure.
+     - high
+     - `make` runs `sweeps/convert.toml`, which holds only the rows a conversion measures (density,
+       start-up, supply current, swings, decisions) at their specification or own limits, and
+       prints the failed rows when one is missed or missing.
+     - CI runs `make` on its clean clone
+   * - N2
+     - signoff/pending gave the CI time as 30.9 minutes "at best", while a clean clone of the same
+       code took 28.0.
+     - low
+     - The ci_time row names each measured clean-clone run with its commit and cores, and stays
+       only while the aim is missed.
+     - signoff/pending
+   * - N3
+     - CI takes 10,639 CPU-seconds, about 89 of the 120 minutes that CI allows on 2 cores, and each
+       block added to the whole-modulator transients adds to every one of them.
+     - medium
+     - CI prints its CPU time (user and system of every process it waited for) beside its wall
+       time, and each added block is timed in one dc run before it lands.
+     - CI output
+   * - N4
+     - Held to two cores, CI failed after 93.5 minutes. `make test` started signoff with 8 jobs,
+       so every whole-modulator run had a quarter of a core and 10 of the 29 spec items hit their
+       bench's time-out.
+     - high
+     - The job count is the machine's core count (`nproc`, which follows the CPU affinity). Below 8
+       cores the main command runs before the sign-off rather than beside it.
+     - CI on the machine it runs on
+   * - N5
+     - test_block_decks_collect_every_parameter judged the order of two child processes from file
+       time stamps and failed under load.
+     - medium
+     - The model bench prints a line as each block deck starts and ends, and the test judges the
+       order from those lines.
+     - the test itself
+   * - H1
+     - Held-out sines at ss_cold read 0.1 to 2.7 dB below the model on the same records (1.7 dB
+       on average over three tones), while tt, ss_hot and ff_cold read at or above it.
+     - medium
+     - Open. `make sine` is to cover ss_cold with the model run on the same record beside it, and
+       the mechanism is to be found and put in the model.
+     - not yet built (make sine, recorded)
+
+Clocked-core and 84 dB plans
+----------------------------
+
+The plans for the drawn comparator and DAC and for a tuned loop toward the 84 dB stretch row
+were reviewed with the corner parameters and an ideal loop before either was built. Only the
+drawn clocked core is ordered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Tuning logic live in every whole-modulator transient adds 300 to 500 MOSFETs, and a d_cosim
+       device lowers trtol to 1, so CI would take about 50 minutes on 8 cores.
+     - high
+     - A short tuning step at each bench's corner, then the conversion with the code held as
+       static levels. Only the tt co-simulation runs the sequence live.
+     - planned
+   * - P2
+     - Coefficients chosen only for the tuned window read 37 dB at code 0 at ff_cold and 67.6 dB
+       at RC 0.72, and a replica comparator the size of the StrongARM's pair has about 42 mV 3σ of
+       offset, a ±14 % RC error.
+     - high
+     - Coefficients best over the window and at least 80 dB untuned, a mid-code reset, a larger
+       or auto-zeroed replica, and tuning rows over mismatch with one forced failure.
+     - planned
+   * - P3
+     - Bank units that are off and tied to VCM put 6 pF on each OTA1 output at code 0, so loop1's
+       margin falls to about 49 to 53 degrees at ss_hot.
+     - high
+     - An off unit's virtual-ground plate goes to its own OTA output, and loop1 and loop2 run at
+       each corner's code and at code 0.
+     - planned
+   * - P4
+     - The dac and model decks instantiate the comparator and DAC schematics. A driver route 15 fF
+       heavier on one side moves a switch edge by about 50 ps, 0.2 mV a bit change, which no row
+       would see.
+     - high
+     - The dac deck and the model's comparator and dac decks instantiate the drawn clocked core.
+     - not yet built (dac bench, model bench)
+   * - P5
+     - Halving R1 and doubling C1 gives 83.0 dB at ss_hot before the seed spread, short of 84 dB.
+     - medium
+     - A budget that sums SQNR, noise, HD3 and the seed spread, with the series switch scaled by
+       1/R1, and current and area estimated first.
+     - planned
+   * - P6
+     - rc2 is 1.011 to 1.060 of rc1, a C2 bank at the second virtual ground would bypass Rz2, and
+       NMOS-only delay switches stop passing near 0.9 V at ss_cold.
+     - low
+     - C2's fixed part 4 % larger with its units between C2 and Rz2, and transmission gates in the
+       delay bank.
+     - planned
+
+Macro plan
+----------
+
+The plan of one drawn macro that holds every core was reviewed against the CI run's times. Every
+coupling between cores that could be computed was linear or a few microvolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Four more whole-modulator runs on the macro (1,601 CPU-seconds) take CI to about 31.5
+       minutes on 8 cores, and with the trim's switches in every run to 120 to 132 minutes on 2.
+     - high
+     - The macro with its layout in the whole-modulator configuration, adding no run, checked in
+       one dc and one loop1 run's netlist, or else one macro row at every corner.
+     - planned
+   * - Q2
+     - Once integrator2 or the clocked core has its layout key, the OTA2 Miller and DAC driver
+       faults, which patch schematics alone, are no longer simulated or fail LVS.
+     - high
+     - Each circuit fault moves into its block's layout script and schematic together, built with
+       the layout and extraction, before the key lands.
+     - not yet built (faults, with the second and clocked cores)
+   * - Q3
+     - The macro's configuration has no locked limits file.
+     - low
+     - A locked limits file with the corners and the macro's row once the macro is ordered.
+     - planned
+   * - Q4
+     - RT drawn in integrator1 but kept in the trim's schematic would appear twice or fail LVS, and
+       integrator1 gains two ports that every bench of it must take.
+     - low
+     - RT moves between the schematics in the same commit as the layout.
+     - planned
+   * - Q5
+     - The trim takes its code and the complements, and the logic drives the code only.
+     - low
+     - Inverters in the bias core, or both polarities from the logic.
+     - planned

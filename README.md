@@ -250,8 +250,8 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, draws and extracts the core, converts -0.2 V and +0.2 V at typical on transistors, and prints each conversion's ones count, density, error, start-up time, supply current and decision errors (about 7 minutes) |
-| `make test` | runs the Python tests and `signoff run` on `signoff/molvex.toml` and `signoff/integrator1.toml` |
+| `make` | netlists the schematics, draws and extracts the core, converts -0.2 V and +0.2 V at typical on transistors with `sweeps/convert.toml`, and prints each conversion's ones count, density, error, start-up time, supply current and decision errors (about 7 minutes on two cores). It fails, and prints the missed rows, when the density, start-up, supply current, swing or decision row of that configuration is missed or has no value |
+| `make test` | runs the Python tests and `signoff run` on `signoff/molvex.toml` and `signoff/integrator1.toml`, with as many jobs as the machine has cores (`JOBS=N` sets another count) |
 | `make allocation` | prints the resistor and capacitor allocation |
 | `make coefficients` | reruns the loop coefficient search (about a minute) |
 | `make layout`, `make extracted` | draws the core in Magic, then extracts it and merges its fingers |
@@ -266,6 +266,14 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 
 One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at one corner.
 
+`bash .ci/run` is the continuous-integration job. It installs the test packages, builds the
+netlists, the layout, the extraction and the logic, and then runs `make` and `make test`. On a
+machine with 8 cores or more `make` runs beside the sign-off at the lowest priority, so its two
+conversions use the cores that the sign-off's last runs leave idle. On fewer cores it runs
+first, because beside the sign-off every transient would slow past its bench's time-out. The
+job prints its job count, each configuration's time, the time of `make`, and at the end its
+wall time with the CPU time of every process it ran.
+
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five analog blocks |
@@ -277,5 +285,5 @@ One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at o
 | `flow/` | the stock flow's configuration and script for the self-test logic |
 | `tests/` | Python tests, their cases and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | configurations run by make targets outside CI |
+| `sweeps/` | configurations run by make targets: the conversion of `make`, the crossings and the sine run |
 | `doc/` | the datasheet, the design review, the design notes, the pictures and the plot script |
