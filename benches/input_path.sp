@@ -46,8 +46,8 @@ save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit) v(srcp) v(srcn) v(vref) v(
 * keep results in the constants plot, which later analyses leave alone
 let bit_level = 0
 let ratio_error_pct = 0
-let level_volts = 0.2
-foreach level 0p2 0p4 0p6
+let level_volts = 0
+foreach level 0p0 0p2 0p4 0p6 0p8
   let switch_ron_ohm_{$level} = 0
 end
 
@@ -63,8 +63,8 @@ let ratio_error_pct = (dac_conductance/input_conductance-1)*100
 print bit_level input_conductance dac_conductance
 
 * measure the series switch at each input level, both sides at that level,
-* from the small-signal drop across it
-foreach level 0p2 0p4 0p6
+* from the small-signal drop across it, over the whole input range
+foreach level 0p0 0p2 0p4 0p6 0p8
   alterparam source_p=$&level_volts
   alterparam source_n=$&level_volts
   alterparam drive=0.5
@@ -79,7 +79,8 @@ end
 
 * print figures only with the DAC holding its one
 if bit_level > supply_level/2
-  print ratio_error_pct switch_ron_ohm_0p2 switch_ron_ohm_0p4 switch_ron_ohm_0p6
+  print ratio_error_pct switch_ron_ohm_0p0 switch_ron_ohm_0p2 switch_ron_ohm_0p4 switch_ron_ohm_0p6
+  print switch_ron_ohm_0p8
 else
   echo "the DAC did not hold its one"
 end

@@ -99,7 +99,7 @@ def model_runs(parameter_files):
 
 def spectrum(runs, out):
     """Model output spectrum at -6 dBFS, typical and the worst corner."""
-    worst = min((corner for corner in runs if corner != "tt"), key=lambda corner: runs[corner][2])
+    worst = worst_corner(runs)
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in ("tt", worst):
         _, levels, sndr_db = runs[corner]
@@ -121,21 +121,27 @@ def spectrum(runs, out):
     save(figure, out / "model_spectrum.png")
 
 
-def sndr_against_level(runs, out, corner="tt"):
-    """Model SNDR against input level at one corner."""
-    parameters = runs[corner][0]
+def worst_corner(runs):
+    return min((corner for corner in runs if corner != "tt"), key=lambda corner: runs[corner][2])
+
+
+def sndr_against_level(runs, out):
+    """Model SNDR against input level up to full scale, typical and the worst corner."""
     levels_dbfs = np.arange(-90.0, 1.0, 6.0)
-    figures = []
-    for level in levels_dbfs:
-        amplitude = loop.VREF * 10.0 ** (level / 20.0)
-        figures.append(model.sndr(parameters, amplitude=amplitude)["sndr_db"])
-        print(f"plots: {corner} at {level:.0f} dBFS, SNDR {figures[-1]:.1f} dB")
     figure, axis = plt.subplots(figsize=(7, 4))
-    axis.plot(levels_dbfs, figures, "ko-", markersize=3)
+    for corner in ("tt", worst_corner(runs)):
+        parameters = runs[corner][0]
+        figures = []
+        for level in levels_dbfs:
+            amplitude = loop.VREF * 10.0 ** (level / 20.0)
+            figures.append(model.sndr(parameters, amplitude=amplitude)["sndr_db"])
+            print(f"plots: {corner} at {level:.0f} dBFS, SNDR {figures[-1]:.1f} dB")
+        axis.plot(levels_dbfs, figures, STYLE[corner], marker="o", markersize=3, label=corner)
     axis.axhline(78.0, color="0.6", linewidth=0.8)
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR in 40 kHz (dB)")
-    axis.set_title(f"SNDR against input level, model at {corner}")
+    axis.set_title("SNDR against input level, model")
+    axis.legend()
     axis.grid(True, alpha=0.3)
     save(figure, out / "model_sndr_level.png")
 

@@ -30,7 +30,8 @@ SCHEMA = {
               "dac1_switch_resistance": "nonnegative", "dac2_switch_resistance": "nonnegative",
               "ota1_input_capacitance": "nonnegative"},
     "ota1": {"crossover": "positive"},
-    "capacitor": {"floor": "positive", "stage2_delay": "positive"},
+    "capacitor": {"floor": "positive", "stage2_delay": "positive", "mim_density": "positive",
+                  "mim_edge": "nonnegative", "c1_units": "count", "c2_units": "count"},
     "resistor": {"sheet": "positive", "head": "nonnegative", "width_correction": "number",
                  "body_mismatch": "nonnegative", "head_mismatch": "nonnegative",
                  "matched_width": "positive", "matched_units": "count",
@@ -227,6 +228,16 @@ def matched_array(first, second, config):
     raise AllocationError("no drawn width at or above the matched minimum meets the ratio budget")
 
 
+def mim_side(capacitance, units, config):
+    """Drawn side of each square cap_mim_m3_1 unit, the kit's edge growth included."""
+    capacitor = config["capacitor"]
+    effective = math.sqrt(capacitance / units / capacitor["mim_density"])
+    side = effective - capacitor["mim_edge"]
+    if side <= 0.0:
+        raise AllocationError(f"{capacitance * 1e12:.3g} pF in {units} units is below one MIM edge")
+    return side
+
+
 def distributed_delay(resistance, width, config):
     """Delay of a res_high_po line driving a virtual ground, RC/6 with the kit's body capacitance."""
     weff = effective_width(width, config)
@@ -333,6 +344,9 @@ def allocate(config):
         "rdac2_length": unit_length(rdac2, narrow, config),
         "rz2_length": unit_length(rz2, narrow, config) if rz2 > 0.0 else 0.0,
         "c2_floor": c2_floor,
+        "c1_units": int(config["capacitor"]["c1_units"]), "c2_units": int(config["capacitor"]["c2_units"]),
+        "c1_unit_side": mim_side(c1, config["capacitor"]["c1_units"], config),
+        "c2_unit_side": mim_side(c2, config["capacitor"]["c2_units"], config),
         "r2_delay": distributed_delay(r2, narrow, config),
         "rdac2_delay": distributed_delay(rdac2, narrow, config),
     }
@@ -387,6 +401,8 @@ def report(config, result):
         f"Rdac2 L = {result['rdac2_length']:.1f} um, Rz2 L = {result['rz2_length']:.1f} um",
         f"in ten sections: R2 L = {result['r2_section_length']:.2f} um, "
         f"Rdac2 L = {result['rdac2_section_length']:.2f} um each",
+        f"C1: {result['c1_units']:d} MIM units a side, {result['c1_unit_side']:.2f} um square; "
+        f"C2: {result['c2_units']:d} units a side, {result['c2_unit_side']:.2f} um square",
         f"stage-2 distributed delay: R2 {result['r2_delay'] * fs:.4f} T, Rdac2 "
         f"{result['rdac2_delay'] * fs:.4f} T (C2 floor {result['c2_floor'] * 1e12:.3f} pF)",
     ]

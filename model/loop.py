@@ -14,8 +14,12 @@ CLOCKS = 2**15
 SETTLE = 512
 SIGNAL_BIN = 23
 
-NOMINAL_DELAY = 0.1
-RHO_VALUES = (0.72, 1.0, 1.34)
+# The extracted first core's RC product spans 0.78 (ff_cold) to 1.38 (ss_hot) of the design
+# value, and the loop delay (comparator and retiming, measured from the clock edge to the
+# DAC1 current's half-way change) is 0.13 T times that ratio within 5 %: 0.095 T at ff_cold,
+# 0.136 T at tt and 0.186 T at ss_hot. The grid covers both with the kit's passive spread.
+NOMINAL_DELAY = 0.13
+RHO_VALUES = (0.72, 1.0, 1.40)
 DELAY_SPREAD = (0.85, 1.0, 1.15)
 
 SWING1_LIMIT = 0.35
@@ -25,10 +29,10 @@ SWING1_LIMIT = 0.35
 TAU1 = 4.35615
 TAU2 = 2.7552
 
-# In-place loop crossovers of OTA1 and OTA2 (Hz), from the loop1 and loop2 benches on
-# the schematics: the fastest pair (ff_cold) and the slowest (ss_hot). A crossing of
-# slow transistors with fast passives puts the slow pair at the lowest RC product.
-OTA_CROSSOVERS = {"fast": (23.5e6, 56.1e6), "slow": (15.6e6, 36.1e6)}
+# In-place loop crossovers of OTA1 and OTA2 (Hz): the fastest pair (ff_cold, schematic) and
+# the slowest (ss_hot, extracted first core). A crossing of slow transistors with fast
+# passives puts the slow pair at the lowest RC product.
+OTA_CROSSOVERS = {"fast": (23.5e6, 56.1e6), "slow": (14.5e6, 36.0e6)}
 
 # Stage 2 peaks 2.7 times higher at the low-RC corner than at nominal, so its
 # swing is held under this limit (differential) there.

@@ -49,7 +49,7 @@ WINDOW_NOISE_SEED = 20261226
 INPUT_PATH_OHM = 46542.0
 
 GAIN_OUTPUTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
-RON_INPUTS = (0.2, 0.4, 0.6)
+RON_INPUTS = (0.0, 0.2, 0.4, 0.6, 0.8)
 
 # Each substep takes the virtual-ground error explicitly, which stays stable only
 # while every incremental gain is well above one. Beyond the table the gain is
@@ -246,17 +246,21 @@ def _error_function(gains_db):
 
 
 def switch_gain(u, ron_ohm, path_ohm=INPUT_PATH_OHM):
-    """Differential input gain against its value at zero input, from Ron at 0.2, 0.4, 0.6 V.
+    """Differential input gain against its value at zero input, from Ron at RON_INPUTS.
 
-    Each side of the input sits at 0.4 V +/- u/2, and Ron is the parabola through the
-    three points.
+    Each side of the input sits at 0.4 V +/- u/2. Ron is the polynomial through the table's
+    points, which spans the whole input range (0 to 0.8 V a pin), so a full-scale input never
+    leaves it.
     """
-    low, middle, high = ron_ohm
-    slope = (high - low) / 0.4
-    curvature = (high - 2.0 * middle + low) / 0.08
+    if len(ron_ohm) != len(RON_INPUTS):
+        raise ModelError(f"the Ron table needs {len(RON_INPUTS)} points, got {len(ron_ohm)}")
+    offsets = np.asarray(RON_INPUTS) - 0.4
+    coefficients = np.polynomial.polynomial.polyfit(offsets, np.asarray(ron_ohm, dtype=float),
+                                                    len(RON_INPUTS) - 1)
+    middle = np.polynomial.polynomial.polyval(0.0, coefficients)
     half = np.asarray(u, dtype=float) / 2.0
-    plus = slope * half + curvature * half * half
-    minus = -slope * half + curvature * half * half
+    plus = np.polynomial.polynomial.polyval(half, coefficients) - middle
+    minus = np.polynomial.polynomial.polyval(-half, coefficients) - middle
     return 0.5 * (path_ohm / (path_ohm + plus) + path_ohm / (path_ohm + minus))
 
 

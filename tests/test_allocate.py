@@ -230,3 +230,35 @@ def test_stage2_width_must_be_drawn():
     raw["resistor"]["stage2_width"] = 0.5
     with pytest.raises(allocate.AllocationError, match=r"stage2_width"):
         allocate.check_config(raw)
+
+
+# MIM unit sides
+
+def test_mim_side_takes_out_the_kit_edge_growth():
+    config = allocate.check_config(design_raw())
+    # (33.65 + 0.15)^2 x 2 fF = 2.285 pF, so four units make 9.14 pF
+    assert allocate.mim_side(9.14e-12, 4, config) == pytest.approx(33.65, abs=0.005)
+    assert allocate.mim_side(2.285e-12, 1, config) == pytest.approx(33.65, abs=0.005)
+    # two units of half the capacitance are each smaller by a factor of sqrt(2) in area
+    assert allocate.mim_side(1.375e-12, 2, config) == pytest.approx(18.39, abs=0.005)
+
+
+def test_design_units_match_the_drawn_sides():
+    result = allocate.allocate(allocate.check_config(design_raw()))
+    assert result["c1_units"] == 4 and result["c2_units"] == 2
+    assert result["c1_unit_side"] == pytest.approx(33.65, abs=0.01)
+    assert result["c2_unit_side"] == pytest.approx(18.39, abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["mim_density", "mim_edge", "c1_units", "c2_units"])
+def test_missing_mim_key_fails(key):
+    raw = design_raw()
+    del raw["capacitor"][key]
+    with pytest.raises(allocate.AllocationError, match=key):
+        allocate.check_config(raw)
+
+
+def test_capacitor_below_one_edge_fails():
+    config = allocate.check_config(design_raw())
+    with pytest.raises(allocate.AllocationError, match="below one MIM edge"):
+        allocate.mim_side(1e-17, 4, config)

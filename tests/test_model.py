@@ -36,7 +36,8 @@ def corner_parameters(**values):
                       noise2_white_nv=300.0, noise2_flicker_nv=800.0,
                       rc1_ns=0.72 * loop.TAU1 * model.PERIOD_NS,
                       rc2_ns=0.72 * loop.TAU2 * model.PERIOD_NS, ratio_error_pct=0.42,
-                      switch_ron_ohm_0p2=6.0, switch_ron_ohm_0p4=7.0, switch_ron_ohm_0p6=9.0,
+                      switch_ron_ohm_0p0=6.0, switch_ron_ohm_0p2=6.0, switch_ron_ohm_0p4=7.0,
+                      switch_ron_ohm_0p6=9.0, switch_ron_ohm_0p8=12.0,
                       comparator_delay_ns=3.0, comparator_offset_mv=1.5, retiming_delay_ns=6.74,
                       stage2_delay_ns=0.3, bit_change_mv=0.0055)
     parameters.update(values)
@@ -350,18 +351,33 @@ def test_gain_table_integral():
 
 
 def test_switch_ron_gives_hd3():
-    # Ron 10, 10, 210 ohm: u g(u) = u + k3 u^3 with k3 = b^2/(4 R^2) - c/(4 R)
-    ron = (10.0, 10.0, 210.0)
-    slope, curvature = 200.0 / 0.4, 200.0 / 0.08
+    # Ron = 10 + 500 h + 2500 h^2 ohm at 0.4 V + h, so 210, 10, 10, 210 and 610 ohm at
+    # 0 to 0.8 V: u g(u) = u + k3 u^3 with k3 = b^2/(4 R^2) - c/(4 R)
+    ron = (210.0, 10.0, 10.0, 210.0, 610.0)
+    slope, curvature = 500.0, 2500.0
     path = model.INPUT_PATH_OHM
     k3 = slope**2 / (4.0 * path**2) - curvature / (4.0 * path)
     expected = 20.0 * math.log10(abs(k3) * loop.AMPLITUDE**2 / 4.0)
-    parameters = with_values(switch_ron_ohm_0p2=ron[0], switch_ron_ohm_0p4=ron[1],
-                             switch_ron_ohm_0p6=ron[2])
+    parameters = with_values(**{f"switch_ron_ohm_{model._suffix(volts)}": value
+                                for volts, value in zip(model.RON_INPUTS, ron)})
     figures = model.sndr(parameters, noise=False)
     print(f"\nHD3 {figures['hd3_dbc']:.2f} dBc, expected {expected:.2f} dBc")
     assert figures["hd3_dbc"] == pytest.approx(expected, abs=0.5)
     assert float(model.switch_gain(0.0, ron)) == pytest.approx(1.0)
+
+
+def test_switch_gain_reaches_full_scale_and_is_even():
+    # 0.8 V differential puts one pin at 0.8 V and the other at 0 V, the table's ends
+    ron = (4.0, 3.0, 3.5, 8.0, 39.0)
+    gain = model.switch_gain(np.array([-0.8, 0.8]), ron)
+    path = model.INPUT_PATH_OHM
+    expected = 0.5 * (path / (path + 39.0 - 3.5) + path / (path + 4.0 - 3.5))
+    assert gain == pytest.approx([expected, expected], rel=1e-12)
+
+
+def test_switch_gain_needs_every_table_point():
+    with pytest.raises(model.ModelError, match="5 points"):
+        model.switch_gain(0.1, (3.0, 3.5, 8.0))
 
 
 def test_harmonic_dbc_reads_known_level():
@@ -375,11 +391,12 @@ def test_harmonic_dbc_reads_known_level():
 def test_comparator_slower_than_retiming_adds_a_clock():
     # faster than the retiming delay it changes nothing, slower it costs a clock
     ideal = model.ideal_parameters()
+    retiming = ideal["retiming_delay_ns"]
     reference = model.sndr(ideal, noise=False, clocks=2**14)
-    fast = model.sndr(with_values(comparator_delay_ns=9.0), noise=False, clocks=2**14)
-    slow = model.sndr(with_values(comparator_delay_ns=10.5), noise=False, clocks=2**14)
-    print(f"\nSNDR {reference['sndr_db']:.1f} dB, comparator at 9 ns {fast['sndr_db']:.1f} dB, "
-          f"at 10.5 ns {slow['sndr_db']:.1f} dB")
+    fast = model.sndr(with_values(comparator_delay_ns=retiming - 0.75), noise=False, clocks=2**14)
+    slow = model.sndr(with_values(comparator_delay_ns=retiming + 0.75), noise=False, clocks=2**14)
+    print(f"\nSNDR {reference['sndr_db']:.1f} dB, comparator 0.75 ns before the retiming "
+          f"{fast['sndr_db']:.1f} dB, 0.75 ns after it {slow['sndr_db']:.1f} dB")
     assert fast == reference
     assert slow["sndr_db"] < reference["sndr_db"] - 20.0
 
@@ -574,7 +591,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["ota1_gain_db_0p0", "ota2_gain_db_1p2", "rc2_ns",
-                                  "switch_ron_ohm_0p6", "bit_change_mv"])
+                                  "switch_ron_ohm_0p6", "switch_ron_ohm_0p8", "bit_change_mv"])
 def test_missing_parameter_is_named(tmp_path, name):
     path = write_parameters(tmp_path / "parameters.txt", corner_parameters(), skip=(name,))
     with pytest.raises(model.ModelError, match=name):
@@ -639,7 +656,7 @@ def test_missing_file_fails():
 
 
 def test_parameter_table_is_complete():
-    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 3 + 5
+    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 5 + 5
     for name, (unit, meaning) in model.PARAMETERS.items():
         assert unit and meaning, name
 
