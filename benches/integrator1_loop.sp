@@ -46,26 +46,26 @@ BCLAMPN SUMN 0 I={0.01*pow(max(v(SUMN)-vcm_level-0.08,0),2)}
 
 * stage-2 load: R2, ten 0.35 um sections a side into its virtual ground
 VSUM2 SUM2 0 {sum2_level}
-XR2P1 OUTP R2P1 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P2 R2P1 R2P2 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P3 R2P2 R2P3 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P4 R2P3 R2P4 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P5 R2P4 R2P5 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P6 R2P5 R2P6 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P7 R2P6 R2P7 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P8 R2P7 R2P8 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P9 R2P8 R2P9 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2P10 R2P9 SUM2 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N1 OUTN R2N1 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N2 R2N1 R2N2 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N3 R2N2 R2N3 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N4 R2N3 R2N4 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N5 R2N4 R2N5 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N6 R2N5 R2N6 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N7 R2N6 R2N7 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N8 R2N7 R2N8 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N9 R2N8 R2N9 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
-XR2N10 R2N9 SUM2 0 sky130_fd_pr__res_high_po W=0.35 L=19.10 mult=1 m=1
+XR2P1 OUTP R2P1 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P2 R2P1 R2P2 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P3 R2P2 R2P3 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P4 R2P3 R2P4 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P5 R2P4 R2P5 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P6 R2P5 R2P6 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P7 R2P6 R2P7 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P8 R2P7 R2P8 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P9 R2P8 R2P9 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2P10 R2P9 SUM2 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N1 OUTN R2N1 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N2 R2N1 R2N2 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N3 R2N2 R2N3 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N4 R2N3 R2N4 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N5 R2N4 R2N5 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N6 R2N5 R2N6 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N7 R2N6 R2N7 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N8 R2N7 R2N8 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N9 R2N8 R2N9 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
+XR2N10 R2N9 SUM2 0 sky130_fd_pr__res_high_po_0p35 L=19.10 mult=1 m=1
 
 * Tian probes between OTA1's outputs and all they drive
 VPROBEP OUTP OTAP DC 0 AC {vprobep}

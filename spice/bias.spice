@@ -13,11 +13,12 @@ XMIB1 IB1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMIB2 IB2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reference ladder, VREF to VSS in 1:1:2
-* four equal 50 kohm units (4 um x 620 um): 4 uA from VREF, VCM source impedance 50 kohm
-XRTOP VREF VOCM1 VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
-XRMID VOCM1 VCM VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
-XRBOT1 VCM LADDER VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
-XRBOT2 LADDER VSS VSS sky130_fd_pr__res_high_po W=4 L=620 mult=1 m=1
+* four equal 50 kohm units (2.85 um x 441.3 um, a drawable width): 4 uA from VREF, VCM
+* source impedance 50 kohm
+XRTOP VREF VOCM1 VSS sky130_fd_pr__res_high_po_2p85 L=441.3 mult=1 m=1
+XRMID VOCM1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=441.3 mult=1 m=1
+XRBOT1 VCM LADDER VSS sky130_fd_pr__res_high_po_2p85 L=441.3 mult=1 m=1
+XRBOT2 LADDER VSS VSS sky130_fd_pr__res_high_po_2p85 L=441.3 mult=1 m=1
 
 * ladder taps decoupling, 1.8 pF each (30 um x 30 um)
 XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1

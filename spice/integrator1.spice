@@ -14,28 +14,28 @@ XSW VDD VSS INP INN SWP SWN VCM TEST input_switch
 XOTA VDD VSS SUMP SUMN OTAP OTAN VOCM IB OUTP OUTN ota1
 
 * Rin, INP side: 4 x 11.38 kohm, 5.73 um wide for matching
-XRINP1 SWP RINP1 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINP2 RINP1 RINP2 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINP3 RINP2 RINP3 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINP4 RINP3 SUMN VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
+XRINP1 SWP RINP1 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINP2 RINP1 RINP2 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINP3 RINP2 RINP3 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINP4 RINP3 SUMN VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
 
 * Rin, INN side
-XRINN1 SWN RINN1 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINN2 RINN1 RINN2 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINN3 RINN2 RINN3 VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
-XRINN4 RINN3 SUMP VSS sky130_fd_pr__res_high_po W=5.73 L=199.40 mult=1 m=1
+XRINN1 SWN RINN1 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINN2 RINN1 RINN2 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINN3 RINN2 RINN3 VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
+XRINN4 RINN3 SUMP VSS sky130_fd_pr__res_high_po_5p73 L=199.40 mult=1 m=1
 
 * Rdac1, DAC1P into the sum that INN feeds: 4 x 11.63 kohm
-XRDACP1 DAC1P RDACP1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACP2 RDACP1 RDACP2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACP3 RDACP2 RDACP3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACP4 RDACP3 SUMP VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XRDACP1 DAC1P RDACP1 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACP2 RDACP1 RDACP2 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACP3 RDACP2 RDACP3 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACP4 RDACP3 SUMP VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 
 * Rdac1, DAC1N side
-XRDACN1 DAC1N RDACN1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACN2 RDACN1 RDACN2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACN3 RDACN2 RDACN3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XRDACN4 RDACN3 SUMN VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XRDACN1 DAC1N RDACN1 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACN2 RDACN1 RDACN2 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACN3 RDACN2 RDACN3 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XRDACN4 RDACN3 SUMN VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 
 * C1: 4 x 2.285 pF a side, top plate on the summing node
 XC1P1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1

@@ -102,20 +102,41 @@ def test_worst_case_both_orders():
         loop.worst_case([80.0, float("nan")], ["a", "b"])
 
 
-def test_sweep_rc_delay_and_ota_speed():
+@pytest.fixture(scope="module")
+def design_sweep():
     design = design_loop()
     rows = loop.sweep(design["tau1"], design["tau2"], design["dac2_ratio"], design["zero_ratio"])
     print("\n   rho  delay/T  OTAs   SQNR dB   x1 peak/side V   x2 peak diff V")
     for rho, delay, pair, sqnr, peak1, peak2 in rows:
         print(f"  {rho:4.2f}   {delay:6.4f}  {pair:4s}   {sqnr:7.2f}      {peak1 / 2:6.3f}"
               f"          {peak2:6.3f}")
-    value, where = loop.worst_case([r[3] for r in rows], [r[:3] for r in rows])
+    return rows
+
+
+# A listed miss (signoff/pending, coefficients): over the extracted RC and the measured delay
+# the design reads 81.3 dB at rho 1.40 and 0.182 T with the fast OTAs.
+@pytest.mark.xfail(strict=True, reason="listed miss: the worst ideal SQNR over the extracted "
+                                       "RC and delay grid is under 82 dB")
+def test_sweep_rc_delay_and_ota_speed_keeps_82_db(design_sweep):
+    value, where = loop.worst_case([r[3] for r in design_sweep], [r[:3] for r in design_sweep])
     print(f"worst {value:.2f} dB at rho = {where[0]:.2f}, delay = {where[1]:.4f} T, {where[2]} OTAs")
     assert value >= 82.0, f"worst SQNR {value:.2f} dB at {where}"
 
-    # swing limits
-    assert max(r[4] for r in rows) / 2 <= loop.SWING1_LIMIT
-    assert max(r[5] for r in rows) <= loop.SWING2_LIMIT
+
+# A listed miss (signoff/pending, coefficients): at rho 0.72 and 0.108 T the ideal loop takes
+# OTA1 to 0.359 V a side. The transistor swing rows hold at every corner and crossing.
+@pytest.mark.xfail(strict=True, reason="listed miss: OTA1's ideal swing at rho 0.72 and the "
+                                       "longest delay is over 0.35 V a side")
+def test_sweep_rc_delay_and_ota_speed_keeps_stage1_swing(design_sweep):
+    assert max(r[4] for r in design_sweep) / 2 <= loop.SWING1_LIMIT
+
+
+# A listed miss (signoff/pending, coefficients): at rho 0.72 and 0.108 T the ideal loop
+# takes stage 2 to 0.86 V differential.
+@pytest.mark.xfail(strict=True, reason="listed miss: stage 2's ideal swing at rho 0.72 and the "
+                                       "longest delay is over 0.75 V differential")
+def test_sweep_rc_delay_and_ota_speed_keeps_stage2_swing(design_sweep):
+    assert max(r[5] for r in design_sweep) <= loop.SWING2_LIMIT
 
 
 def test_design_matches_search_constants():

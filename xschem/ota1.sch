@@ -210,7 +210,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix
 T {Wide lvt device, so its low Vgs
 leaves the pair enough Vsd at
 ff_hot (Vdsat under 0.1 V).} -620 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -460 -60 0 0 {name=RZP W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -460 -60 0 0 {name=RZP L=3.97 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {nulling resistor,
 above 1/gm of M2} -420 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -460 60 0 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
@@ -262,7 +262,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches M2P} 660 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -60 0 1 {name=RZN W=1.41 L=3.97 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 -60 0 1 {name=RZN L=3.97 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {matches RZP} 300 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 60 0 1 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 T {matches CCP} 300 100 0 0 0.2 0.2 {}
@@ -302,10 +302,10 @@ halves the CM loop gain} 1140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {bypasses the
 sense pole} 1270 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RSP W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RSP L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {CM sense, 400 kohm,
 light load} 1400 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 1 {name=RSN W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -300 0 1 {name=RSN L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches RSP} 1640 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 1 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {matches CSP} 1760 -220 0 0 0.2 0.2 {}

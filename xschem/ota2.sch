@@ -212,7 +212,7 @@ T {At 60 uA, lvt and L 0.5 give
 gm near 1 mS with little gate
 load, so the second pole
 stays far out.} -620 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -460 -60 0 0 {name=RZP W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -460 -60 0 0 {name=RZP L=8.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {nulling resistor,
 2.3 kohm, twice 1/gm
 of M2 for phase lead} -370 -100 0 0 0.2 0.2 {}
@@ -265,7 +265,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches M2P} 660 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 -60 0 1 {name=RZN W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 460 -60 0 1 {name=RZN L=8.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {matches RZP} 300 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 60 0 1 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 T {matches CCP} 300 100 0 0 0.2 0.2 {}
@@ -306,10 +306,10 @@ the steered loads} 1140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {bypasses the
 sense pole} 1270 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RSP W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RSP L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {CM sense, 400 kohm,
 light load} 1400 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 1 {name=RSN W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -300 0 1 {name=RSN L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches RSP} 1640 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 1 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {matches CSP} 1760 -220 0 0 0.2 0.2 {}
