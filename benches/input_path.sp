@@ -47,7 +47,7 @@ save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit) v(srcp) v(srcn) v(vref) v(
 let bit_level = 0
 let ratio_error_pct = 0
 let level_volts = 0
-foreach level 0p0 0p2 0p4 0p6 0p8
+foreach level 0p0 0p1 0p2 0p3 0p4 0p5 0p6 0p7 0p8
   let switch_ron_ohm_{$level} = 0
 end
 
@@ -64,7 +64,7 @@ print bit_level input_conductance dac_conductance
 
 * measure the series switch at each input level, both sides at that level,
 * from the small-signal drop across it, over the whole input range
-foreach level 0p0 0p2 0p4 0p6 0p8
+foreach level 0p0 0p1 0p2 0p3 0p4 0p5 0p6 0p7 0p8
   alterparam source_p=$&level_volts
   alterparam source_n=$&level_volts
   alterparam drive=0.5
@@ -74,13 +74,13 @@ foreach level 0p0 0p2 0p4 0p6 0p8
   let ron_n = real(mag((v(inn)-v(xint1.swn))/i(vsourcen)))
   print ron_p ron_n
   let switch_ron_ohm_{$level} = (ron_p+ron_n)/2
-  let level_volts = level_volts+0.2
+  let level_volts = level_volts+0.1
 end
 
 * print figures only with the DAC holding its one
 if bit_level > supply_level/2
-  print ratio_error_pct switch_ron_ohm_0p0 switch_ron_ohm_0p2 switch_ron_ohm_0p4 switch_ron_ohm_0p6
-  print switch_ron_ohm_0p8
+  print ratio_error_pct switch_ron_ohm_0p0 switch_ron_ohm_0p1 switch_ron_ohm_0p2 switch_ron_ohm_0p3
+  print switch_ron_ohm_0p4 switch_ron_ohm_0p5 switch_ron_ohm_0p6 switch_ron_ohm_0p7 switch_ron_ohm_0p8
 else
   echo "the DAC did not hold its one"
 end

@@ -23,8 +23,7 @@ BLOCK_DECKS = {
     "integrator_noise": ["noise1_white_nv", "noise1_flicker_nv", "noise2_white_nv",
                          "noise2_flicker_nv"],
     "integrator_rc": ["rc1_ns", "rc2_ns", "stage2_delay_ns"],
-    "input_path": ["ratio_error_pct", *(f"switch_ron_ohm_{level}"
-                                        for level in ("0p0", "0p2", "0p4", "0p6", "0p8"))],
+    "input_path": ["ratio_error_pct", *(f"switch_ron_ohm_0p{step}" for step in range(9))],
     "comparator": ["comparator_delay_ns", "comparator_offset_mv", "retiming_delay_ns"],
 }
 

@@ -49,7 +49,8 @@ WINDOW_NOISE_SEED = 20261226
 INPUT_PATH_OHM = 46542.0
 
 GAIN_OUTPUTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
-RON_INPUTS = (0.0, 0.2, 0.4, 0.6, 0.8)
+# series switch table, every 0.1 V over the input range of a pin
+RON_INPUTS = tuple(round(0.1 * step, 1) for step in range(9))
 
 # Each substep takes the virtual-ground error explicitly, which stays stable only
 # while every incremental gain is well above one. Beyond the table the gain is
@@ -245,22 +246,50 @@ def _error_function(gains_db):
     return error_at
 
 
+def cubic_spline(points, values):
+    """Not-a-knot cubic spline through the points, exact for any cubic, as a callable."""
+    x = np.asarray(points, dtype=float)
+    y = np.asarray(values, dtype=float)
+    count = x.size
+    if count < 4 or np.any(np.diff(x) <= 0.0):
+        raise ModelError("a spline needs four or more increasing points")
+    h = np.diff(x)
+    slope = np.diff(y) / h
+
+    # second derivatives m: continuity inside, third derivative continuous at both ends
+    system = np.zeros((count, count))
+    right = np.zeros(count)
+    for i in range(1, count - 1):
+        system[i, i - 1:i + 2] = (h[i - 1], 2.0 * (h[i - 1] + h[i]), h[i])
+        right[i] = 6.0 * (slope[i] - slope[i - 1])
+    system[0, :3] = (h[1], -(h[0] + h[1]), h[0])
+    system[-1, -3:] = (h[-1], -(h[-2] + h[-1]), h[-2])
+    second = np.linalg.solve(system, right)
+
+    def evaluate(at):
+        at = np.asarray(at, dtype=float)
+        index = np.clip(np.searchsorted(x, at) - 1, 0, count - 2)
+        left, width = x[index], h[index]
+        a, b = (x[index + 1] - at) / width, (at - left) / width
+        return (a * y[index] + b * y[index + 1]
+                + ((a**3 - a) * second[index] + (b**3 - b) * second[index + 1]) * width**2 / 6.0)
+
+    return evaluate
+
+
 def switch_gain(u, ron_ohm, path_ohm=INPUT_PATH_OHM):
     """Differential input gain against its value at zero input, from Ron at RON_INPUTS.
 
-    Each side of the input sits at 0.4 V +/- u/2. Ron is the polynomial through the table's
-    points, which spans the whole input range (0 to 0.8 V a pin), so a full-scale input never
-    leaves it.
+    Each side of the input sits at 0.4 V +/- u/2. Ron is the cubic spline through the table,
+    which spans the whole input range (0 to 0.8 V a pin), so a full-scale input never leaves it.
     """
     if len(ron_ohm) != len(RON_INPUTS):
         raise ModelError(f"the Ron table needs {len(RON_INPUTS)} points, got {len(ron_ohm)}")
-    offsets = np.asarray(RON_INPUTS) - 0.4
-    coefficients = np.polynomial.polynomial.polyfit(offsets, np.asarray(ron_ohm, dtype=float),
-                                                    len(RON_INPUTS) - 1)
-    middle = np.polynomial.polynomial.polyval(0.0, coefficients)
+    ron = cubic_spline(RON_INPUTS, ron_ohm)
+    middle = ron(0.4)
     half = np.asarray(u, dtype=float) / 2.0
-    plus = np.polynomial.polynomial.polyval(half, coefficients) - middle
-    minus = np.polynomial.polynomial.polyval(-half, coefficients) - middle
+    plus = ron(0.4 + half) - middle
+    minus = ron(0.4 - half) - middle
     return 0.5 * (path_ohm / (path_ohm + plus) + path_ohm / (path_ohm + minus))
 
 

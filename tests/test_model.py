@@ -36,8 +36,8 @@ def corner_parameters(**values):
                       noise2_white_nv=300.0, noise2_flicker_nv=800.0,
                       rc1_ns=0.72 * loop.TAU1 * model.PERIOD_NS,
                       rc2_ns=0.72 * loop.TAU2 * model.PERIOD_NS, ratio_error_pct=0.42,
-                      switch_ron_ohm_0p0=6.0, switch_ron_ohm_0p2=6.0, switch_ron_ohm_0p4=7.0,
-                      switch_ron_ohm_0p6=9.0, switch_ron_ohm_0p8=12.0,
+                      **{f"switch_ron_ohm_{model._suffix(volts)}": 7.0 + 7.5 * (volts - 0.4)
+                         + 12.5 * (volts - 0.4) ** 2 for volts in model.RON_INPUTS},
                       comparator_delay_ns=3.0, comparator_offset_mv=1.5, retiming_delay_ns=6.74,
                       stage2_delay_ns=0.3, bit_change_mv=0.0055)
     parameters.update(values)
@@ -351,10 +351,11 @@ def test_gain_table_integral():
 
 
 def test_switch_ron_gives_hd3():
-    # Ron = 10 + 500 h + 2500 h^2 ohm at 0.4 V + h, so 210, 10, 10, 210 and 610 ohm at
-    # 0 to 0.8 V: u g(u) = u + k3 u^3 with k3 = b^2/(4 R^2) - c/(4 R)
-    ron = (210.0, 10.0, 10.0, 210.0, 610.0)
+    # Ron = 60 + 500 h + 2500 h^2 ohm at 0.4 V + h, so 60 ohm at 0.2 and 0.4 V and 260 ohm
+    # at 0.6 V: u g(u) = u + k3 u^3 with k3 = b^2/(4 R^2) - c/(4 R)
     slope, curvature = 500.0, 2500.0
+    ron = tuple(60.0 + slope * (volts - 0.4) + curvature * (volts - 0.4) ** 2
+                for volts in model.RON_INPUTS)
     path = model.INPUT_PATH_OHM
     k3 = slope**2 / (4.0 * path**2) - curvature / (4.0 * path)
     expected = 20.0 * math.log10(abs(k3) * loop.AMPLITUDE**2 / 4.0)
@@ -366,9 +367,26 @@ def test_switch_ron_gives_hd3():
     assert float(model.switch_gain(0.0, ron)) == pytest.approx(1.0)
 
 
+def test_cubic_spline_is_exact_for_a_cubic_and_meets_its_points():
+    points = np.array(model.RON_INPUTS)
+    cubic = 3.0 - 2.0 * points + 5.0 * points**2 + 7.0 * points**3
+    spline = model.cubic_spline(points, cubic)
+    between = np.linspace(0.0, 0.8, 81)
+    assert spline(between) == pytest.approx(3.0 - 2.0 * between + 5.0 * between**2
+                                            + 7.0 * between**3, abs=1e-9)
+    steep = np.array([1.7, 1.8, 2.1, 2.8, 3.5, 5.0, 11.0, 40.0, 256.0])
+    assert model.cubic_spline(points, steep)(points) == pytest.approx(steep)
+
+
+@pytest.mark.parametrize("points", [(0.0, 0.1, 0.2), (0.0, 0.2, 0.1, 0.3)])
+def test_cubic_spline_needs_four_increasing_points(points):
+    with pytest.raises(model.ModelError, match="four or more increasing"):
+        model.cubic_spline(points, np.zeros(len(points)))
+
+
 def test_switch_gain_reaches_full_scale_and_is_even():
     # 0.8 V differential puts one pin at 0.8 V and the other at 0 V, the table's ends
-    ron = (4.0, 3.0, 3.5, 8.0, 39.0)
+    ron = (4.0, 3.2, 3.0, 3.2, 3.5, 5.0, 8.0, 16.0, 39.0)
     gain = model.switch_gain(np.array([-0.8, 0.8]), ron)
     path = model.INPUT_PATH_OHM
     expected = 0.5 * (path / (path + 39.0 - 3.5) + path / (path + 4.0 - 3.5))
@@ -376,7 +394,7 @@ def test_switch_gain_reaches_full_scale_and_is_even():
 
 
 def test_switch_gain_needs_every_table_point():
-    with pytest.raises(model.ModelError, match="5 points"):
+    with pytest.raises(model.ModelError, match="9 points"):
         model.switch_gain(0.1, (3.0, 3.5, 8.0))
 
 
@@ -656,7 +674,7 @@ def test_missing_file_fails():
 
 
 def test_parameter_table_is_complete():
-    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 5 + 5
+    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 9 + 5
     for name, (unit, meaning) in model.PARAMETERS.items():
         assert unit and meaning, name
 
