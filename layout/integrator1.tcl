@@ -88,23 +88,34 @@ proc device {type args} {
     return $def
 }
 
-# Place a cell with its origin at (x, y) and keep its contacts in top-cell microns
-proc place {name def x y} {
+# Place a cell with its origin at (x, y) and keep its contacts in top-cell
+# microns. A flipped cell is mirrored left to right about its origin.
+proc place {name def x y {flip 0}} {
     global geomof at
     box 0 0 0 0
-    getcell $def child 0 0 parent [um $x] [um $y]
+    if {$flip} {
+        getcell $def h child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $def child 0 0 parent [um $x] [um $y]
+    }
     identify $name
     set g $geomof($def)
-    foreach key {stripes pads taps xpc m3 capc} {
+    foreach key {stripes pads taps xpc m3 capc box} {
         set moved {}
-        foreach r [dict get $g $key] {
+        set rects [dict get $g $key]
+        if {$key eq "box"} { set rects [list $rects] }
+        foreach r $rects {
             lassign $r a b c d
-            lappend moved [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
+            if {$flip} {
+                lappend moved [list [expr {$x - $c}] [expr {$b + $y}] [expr {$x - $a}] [expr {$d + $y}]]
+            } else {
+                lappend moved [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
+            }
         }
-        dict set g $key $moved
+        if {$key eq "box"} { set moved [lindex $moved 0] }
+        dict set g $key [lsort -real -index 0 $moved]
+        if {$key eq "box"} { dict set g $key $moved }
     }
-    lassign [dict get $g box] a b c d
-    dict set g box [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
     set at($name) $g
 }
 
@@ -150,28 +161,71 @@ proc ringtop {name} {
 
 array set spinex {}
 array set taps_on {}
+set tracklist {}
 
-# A track runs from its vias to its net's spine, which takes a via2 there
+# A track runs from its vias to its net's spine, which takes a via2 there.
+# Tracks of spine nets are drawn last, so that those of a pair can be made
+# to span the same length (drawtracks).
 proc track {net y xs} {
-    global spinex taps_on
+    global spinex taps_on tracklist
     if {![info exists spinex($net)]} {
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
         return
     }
     lappend xs $spinex($net)
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.13}] [expr {$x2 + 0.2}] [expr {$y + 0.13}]
+    lappend tracklist [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     lappend taps_on($net) $y
 }
 
-proc spine {net} {
+# Merge each net's tracks at one height, give the k-th track (bottom up) of
+# each half of a pair the span of both, and draw them all
+proc drawtracks {pairs} {
+    global tracklist
+    array set span {}
+    foreach t $tracklist {
+        lassign $t net y x1 x2
+        set key "$net $y"
+        if {[info exists span($key)]} {
+            lassign $span($key) a b
+            set span($key) [list [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
+        } else {
+            set span($key) [list $x1 $x2]
+        }
+    }
+    foreach {p n} $pairs {
+        set yp [lsort -real [lmap k [array names span "$p *"] {lindex $k 1}]]
+        set yn [lsort -real [lmap k [array names span "$n *"] {lindex $k 1}]]
+        if {[llength $yp] != [llength $yn]} {
+            error "pair $p/$n: [llength $yp] tracks against [llength $yn]"
+        }
+        foreach a $yp b $yn {
+            set keyp "$p $a"
+            set keyn "$n $b"
+            lassign $span($keyp) p1 p2
+            lassign $span($keyn) n1 n2
+            set both [list [expr {min($p1, $n1)}] [expr {max($p2, $n2)}]]
+            set span($keyp) $both
+            set span($keyn) $both
+        }
+    }
+    foreach key [lsort [array names span]] {
+        lassign $key net y
+        lassign $span($key) x1 x2
+        rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.13}] [expr {$x2 + 0.2}] [expr {$y + 0.13}]
+    }
+}
+
+# A spine runs between its lowest and highest via2; the two spines of a pair
+# take the span of both
+proc spine {net {partner ""}} {
     global spinex taps_on
     set x $spinex($net)
     set ys $taps_on($net)
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
+    set span $ys
+    if {$partner ne ""} { lappend span {*}$taps_on($partner) }
+    set y1 [tcl::mathfunc::min {*}$span]
+    set y2 [tcl::mathfunc::max {*}$span]
     rect metal3 [expr {$x - 0.25}] [expr {$y1 - 0.3}] [expr {$x + 0.25}] [expr {$y2 + 0.3}]
     foreach y [lsort -unique -real $ys] { via2 $x $y }
 }
@@ -194,6 +248,10 @@ proc sd {name parity net y} {
 # Guard ring (left side carries metal1) onto a track
 proc body {name net y} {
     set x [ringleft $name]
+    set top [ringtop $name]
+    if {$y > $top - 0.3} {
+        rect metal1 [expr {$x - 0.13}] [expr {$top - 0.5}] [expr {$x + 0.13}] $y
+    }
     via1 $x $y
     track $net $y [list $x]
 }
@@ -400,7 +458,10 @@ foreach name $resorder {
 }
 set rightmost [expr {max($rightmost, 3.0 + $k * $respitch)}]
 set restoplanes [expr {$yres + $reshalf + 1.5}]
-set y [expr {$restoplanes + 11 * 0.7 + $rowgap}]
+
+# Lanes above the array, bottom up. Each pair sits between VSS lanes (G).
+set toplanes {VSS SWP SWN G1 DAC1P DAC1N G2 RINP2 RINN2 RDACP2 RDACN2 G3 SUMP SUMN G4}
+set y [expr {$restoplanes + [llength $toplanes] * 0.7 + $rowgap}]
 
 # OTA1 output devices
 set units [subst {M2P $outsink M2N $outsink}]
@@ -461,12 +522,24 @@ set rightmost [expr {max($rightmost, [row $yp2 0 2.0 [subst {MPOP $outsource MPO
 # ------------------------------------------------------------------
 # Spine field
 
+# The two halves of every pair sit side by side, P on the left, between
+# VSS shield spines (G), so each half sees the same neighbours. The sense
+# spine has shields of its own, and the DAC1 spines are far from the
+# virtual grounds.
 set field [expr {ceil($rightmost) + 4.0}]
-set nets {VDD VSS INP INN SWP SWN VCM TEST TESTB DAC1P DAC1N SUMP SUMN
-          IB TAIL CMTAIL NBIAS FP FN CMB CMR SENSE VOCM OTAP OTAN ZP ZN OUTP OUTN}
+set order {VDD VSS INP INN G SWP SWN G DAC1P DAC1N G VCM TEST TESTB IB TAIL CMTAIL
+           NBIAS CMB CMR VOCM G SENSE G SUMP SUMN G FP FN G OTAP OTAN G ZP ZN G OUTP OUTN G}
+set pairs {INP INN SWP SWN DAC1P DAC1N SUMP SUMN FP FN OTAP OTAN ZP ZN OUTP OUTN}
+set nets {}
+set shieldx {}
 set k 0
-foreach net $nets {
-    set spinex($net) [expr {$field + 1.0 * $k}]
+foreach net $order {
+    if {$net eq "G"} {
+        lappend shieldx [expr {$field + 1.0 * $k}]
+    } else {
+        set spinex($net) [expr {$field + 1.0 * $k}]
+        lappend nets $net
+    }
     incr k
 }
 set fieldend [expr {$field + 1.0 * $k + 3.0}]
@@ -477,70 +550,102 @@ puts "layout: rows placed, spine field at x = $field um"
 # Their lanes would otherwise cross the left side's tracks in the field.
 set bandtop $restoplanes
 lassign [dict get $geomof($c1unit) box] ux1 uy1 ux2 uy2
-set gap 4.0
-set pitchx [expr {$ux2 - $ux1 + $gap}]
-set pitchy [expr {$uy2 - $uy1 + $gap}]
+set gapx 6.0
+set gapy 4.0
+set pitchx [expr {$ux2 - $ux1 + $gapx}]
+set pitchy [expr {$uy2 - $uy1 + $gapy}]
 set arrayx [expr {$fieldend + 8.0}]
 
-# OTA1 passives above their lanes, low in the band
+# OTA1 passives above their lanes, low in the band, mirrored about the
+# middle of the row with the N side's cells flipped: sense resistors
+# outermost, then the sense and Miller capacitors, and the nulling
+# resistors between dummies in the middle
 set passivelanes $bandbottom
-set y [expr {$passivelanes + 16 * 0.7 + 2.0}]
-set capbox [dict get $geomof($millercap) box]
-set capy [expr {$y - [lindex $capbox 1]}]
-place CCP $millercap [expr {$arrayx - [lindex $capbox 0]}] $capy
-set x [expr {[lindex [geom CCP box] 2] + 6.0}]
-place RZP $nullres [expr {$x + 1.0}] [expr {$y + 3.0}]
-place RZN $nullres [expr {$x + 6.0}] [expr {$y + 3.0}]
-set x [expr {$x + 12.0}]
-place CCN $millercap [expr {$x - [lindex $capbox 0]}] $capy
-set x [expr {[lindex [geom CCN box] 2] + 6.0}]
+set y [expr {$passivelanes + 15 * 0.7 + 2.0}]
+set shalf [lindex [dict get $geomof($senseres) box] 3]
+set x $arrayx
+set sensenames {RSDL RSP1 RSP2 RSP3 RSP4 RSP5 RSP6 RSP7 RSP8}
+foreach name $sensenames {
+    place $name $senseres $x [expr {$y + $shalf}]
+    set x [expr {$x + 2.0}]
+}
+set x [expr {$x + 4.0}]
 set sbox [dict get $geomof($sensecap) box]
 place CSP $sensecap [expr {$x - [lindex $sbox 0]}] [expr {$y - [lindex $sbox 1]}]
 set x [expr {[lindex [geom CSP box] 2] + 5.0}]
-place CSN $sensecap [expr {$x - [lindex $sbox 0]}] [expr {$y - [lindex $sbox 1]}]
-set x [expr {[lindex [geom CSN box] 2] + 5.0}]
-set shalf [lindex [dict get $geomof($senseres) box] 3]
-for {set k 0} {$k < 16} {incr k} {
-    set side [expr {$k < 8 ? "P" : "N"}]
-    place RS$side[expr {$k % 8 + 1}] $senseres [expr {$x + 2.0 * $k}] [expr {$y + $shalf}]
+set capbox [dict get $geomof($millercap) box]
+set capy [expr {$y - [lindex $capbox 1]}]
+place CCP $millercap [expr {$x - [lindex $capbox 0]}] $capy
+set x [expr {[lindex [geom CCP box] 2] + 6.0}]
+place RZDL $nullres [expr {$x + 1.0}] [expr {$y + 3.0}]
+place RZP $nullres [expr {$x + 6.0}] [expr {$y + 3.0}]
+place RZN $nullres [expr {$x + 11.0}] [expr {$y + 3.0}]
+place RZDR $nullres [expr {$x + 16.0}] [expr {$y + 3.0}]
+set x [expr {$x + 23.0}]
+place CCN $millercap [expr {$x + [lindex $capbox 2]}] $capy 1
+set x [expr {[lindex [geom CCN box] 2] + 5.0}]
+place CSN $sensecap [expr {$x + [lindex $sbox 2]}] [expr {$y - [lindex $sbox 1]}] 1
+set x [expr {[lindex [geom CSN box] 2] + 4.0}]
+foreach name {RSN8 RSN7 RSN6 RSN5 RSN4 RSN3 RSN2 RSN1 RSDR} {
+    place $name $senseres $x [expr {$y + $shalf}]
+    set x [expr {$x + 2.0}]
 }
+set passiveright [expr {$x - 2.0}]
 set passivetop [expr {$y + 2 * $shalf}]
 
-set arrayy [expr {$passivetop + 8.0}]
+# C1 lanes below the array, top down: VSS, OUTN, OUTP, VSS, SUMN, SUMP, VSS
+set arrayy [expr {$passivetop + 10.0}]
 if {$arrayy - 1.5 > $bandtop} {
-    error "C1 lanes at [expr {$arrayy - 6.0}] um fall outside the free band"
+    error "C1 lanes at [expr {$arrayy - 8.0}] um fall outside the free band"
 }
 
 # ------------------------------------------------------------------
 # Input switches
 
-# Tie the switch row's sources and drains to their lanes, NMOS and PMOS alike
-proc switchrow {type y} {
-    sd M${type}SERP 0 INP [expr {$y - 2.0}]
-    sd M${type}SERP 1 SWP [expr {$y - 1.5}]
-    sd M${type}SHP 0 SWP [expr {$y - 1.5}]
-    sd M${type}SHP 1 VCM [expr {$y - 1.0}]
+# Tie the switch row's sources and drains to their lanes, NMOS and PMOS
+# alike. The PMOS row takes the P side's tracks above the stripe centre and
+# the N side's below, the NMOS row the other way round, so each input has
+# one outer track at either edge.
+proc switchrow {type y side supply} {
+    set p [expr {$side eq "below" ? -1.0 : 1.0}]
+    sd M${type}SERP 0 INP [expr {$y + 2.0 * $p}]
+    sd M${type}SERP 1 SWP [expr {$y + 1.5 * $p}]
+    sd M${type}SHP 0 SWP [expr {$y + 1.5 * $p}]
+    sd M${type}SHP 1 VCM [expr {$y + 1.0 * $p}]
     tie M${type}TI
     sd M${type}TI 1 TESTB $y
-    sd M${type}SHN 0 SWN [expr {$y + 1.5}]
-    sd M${type}SHN 1 VCM [expr {$y - 1.0}]
-    sd M${type}SERN 0 INN [expr {$y + 2.0}]
-    sd M${type}SERN 1 SWN [expr {$y + 1.5}]
+    sd M${type}SHN 0 SWN [expr {$y - 1.5 * $p}]
+    sd M${type}SHN 1 VCM [expr {$y - 1.0 * $p}]
+    sd M${type}SERN 0 INN [expr {$y - 2.0 * $p}]
+    sd M${type}SERN 1 SWN [expr {$y - 1.5 * $p}]
+
+    # Shields on the row's body supply outside both input tracks, and the
+    # VCM and TESTB tracks stretched over the whole row, so they cross both
+    # inputs' stripes
+    set xs {}
+    foreach name [list M${type}SERP M${type}SERN] {
+        foreach s [geom $name stripes] { lappend xs [lindex $s 0] [lindex $s 2] }
+    }
+    track $supply [expr {$y - 2.5}] $xs
+    track $supply [expr {$y + 2.5}] $xs
+    track VCM [expr {$y - 1.0}] $xs
+    track VCM [expr {$y + 1.0}] $xs
+    track TESTB $y $xs
 }
 
 
 set gy [expr {[ringtops {MNSERP MNSHP MNTI MNSHN MNSERN}] + 0.6}]
-switchrow N $ysn
-foreach name {MNSERP MNSHP MNTI MNSHN MNSERN} { body $name VSS [expr {$ysn + 0.6}] }
+switchrow N $ysn below VSS
+foreach name {MNSERP MNSHP MNTI MNSHN MNSERN} { body $name VSS [expr {$ysn + 2.5}] }
 gate MNSERP TESTB $gy
 gate MNSERN TESTB $gy
 foreach name {MNSHP MNTI MNSHN} { gate $name TEST [expr {$gy + 0.6}] }
 
 set gy [expr {[ringtops {MPSERP MPSHP MPTI MPSHN MPSERN}] + 0.6}]
-switchrow P $ysp
-foreach name {MPSERP MPSHP MPTI MPSHN MPSERN} { body $name VDD [expr {$ysp + 0.6}] }
-foreach name {MPSERP MPTI MPSERN} { gate $name TEST $gy }
-foreach name {MPSHP MPSHN} { gate $name TESTB [expr {$gy + 0.6}] }
+switchrow P $ysp above VDD
+foreach name {MPSERP MPSHP MPTI MPSHN MPSERN} { body $name VDD [expr {$ysp + 2.5}] }
+foreach name {MPSHP MPSHN} { gate $name TESTB $gy }
+foreach name {MPSERP MPTI MPSERN} { gate $name TEST [expr {$gy + 0.6}] }
 
 # ------------------------------------------------------------------
 # Rin and Rdac1 chains: each unit end rises on metal1 to its lane
@@ -559,7 +664,6 @@ proc resend {name end lane} {
     return $x
 }
 
-set toplanes {VSS SWP SWN DAC1P DAC1N RINP2 RINN2 RDACP2 RDACN2 SUMN SUMP}
 set bottomlanes {VSS RINP1 RINN1 RDACP1 RDACN1 RINP3 RINN3 RDACP3 RDACN3}
 foreach net $toplanes { set lanex($net) {} }
 foreach net $bottomlanes { set lanex($net) {} }
@@ -583,7 +687,13 @@ foreach name {RDUM1 RDUM2} {
     lappend lanex(VSS) [resend $name top [toplane VSS]]
     lappend lanex(VSSB) [resend $name bottom [bottomlane VSS]]
 }
-foreach net $toplanes { track $net [toplane $net] $lanex($net) }
+foreach net $toplanes {
+    if {[string match G* $net]} {
+        track VSS [toplane $net] $lanex(VSS)
+    } else {
+        track $net [toplane $net] $lanex($net)
+    }
+}
 foreach net [lrange $bottomlanes 1 end] { track $net [bottomlane $net] $lanex($net) }
 track VSS [bottomlane VSS] $lanex(VSSB)
 
@@ -637,7 +747,8 @@ foreach name $upper {
     set x [ringleft $name]
     rect metal1 [expr {$x - 0.115}] [expr {$ymid - 0.2}] [expr {$x + 0.115}] [expr {$ymid + 0.2}]
 }
-foreach {yrow names gp gn} [list $ypb $lower $gyb [expr {$gyb - 0.6}] $ypa $upper $gya [expr {$gya + 0.6}]] {
+# SUMP takes the inner gate track below and SUMN the inner one above
+foreach {yrow names gp gn} [list $ypb $lower $gyb [expr {$gyb - 0.6}] $ypa $upper [expr {$gya + 0.6}] $gya] {
     foreach name $names { body $name TAIL $yrow }
     foreach name [lrange $names 1 end-1] {
         sd $name 0 TAIL $yrow
@@ -671,59 +782,98 @@ sd MPON 1 OTAN [expr {$yp2 + 1.0}]
 # ------------------------------------------------------------------
 # OTA1 passives
 
-proc plane {k} { global passivelanes; expr {$passivelanes + 0.7 * $k} }
+# Lanes bottom up, each pair between VSS lanes. Every lane runs to the right
+# end of the row, so a riser of either half crosses the same lanes.
+set passivenets {VSS OTAP OTAN VSS FP FN VSS ZP ZN VSS OUTP OUTN VSS SENSE VSS}
+proc plane {net} {
+    global passivelanes passivenets
+    expr {$passivelanes + 0.7 * [lsearch $passivenets $net]}
+}
+proc lane {net y x} {
+    global passiveright
+    track $net $y [list $x $passiveright]
+}
 
-# Bottom plate down on metal3; top plate out past the plate on metal4
-proc capbottom {name net lane} {
+# Bottom plate down on metal3 at the cell's outer edge; top plate out past
+# the plate on metal4
+proc capbottom {name net flip} {
     lassign [geom $name box] bx1 by1 bx2 by2
     set m3bottom 1e9
     foreach r [geom $name m3] { set m3bottom [expr {min($m3bottom, [lindex $r 1])}] }
-    set x [expr {$bx1 + 1.0}]
-    rect metal3 [expr {$x - 0.3}] [expr {$lane - 0.3}] [expr {$x + 0.3}] [expr {$m3bottom + 0.5}]
-    via2 $x $lane
-    track $net $lane [list $x]
+    set x [expr {$flip ? $bx2 - 1.0 : $bx1 + 1.0}]
+    set y [plane $net]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$m3bottom + 0.5}]
+    via2 $x $y
+    lane $net $y $x
 }
 
-proc captop {name net lane} {
+proc captop {name net} {
     set c [lindex [geom $name capc] 0]
     lassign $c cx1 cy1 cx2 cy2
     set m3bottom 1e9
     foreach r [geom $name m3] { set m3bottom [expr {min($m3bottom, [lindex $r 1])}] }
     set x [expr {($cx1 + $cx2) / 2.0}]
     set yv [expr {$m3bottom - 1.8}]
+    set y [plane $net]
     rect metal4 [expr {$x - 0.5}] [expr {$yv - 0.3}] [expr {$x + 0.5}] [expr {$cy1 + 0.5}]
     via3 $x $yv
-    rect metal3 [expr {$x - 0.3}] [expr {$lane - 0.3}] [expr {$x + 0.3}] $yv
-    via2 $x $lane
-    track $net $lane [list $x]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $yv
+    via2 $x $y
+    lane $net $y $x
 }
 
-# Nulling resistor: bottom end straight down, top end round its right side
-proc rzends {name topnet toplane bottomnet bottomlane} {
+# Nulling resistor: bottom end straight down, top end round its inner side
+proc rzends {name topnet bottomnet side} {
     set pads [lsort -real -index 1 [geom $name xpc]]
     lassign [lindex $pads 0] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
-    rect metal1 [expr {$x - 0.3}] [expr {$bottomlane - 0.16}] [expr {$x + 0.3}] $y2
-    via1 $x $bottomlane
-    track $bottomnet $bottomlane [list $x]
+    set y [plane $bottomnet]
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] $y2
+    via1 $x $y
+    lane $bottomnet $y $x
     lassign [lindex $pads end] x1 y1 x2 y2
-    set xr [expr {$x2 + 1.0}]
-    rect metal1 $x1 $y1 [expr {$xr + 0.3}] $y2
-    rect metal1 [expr {$xr - 0.3}] [expr {$toplane - 0.16}] [expr {$xr + 0.3}] $y2
-    via1 $xr $toplane
-    track $topnet $toplane [list $xr]
+    set y [plane $topnet]
+    if {$side eq "right"} {
+        set xr [expr {$x2 + 1.0}]
+        rect metal1 $x1 $y1 [expr {$xr + 0.3}] $y2
+    } else {
+        set xr [expr {$x1 - 1.0}]
+        rect metal1 [expr {$xr - 0.3}] $y1 $x2 $y2
+    }
+    rect metal1 [expr {$xr - 0.3}] [expr {$y - 0.16}] [expr {$xr + 0.3}] $y2
+    via1 $xr $y
+    lane $topnet $y $xr
 }
 
-capbottom CCP OTAP [plane 0]
-captop CCP ZP [plane 1]
-rzends RZP ZP [plane 2] FP [plane 3]
-rzends RZN ZN [plane 4] FN [plane 5]
-captop CCN ZN [plane 6]
-capbottom CCN OTAN [plane 7]
-captop CSP OUTP [plane 8]
-capbottom CSP SENSE [plane 9]
-captop CSN OUTN [plane 10]
-capbottom CSN SENSE [plane 11]
+# Dummy resistor: both ends joined over the body and taken down to VSS
+proc dummyres {name} {
+    set pads [lsort -real -index 1 [geom $name xpc]]
+    lassign [lindex $pads 0] x1 y1 x2 y2
+    lassign [lindex $pads end] u1 v1 u2 v2
+    global passivelanes passivenets
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {$passivelanes + 0.7 * ([llength $passivenets] - 1)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $v2
+    via1 $x $y
+    lane VSS $y $x
+}
+
+capbottom CCP OTAP 0
+capbottom CCN OTAN 1
+captop CCP ZP
+captop CCN ZN
+rzends RZP ZP FP right
+rzends RZN ZN FN left
+captop CSP OUTP
+captop CSN OUTN
+capbottom CSP SENSE 0
+capbottom CSN SENSE 1
+foreach name {RZDL RZDR RSDL RSDR} { dummyres $name }
+for {set k 0} {$k < [llength $passivenets]} {incr k} {
+    if {[lindex $passivenets $k] eq "VSS"} {
+        lane VSS [expr {$passivelanes + 0.7 * $k}] $passiveright
+    }
+}
 
 # Sense resistors: eight 55 um sections a side, linked end to end
 proc senselink {a b end} {
@@ -732,31 +882,36 @@ proc senselink {a b end} {
     set i [expr {$end eq "top" ? "end" : 0}]
     lassign [lindex $pa $i] x1 y1 x2 y2
     lassign [lindex $pb $i] u1 v1 u2 v2
-    rect metal1 $x1 $y1 $u2 $y2
+    rect metal1 [expr {min($x1, $u1)}] $y1 [expr {max($x2, $u2)}] $y2
 }
 foreach side {P N} {
     for {set k 1} {$k < 8} {incr k} {
         senselink RS$side$k RS$side[expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
     }
 }
-proc senseend {name net lane} {
+proc senseend {name net} {
     set p [lindex [lsort -real -index 1 [geom $name xpc]] 0]
     lassign $p x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
-    rect metal1 [expr {$x - 0.13}] [expr {$lane - 0.16}] [expr {$x + 0.13}] $y2
-    via1 $x $lane
-    track $net $lane [list $x]
+    set y [plane $net]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y2
+    via1 $x $y
+    lane $net $y $x
 }
-senseend RSP1 SENSE [plane 12]
-senseend RSP8 OUTP [plane 13]
-senseend RSN1 SENSE [plane 14]
-senseend RSN8 OUTN [plane 15]
+senseend RSP1 SENSE
+senseend RSN1 SENSE
+senseend RSP8 OUTP
+senseend RSN8 OUTN
 
 # ------------------------------------------------------------------
 # C1 array: 4 x 2 units in common centroid inside a ring of dummies, rows
-# listed bottom up (P: SUMN over OUTP, N: SUMP over OUTN). Bottom plates
-# reach metal3 buses in the column gaps, top plates metal4 buses in the
-# row gaps.
+# listed bottom up (P: SUMN over OUTP, N: SUMP over OUTN). The array is
+# mirrored about its middle column gap: N units and the right half's
+# dummies are flipped, so every unit keeps its bottom plate's metal4 edge
+# away from the gap it is wired in. P units take the gap on their left, N
+# units the gap on their right, where the bottom plate's metal3 bus runs
+# under the top plate's metal4 bus. The middle gap holds both pairs, N on
+# its left half.
 
 set pattern {
     {D D D D}
@@ -771,9 +926,12 @@ set cols [llength [lindex $pattern 0]]
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         set kind [lindex $pattern $r $c]
+        set flip [expr {$kind eq "N" || ($kind eq "D" && 2 * $c >= $cols)}]
         set name C1_${r}_$c
-        place $name $c1unit [expr {$arrayx + $c * $pitchx - $ux1}] [expr {$arrayy + $r * $pitchy - $uy1}]
+        set x [expr {$arrayx + $c * $pitchx + ($flip ? $ux2 : -$ux1)}]
+        place $name $c1unit $x [expr {$arrayy + $r * $pitchy - $uy1}] $flip
         set kindof($r,$c) $kind
+        set flipof($r,$c) $flip
     }
 }
 proc unitcentre {r c} {
@@ -781,75 +939,78 @@ proc unitcentre {r c} {
     lassign [geom C1_${r}_$c box] a b cc d
     return [list [expr {($a + $cc) / 2.0}] [expr {($b + $d) / 2.0}]]
 }
-proc colgap {g} { global arrayx pitchx gap; expr {$arrayx + ($g + 1) * $pitchx - $gap / 2.0} }
-proc rowgap {h} { global arrayy pitchy gap; expr {$arrayy + ($h + 1) * $pitchy - $gap / 2.0} }
+proc colgap {g} { global arrayx pitchx gapx; expr {$arrayx + ($g + 1) * $pitchx - $gapx / 2.0} }
 
-# bus nets alternate, so every active unit has both of its nets beside it
-set colnet {OUTP OUTN OUTP}
-set rownet {SUMN SUMP SUMN SUMP SUMN}
+# bus pairs in each column gap: {x bottom-net top-net}
+set buses {}
+for {set g 0} {$g < $cols - 1} {incr g} {
+    set left 0
+    set right 0
+    for {set r 0} {$r < $rows} {incr r} {
+        if {$kindof($r,$g) eq "N"} { set left 1 }
+        if {$kindof($r,[expr {$g + 1}]) eq "P"} { set right 1 }
+    }
+    set xg [colgap $g]
+    set offset [expr {$left && $right ? 1.2 : 0.0}]
+    if {$left} { lappend buses [list [expr {$xg - $offset}] OUTN SUMP] }
+    if {$right} { lappend buses [list [expr {$xg + $offset}] OUTP SUMN] }
+    set busx($g,N) [expr {$xg - $offset}]
+    set busx($g,P) [expr {$xg + $offset}]
+}
+
 set lanes(VSS) [expr {$arrayy - 2.0}]
-set lanes(OUTP) [expr {$arrayy - 3.0}]
-set lanes(OUTN) [expr {$arrayy - 4.0}]
-set lanes(SUMN) [expr {$arrayy - 5.0}]
-set lanes(SUMP) [expr {$arrayy - 6.0}]
+set lanes(OUTN) [expr {$arrayy - 3.0}]
+set lanes(OUTP) [expr {$arrayy - 4.0}]
+set lanes(VSS2) [expr {$arrayy - 5.0}]
+set lanes(SUMN) [expr {$arrayy - 6.0}]
+set lanes(SUMP) [expr {$arrayy - 7.0}]
+set lanes(VSS3) [expr {$arrayy - 8.0}]
 
+set bustop -1e9
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         set name C1_${r}_$c
         lassign [geom $name capc] cap
         lassign $cap cx1 cy1 cx2 cy2
+        lassign [geom $name box] bx1 by1 bx2 by2
         lassign [unitcentre $r $c] xc yc
-        if {$kindof($r,$c) eq "D"} {
-            # dummy: top plate tied to its own bottom plate
-            lassign [geom $name box] bx1 by1 bx2 by2
-            rect metal4 [expr {$cx2 - 0.5}] [expr {$yc - 2.0}] [expr {$bx2 - 0.2}] [expr {$yc + 2.0}]
+        set kind $kindof($r,$c)
+        if {$kind eq "D"} {
+            # dummy: top plate tied to the bottom plate's metal4 edge
+            if {$flipof($r,$c)} {
+                rect metal4 [expr {$bx1 + 0.2}] [expr {$yc - 2.0}] [expr {$cx1 + 0.5}] [expr {$yc + 2.0}]
+            } else {
+                rect metal4 [expr {$cx2 - 0.5}] [expr {$yc - 2.0}] [expr {$bx2 - 0.2}] [expr {$yc + 2.0}]
+            }
             continue
         }
-        set bottom [expr {$kindof($r,$c) eq "P" ? "OUTP" : "OUTN"}]
-        set top [expr {$kindof($r,$c) eq "P" ? "SUMN" : "SUMP"}]
-        if {[lindex $colnet [expr {$c - 1}]] eq $bottom} {
-            set xb [colgap [expr {$c - 1}]]
-            rect metal3 [expr {$xb - 0.5}] [expr {$yc - 1.5}] [expr {$xc - 10.0}] [expr {$yc + 1.5}]
+        set xb [expr {$kind eq "P" ? $busx([expr {$c - 1}],P) : $busx($c,N)}]
+        if {$xb < $xc} {
+            rect metal3 [expr {$xb - 0.5}] [expr {$yc - 1.5}] [expr {$bx1 + 2.0}] [expr {$yc + 1.5}]
+            rect metal4 [expr {$xb - 0.5}] [expr {$yc - 1.5}] [expr {($cx1 + $cx2) / 2.0}] [expr {$yc + 1.5}]
         } else {
-            set xb [colgap $c]
-            rect metal3 [expr {$xc + 10.0}] [expr {$yc - 1.5}] [expr {$xb + 0.5}] [expr {$yc + 1.5}]
+            rect metal3 [expr {$bx2 - 2.0}] [expr {$yc - 1.5}] [expr {$xb + 0.5}] [expr {$yc + 1.5}]
+            rect metal4 [expr {($cx1 + $cx2) / 2.0}] [expr {$yc - 1.5}] [expr {$xb + 0.5}] [expr {$yc + 1.5}]
         }
-        if {[lindex $rownet [expr {$r - 1}]] eq $top} {
-            set yb [rowgap [expr {$r - 1}]]
-            rect metal4 [expr {$xc - 3.0}] [expr {$yb - 0.5}] [expr {$xc + 3.0}] [expr {$cy1 + 0.5}]
-        } else {
-            set yb [rowgap $r]
-            rect metal4 [expr {$xc - 3.0}] [expr {$cy2 - 0.5}] [expr {$xc + 3.0}] [expr {$yb + 0.5}]
-        }
+        set bustop [expr {max($bustop, $yc + 2.0)}]
     }
 }
 
-# column buses down to their lanes below the array
-set top [expr {[rowgap [expr {$rows - 2}]] + 0.5}]
-for {set g 0} {$g < $cols - 1} {incr g} {
-    set net [lindex $colnet $g]
-    set x [colgap $g]
-    rect metal3 [expr {$x - 0.5}] [expr {$lanes($net) - 0.3}] [expr {$x + 0.5}] $top
-    via2 $x $lanes($net)
-    track $net $lanes($net) [list $x]
+# Every bus pair runs from the top active row down to its lanes: the
+# bottom plate's metal3 stops at its OUT lane, the top plate's metal4 goes
+# on to its SUM lane
+foreach bus $buses {
+    lassign $bus x bottom top
+    rect metal3 [expr {$x - 0.5}] [expr {$lanes($bottom) - 0.3}] [expr {$x + 0.5}] $bustop
+    via2 $x $lanes($bottom)
+    track $bottom $lanes($bottom) [list $x]
+    rect metal4 [expr {$x - 0.5}] [expr {$lanes($top) - 0.3}] [expr {$x + 0.5}] $bustop
+    via3 $x $lanes($top)
+    via2 $x $lanes($top)
+    track $top $lanes($top) [list $x]
 }
-
-# row buses out to the left, down on metal3 to their lanes
-set jogx(SUMN) [expr {$arrayx - 5.0}]
-set jogx(SUMP) [expr {$arrayx - 3.0}]
-set right [expr {[colgap [expr {$cols - 2}]] - 2.0}]
-for {set h 0} {$h < $rows - 1} {incr h} {
-    set net [lindex $rownet $h]
-    set y [rowgap $h]
-    rect metal4 [expr {$jogx($net) - 0.3}] [expr {$y - 0.5}] $right [expr {$y + 0.5}]
-    via3 $jogx($net) $y
-}
-foreach net {SUMN SUMP} {
-    set ytop [rowgap [lindex [lsearch -exact -all $rownet $net] end]]
-    rect metal3 [expr {$jogx($net) - 0.3}] [expr {$lanes($net) - 0.3}] [expr {$jogx($net) + 0.3}] $ytop
-    via2 $jogx($net) $lanes($net)
-    track $net $lanes($net) [list $jogx($net)]
-}
+set arrayright [lindex [geom C1_0_[expr {$cols - 1}] box] 2]
+foreach lane {VSS2 VSS3} { track VSS $lanes($lane) [list $arrayright] }
 
 # Dummies to VSS: the outer columns chain down on metal3, the bottom row
 # drops to a lane under the array and the top row links across the gaps,
@@ -878,8 +1039,30 @@ track VSS $lanes(VSS) $dummyx
 # ------------------------------------------------------------------
 # Spines and ports
 
-foreach net $nets { spine $net }
-puts "layout: [llength $nets] spines drawn"
+drawtracks $pairs
+foreach {p n} $pairs {
+    spine $p $n
+    spine $n $p
+}
+foreach net $nets {
+    if {[lsearch -exact $pairs $net] < 0} { spine $net }
+}
+
+# Shield spines run the height of the field and meet a VSS strap at the
+# top resistor lane, which no other net crosses the field at
+set shieldbottom 1e9
+set shieldtop -1e9
+foreach net $nets {
+    set shieldbottom [expr {min($shieldbottom, [tcl::mathfunc::min {*}$taps_on($net)])}]
+    set shieldtop [expr {max($shieldtop, [tcl::mathfunc::max {*}$taps_on($net)])}]
+}
+set strapy [toplane VSS]
+rect metal2 [expr {$spinex(VSS) - 0.2}] [expr {$strapy - 0.13}] [expr {[lindex $shieldx end] + 0.2}] [expr {$strapy + 0.13}]
+foreach x $shieldx {
+    rect metal3 [expr {$x - 0.25}] [expr {$shieldbottom - 0.3}] [expr {$x + 0.25}] [expr {$shieldtop + 0.3}]
+    via2 $x $strapy
+}
+puts "layout: [llength $nets] spines and [llength $shieldx] shields drawn"
 
 set port 1
 foreach net {VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN} {
