@@ -470,9 +470,10 @@ set yn2 [expr {$y + $below}]
 set rightmost [expr {max($rightmost, [row $yn2 0 3.0 $units])}]
 set y [expr {$yn2 + $above + 1.2 + $rowgap}]
 
-# NBIAS diode and the CMFB mirror, interdigitated
-set units [subst {MNF $loadunit MNCB1 $loadunit MNCR1 $loadunit MNCR2 $loadunit MNCB2 $loadunit}]
-lassign [extent [list $loadunit]] below above
+# NBIAS diode and the CMFB mirror, interdigitated between end dummies
+set units [subst {MNF $loadunit DM1 $injectunit MNCB1 $loadunit MNCR1 $loadunit MNCR2 $loadunit
+                  MNCB2 $loadunit DM2 $injectunit}]
+lassign [extent [list $loadunit $injectunit]] below above
 set yn1b [expr {$y + $below}]
 place MNF $loadunit [expr {-[lindex [dict get $geomof($loadunit) box] 0]}] [expr {$yn1b - [stripemid $loadunit]}]
 set x0 [expr {[lindex [geom MNF box] 2] + 3.0}]
@@ -709,8 +710,9 @@ gate M2P FP $gy
 gate M2N FN [expr {$gy + 0.6}]
 
 # NBIAS diode and CMFB mirror
-set gy [expr {[ringtops {MNF MNCB1 MNCR1 MNCR2 MNCB2}] + 0.6}]
+set gy [expr {[ringtops {MNF DM1 MNCB1 MNCR1 MNCR2 MNCB2 DM2}] + 0.6}]
 foreach name {MNF MNCB1 MNCR1 MNCR2 MNCB2} { sd $name 0 VSS $yn1b; body $name VSS $yn1b }
+foreach name {DM1 DM2} { dummy $name }
 sd MNF 1 NBIAS [expr {$yn1b - 1.0}]
 gate MNF NBIAS $gy
 foreach name {MNCB1 MNCB2} { sd $name 1 CMB [expr {$yn1b + 1.0}]; gate $name CMB [expr {$gy + 0.6}] }
@@ -762,6 +764,39 @@ foreach {yrow names gp gn} [list $ypb $lower $gyb [expr {$gyb - 0.6}] $ypa $uppe
     }
     dummy [lindex $names 0]
     dummy [lindex $names end]
+}
+
+# Substrate taps in a ring round the input pair's well, taken to the VSS
+# spine at the bottom and top bars. They sit between the gate tracks of the
+# pair and those of the rows below and above it.
+set pairnames [concat $lower $upper]
+set tapx1 1e9
+set tapx2 -1e9
+foreach name $pairnames {
+    lassign [geom $name box] a b c d
+    set tapx1 [expr {min($tapx1, $a)}]
+    set tapx2 [expr {max($tapx2, $c)}]
+}
+set tapx1 [expr {$tapx1 - 1.2}]
+set tapx2 [expr {$tapx2 + 1.2}]
+set tapy1 [expr {[ringbottoms $lower] - 1.8}]
+set tapy2 [expr {[ringtops $upper] + 1.8}]
+proc tapbar {x1 y1 x2 y2} {
+    rect psubdiff [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
+    rect psubdiffcont [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect locali [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+    rect viali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect metal1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+}
+tapbar $tapx1 $tapy1 $tapx2 $tapy1
+tapbar $tapx1 $tapy2 $tapx2 $tapy2
+tapbar $tapx1 $tapy1 $tapx1 $tapy2
+tapbar $tapx2 $tapy1 $tapx2 $tapy2
+set tapvia [expr {$tapx2 + 2.0}]
+foreach y [list $tapy1 $tapy2] {
+    rect metal1 $tapx2 [expr {$y - 0.15}] [expr {$tapvia + 0.13}] [expr {$y + 0.15}]
+    via1 $tapvia $y
+    track VSS $y [list $tapvia]
 }
 
 # current sources
@@ -1063,6 +1098,32 @@ foreach x $shieldx {
     via2 $x $strapy
 }
 puts "layout: [llength $nets] spines and [llength $shieldx] shields drawn"
+
+# Shields to VSS for the virtual grounds: metal4 over their two spines,
+# joined to the shield spines either side, and metal5 over the whole C1
+# array, taken down to the top VSS lane left of it
+set left [expr {$spinex(SUMP) - 1.0}]
+set right [expr {$spinex(SUMN) + 1.0}]
+set y1 [expr {min([tcl::mathfunc::min {*}$taps_on(SUMP)], [tcl::mathfunc::min {*}$taps_on(SUMN)])}]
+set y2 [expr {max([tcl::mathfunc::max {*}$taps_on(SUMP)], [tcl::mathfunc::max {*}$taps_on(SUMN)])}]
+rect metal4 [expr {$left - 0.3}] [expr {$y1 - 0.3}] [expr {$right + 0.3}] [expr {$y2 + 0.3}]
+for {set y $y1} {$y <= $y2} {set y [expr {$y + 20.0}]} {
+    via3 $left $y
+    via3 $right $y
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+lassign [geom C1_0_0 box] a b c d
+lassign [geom C1_[expr {$rows - 1}]_[expr {$cols - 1}] box] e f g h
+set xs [expr {$arrayx - 4.0}]
+via2 $xs $lanes(VSS)
+via3 $xs $lanes(VSS)
+via4 $xs $lanes(VSS)
+rect metal5 [expr {$xs - 0.8}] [expr {$lanes(VSS) - 0.8}] [expr {$g + 1.0}] [expr {$h + 1.0}]
 
 set port 1
 foreach net {VDD VSS INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN} {
