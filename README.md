@@ -150,19 +150,49 @@ blocks not yet drawn live in `spice/wires/`, one file a block.
 
 The first-integrator core (OTA1, the Rin and Rdac1 arrays, C1 and the input switches) is drawn
 by `layout/integrator1.tcl`, which places the kit's devices through Magic's generators and names
-every wire. The input pair is a common-centroid array with dummies in one guard ring, the load
-and CMFB pairs are interdigitated with end dummies, the 16 units of Rin and Rdac1 are interleaved
-in one array with a dummy at each end, and C1 is a common-centroid array inside a ring of
-dummies. The core measures 382.6 µm × 341.9 µm.
+every wire. The core measures 406.0 µm × 344.7 µm.
+
+| Group | How it is drawn |
+|---|---|
+| Input pair | common-centroid array in two rows with a dummy at each end, in one guard ring, inside a ring of substrate taps to VSS |
+| Loads, CMFB pair, CMFB mirror | interdigitated, a dummy at each end of every row |
+| Rin and Rdac1 | the 16 units interleaved in one array, a dummy at each end |
+| Sense and nulling resistors | a dummy at each end of each row |
+| C1 | 4 × 2 common-centroid array inside a ring of dummies |
+| Virtual grounds | metal5 shield to VSS over C1, metal4 shield to VSS over the two spines |
+
+Every differential pair (SUMP and SUMN, OUTP and OUTN, OTAP and OTAN, DAC1P and DAC1N, INP and
+INN) is routed mirror-symmetrically. The C1 array is mirrored about its middle column gap, and
+each unit reaches the gap on one side of it, where its bottom plate's metal3 bus runs under its
+top plate's metal4 bus. The OTA1 passives are mirrored about the middle of their row. Each net
+rises on its own metal3 spine in a field beside OTA1, where the two spines of a pair sit side by
+side between VSS shield spines, and the two tracks of a pair in each row or lane group have the
+same length and neighbours. In the input switch rows the input tracks lie between shields on the
+row's supply, and each input has one track at the outer edge of a row.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-`signoff/integrator1.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, and its
-loop phase margin on the extracted netlist at every corner. The whole-modulator configuration
-simulates the same extraction wherever a deck instantiates integrator1. Magic extracts each MOS
-finger as a device of its own, so `make extracted` merges parallel fingers into one device with
-nf (`layout/merge_fingers.py`), which keeps every wiring capacitance and runs the dc bench about
-four times faster.
+`signoff/integrator1.toml` judges the drawn core alone: DRC in Magic and KLayout, LVS, its loop
+phase margin on the extracted netlist at every corner, and the balance of each pair's wiring
+capacitance. The balance bench (`benches/balance.py`) sums every capacitor on each net of the
+extraction and prints |Cp − Cn| over their mean, which must be at most 2 %. Magic counts the
+metal4 over metal3 overlap inside every cap_mim_m3_1 unit as a capacitor between its plates, on
+top of the kit's model (99.8 fF for a 33.8 µm unit, whose model is 2.307 pF), so the bench takes
+that overlap out of both plate nets first. It holds the overlap of each drawn unit size and fails
+on any other size.
+
+| Pair | Imbalance, extracted |
+|---|---|
+| SUMP, SUMN | 0.049 % |
+| OUTP, OUTN | 0.056 % |
+| OTAP, OTAN | 0.237 % |
+| DAC1P, DAC1N | 0.057 % |
+| INP, INN | 0.086 % |
+
+The whole-modulator configuration simulates the same extraction wherever a deck instantiates
+integrator1. Magic extracts each MOS finger as a device of its own, so `make extracted` merges
+parallel fingers into one device with nf (`layout/merge_fingers.py`), which keeps every wiring
+capacitance and runs the dc bench about four times faster.
 
 ## Model
 
@@ -279,7 +309,7 @@ wall time with the CPU time of every process it ran.
 | `xschem/` | the five analog blocks |
 | `spice/` | bias, integrators, modulator and wire loads |
 | `layout/` | the Magic script of the first-integrator core and its finger merge |
-| `benches/` | ngspice decks, one a row family, and the sine run's spectrum script |
+| `benches/` | ngspice decks, one a row family, the sine run's spectrum script and the layout's capacitance balance script |
 | `model/` | loop coefficients, allocation, the error and noise model, the self-test bitstream generator |
 | `rtl/` | the self-test logic |
 | `flow/` | the stock flow's configuration and script for the self-test logic |
