@@ -157,7 +157,8 @@ proc ringtop {name} {
 
 # Each row carries its nets on metal2 tracks at heights of its own, and every
 # net rises on one metal3 spine in the field between OTA1 and the C1 array.
-# Metal4 is left to the capacitor top plates.
+# Metal4 carries the capacitor top plates and the spine shield, metal5 the
+# C1 shield.
 
 array set spinex {}
 array set taps_on {}
