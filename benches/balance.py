@@ -15,12 +15,12 @@ MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_1$", re.IGNORECASE)
 
 # Magic counts the metal4 over metal3 overlap inside a cap_mim_m3_1 unit as a
 # capacitor between its plates, on top of the kit's model. Values in fF from
-# one-unit extractions of each drawn size (w, l in um); a size not listed
-# can't be corrected, so it fails rather than reading high.
+# `make mim-unit`, which extracts one unit of each drawn size (w, l in um). A
+# size not listed can't be corrected, so it fails rather than reading high.
 PLATE_OVERLAP_FF = {
     (33.8, 33.8): 99.8004,
     (32.0, 32.0): 89.6424,
-    (7.0, 7.0): 4.85927,
+    (10.0, 10.0): 9.48727,
 }
 
 

@@ -415,7 +415,7 @@ set nullres [device sky130_fd_pr__res_high_po_1p41 l 3.97 guard 0]
 set senseres [device sky130_fd_pr__res_high_po_0p35 l 55 guard 0]
 set c1unit [device sky130_fd_pr__cap_mim_m3_1 w 33.80 l 33.80 wmax 40 lmax 40]
 set millercap [device sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 40 lmax 40]
-set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 puts "layout: [array size geomof] device cells generated"
 
 # ------------------------------------------------------------------
@@ -525,12 +525,13 @@ set rightmost [expr {max($rightmost, [row $yp2 0 2.0 [subst {MPOP $outsource MPO
 # Spine field
 
 # The two halves of every pair sit side by side, P on the left, between
-# VSS shield spines (G), so each half sees the same neighbours. The sense
+# VSS shield spines (G), so each half sees the same neighbours. The OTA1
+# outputs nest inside the first-stage outputs that drive them. The sense
 # spine has shields of its own, and the DAC1 spines are far from the
 # virtual grounds.
 set field [expr {ceil($rightmost) + 4.0}]
 set order {VDD VSS INP INN G SWP SWN G DAC1P DAC1N G VCM TEST TESTB IB TAIL CMTAIL
-           NBIAS CMB CMR VOCM G SENSE G SUMP SUMN G FP FN G OTAP OTAN G ZP ZN G OUTP OUTN G}
+           NBIAS CMB CMR VOCM G SENSE G SUMP SUMN G FP OTAP OTAN FN G ZP ZN G OUTP OUTN G}
 set pairs {INP INN SWP SWN DAC1P DAC1N SUMP SUMN FP FN OTAP OTAN ZP ZN OUTP OUTN}
 set nets {}
 set shieldx {}
@@ -818,16 +819,19 @@ sd MPON 1 OTAN [expr {$yp2 + 1.0}]
 # ------------------------------------------------------------------
 # OTA1 passives
 
-# Lanes bottom up, each pair between VSS lanes. Every lane runs to the right
-# end of the row, so a riser of either half crosses the same lanes.
-set passivenets {VSS OTAP OTAN VSS FP FN VSS ZP ZN VSS OUTP OUTN VSS SENSE VSS}
+# Lanes bottom up, each pair between VSS lanes, in the order of how far
+# right they reach, so a riser of either half crosses the same lanes. Each
+# VSS lane reaches as far as the pair above it.
+set passivenets {VSS FP FN VSS ZP ZN VSS OTAP OTAN VSS OUTP OUTN VSS SENSE VSS}
 proc plane {net} {
     global passivelanes passivenets
     expr {$passivelanes + 0.7 * [lsearch $passivenets $net]}
 }
+array set reach {}
 proc lane {net y x} {
-    global passiveright
-    track $net $y [list $x $passiveright]
+    global reach
+    set reach($net) [expr {[info exists reach($net)] ? max($reach($net), $x) : $x}]
+    track $net $y [list $x]
 }
 
 # Bottom plate down on metal3 at the cell's outer edge; top plate out past
@@ -905,11 +909,7 @@ captop CSN OUTN
 capbottom CSP SENSE 0
 capbottom CSN SENSE 1
 foreach name {RZDL RZDR RSDL RSDR} { dummyres $name }
-for {set k 0} {$k < [llength $passivenets]} {incr k} {
-    if {[lindex $passivenets $k] eq "VSS"} {
-        lane VSS [expr {$passivelanes + 0.7 * $k}] $passiveright
-    }
-}
+
 
 # Sense resistors: eight 55 um sections a side, linked end to end
 proc senselink {a b end} {
@@ -938,6 +938,13 @@ senseend RSP1 SENSE
 senseend RSN1 SENSE
 senseend RSP8 OUTP
 senseend RSN8 OUTN
+for {set k 0} {$k < [llength $passivenets] - 1} {incr k} {
+    if {[lindex $passivenets $k] eq "VSS"} {
+        set above [lindex $passivenets [expr {$k + 1}]]
+        set partner [lindex $passivenets [expr {$k + 2}]]
+        track VSS [expr {$passivelanes + 0.7 * $k}] [list $reach($above) $reach($partner)]
+    }
+}
 
 # ------------------------------------------------------------------
 # C1 array: 4 x 2 units in common centroid inside a ring of dummies, rows

@@ -299,7 +299,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {2:1 to the steered loads,
 halves the CM loop gain} 1140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {bypasses the
 sense pole} 1270 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RSP W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
@@ -307,5 +307,5 @@ T {CM sense, 400 kohm,
 light load} 1400 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 1 {name=RSN W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
 T {matches RSP} 1640 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 1 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -300 0 1 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {matches CSP} 1760 -220 0 0 0.2 0.2 {}

@@ -150,7 +150,7 @@ blocks not yet drawn live in `spice/wires/`, one file a block.
 
 The first-integrator core (OTA1, the Rin and Rdac1 arrays, C1 and the input switches) is drawn
 by `layout/integrator1.tcl`, which places the kit's devices through Magic's generators and names
-every wire. The core measures 406.0 µm × 344.7 µm.
+every wire. The core measures 411.0 µm × 344.7 µm.
 
 | Group | How it is drawn |
 |---|---|
@@ -179,7 +179,8 @@ extraction and prints |Cp − Cn| over their mean, which must be at most 2 %. Ma
 metal4 over metal3 overlap inside every cap_mim_m3_1 unit as a capacitor between its plates, on
 top of the kit's model (99.8 fF for a 33.8 µm unit, whose model is 2.307 pF), so the bench takes
 that overlap out of both plate nets first. It holds the overlap of each drawn unit size and fails
-on any other size.
+on any other size. The balance bench read these imbalances in `signoff run
+signoff/integrator1.toml`:
 
 | Pair | Imbalance, extracted |
 |---|---|

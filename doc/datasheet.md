@@ -187,6 +187,6 @@ bench, extracted core). The grey line marks the 55° margin.
 ![Input switch](schematics/input_switch.png)
 
 The first-integrator core (OTA1, Rin and Rdac1 arrays, C1 and the input switches) is drawn in
-Magic and measures 406.0 µm × 344.7 µm.
+Magic and measures 411.0 µm × 344.7 µm.
 
 ![integrator1 layout](integrator1_layout.png)
