@@ -186,7 +186,7 @@ signoff/integrator1.toml`:
 |---|---|
 | SUMP, SUMN | 0.049 % |
 | OUTP, OUTN | 0.056 % |
-| OTAP, OTAN | 0.237 % |
+| OTAP, OTAN | 0.008 % |
 | DAC1P, DAC1N | 0.057 % |
 | INP, INN | 0.086 % |
 
