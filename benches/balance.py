@@ -18,6 +18,7 @@ MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_1$", re.IGNORECASE)
 # `make mim-unit`, which extracts one unit of each drawn size (w, l in um). A
 # size not listed can't be corrected, so it fails rather than reading high.
 PLATE_OVERLAP_FF = {
+    (33.65, 33.65): 98.93311,
     (33.8, 33.8): 99.8004,
     (32.0, 32.0): 89.6424,
     (10.0, 10.0): 9.48727,

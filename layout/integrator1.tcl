@@ -413,7 +413,7 @@ set rinunit [device sky130_fd_pr__res_high_po_5p73 l 199.40 guard 0]
 set rdacunit [device sky130_fd_pr__res_high_po_5p73 l 203.71 guard 0]
 set nullres [device sky130_fd_pr__res_high_po_1p41 l 3.97 guard 0]
 set senseres [device sky130_fd_pr__res_high_po_0p35 l 55 guard 0]
-set c1unit [device sky130_fd_pr__cap_mim_m3_1 w 33.80 l 33.80 wmax 40 lmax 40]
+set c1unit [device sky130_fd_pr__cap_mim_m3_1 w 33.65 l 33.65 wmax 40 lmax 40]
 set millercap [device sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 40 lmax 40]
 set sensecap [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 puts "layout: [array size geomof] device cells generated"

@@ -6,7 +6,7 @@ cd build/mim
 
 # Draw one cap_mim_m3_1 unit of each drawn size, flatten it and extract it
 # with its coupling capacitance, as the core is extracted
-foreach size {33.8 32 10} {
+foreach size {33.65 33.8 32 10} {
     set name mim_[string map {. p} $size]
     load $name -force
     box 0 0 0 0

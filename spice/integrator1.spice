@@ -37,14 +37,14 @@ XRDACN2 RDACN1 RDACN2 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 XRDACN3 RDACN2 RDACN3 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 XRDACN4 RDACN3 SUMN VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 
-* C1: 4 x 2.285 pF a side, top plate on the summing node
-XC1P1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1P2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1P3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1P4 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1N1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1N2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1N3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
-XC1N4 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.80 L=33.80 MF=1 m=1
+* C1: 4 x 2.285 pF a side (33.65 um, the kit adds 0.15 um to each side), top plate on the summing node
+XC1P1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1P2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1P3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1P4 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1N1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1N2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1N3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
+XC1N4 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 W=33.65 L=33.65 MF=1 m=1
 
 .ends integrator1

@@ -44,6 +44,58 @@ raises OTA2's high-frequency feedback factor: loop2's margin fell from 71.2 to 6
 ff_cold (loop2 bench, schematic), still above the 55 degree limit. The new OTA2 crossovers
 (36.0 MHz at ss_hot, 56.1 MHz at ff_cold) are the ones the search uses.
 
+**Coefficients over the extracted RC and the measured delay.** The extracted first core's RC
+product is 0.78 (ff_cold) to 1.38 (ss_hot) of the design value, and the loop delay, measured
+from the clock edge to the DAC1 current's half-way change, is 0.095 T at ff_cold, 0.136 T at tt
+and 0.186 T at ss_hot, which is 0.13 T times the RC ratio within 5 % (model benches of the
+clean-clone CI run of 2a69930). The grid of `model/loop.py` was 0.1 T times the RC ratio over
+RC 0.72 to 1.34. On the grid that covers the measurements (0.13 T, RC 0.72 to 1.40, the slow
+OTA pair at the extracted 14.5 and 36.0 MHz), k2 = 1.775 and k3 = 0.45 read a worst SQNR of
+81.3 dB at RC 1.40 and 0.182 T, and at RC 0.72 and 0.108 T they take OTA1 to 0.359 V a side and
+stage 2 to 0.86 V differential, past the search's 0.35 V and 0.75 V limits. The search on that
+grid picks k2 = 2.0 and k3 = 0.35 (worst 81.9 dB, swings 0.326 V and 0.606 V). The loop model
+on each corner's measured parameters from that CI run, lowest of the eight seeds, reads the two
+sets as follows:
+
+| Corner | k2 1.775, k3 0.45 | k2 2.0, k3 0.35 |
+|---|---|---|
+| tt | 82.22 dB | 81.67 dB |
+| ss_cold | 81.50 dB | 80.64 dB |
+| ss_hot | 80.14 dB | 80.18 dB |
+| ff_cold | 82.96 dB | 83.09 dB |
+
+The new pair gains nothing at the worst corner and loses up to 0.9 dB elsewhere, so the
+coefficients stay. The three ideal-loop figures stand as listed misses in `tests/test_loop.py`
+and in `signoff/pending`. The transistor swing rows hold at every corner and crossing.
+
+**MIM units read 1 % high.** `model/allocate.py` gave C1 and C2 as capacitances, and the
+schematic drew each unit as the square root of its share at 2 fF/µm². The kit's
+cap_mim_m3_1 adds 0.15 µm to each drawn side at typical, so a 33.80 µm unit is 2.305 pF
+rather than 2.285 pF, and an 18.54 µm C2 unit is 1.6 % high. The allocation now prints each
+unit's drawn side with that growth: 33.65 µm for C1 and 18.39 µm for C2.
+
+**Fixed-width resistor models.** Magic extracts drawn res_high_po as the fixed-width models
+(res_high_po_5p73, _1p41, _0p35), while the schematics used the generic model with W. Every
+schematic and SPICE file now names the fixed-width model of its width, and the bias ladder
+moved from 4 µm to the drawable 2.85 µm (441.3 µm long for the same 50.4 kΩ, a one-resistor
+ngspice run on the sign-off's typical models). The sign-off's model set defines each
+fixed-width model as the generic model at that width, so under `signoff` the two give the
+same resistance and the same thermal noise. The kit's standard ngspice library does not: there
+the fixed-width models are behavioural resistors, whose value differs by 2 % (5.73 µm) to 15 %
+(0.35 µm), and which ngspice gives no noise in .noise (a one-resistor .noise run of
+res_high_po_5p73 read 0.05 nV/√Hz against 13.7 nV/√Hz for the generic model). Run every deck
+through `signoff sim`, not on the standard library.
+
+**Switch resistance over the whole input range.** The model's Ron table stopped at 0.6 V a pin,
+so a large input was extrapolated from a parabola. The input_path deck now measures the series
+switch every 0.1 V from 0 to 0.8 V, and the model takes a not-a-knot cubic spline through the
+nine points. At ss_cold the switch reads 3.5 Ω at 0.4 V, 11.1 Ω at 0.6 V, 35 Ω at 0.7 V and
+256 Ω at 0.8 V, where its NMOS is nearly off (model bench, `signoff sim` at ss_cold). A first
+try with a quartic through five points (0 to 0.8 V in 0.2 V steps) bent the curve between 0.2
+and 0.6 V under the steep 0.8 V point and read the ss_cold SNDR 1.3 dB low. With the nine
+points the model reads 81.00 dB at ss_cold and 82.79 dB at tt, lowest of the eight seeds, with
+HD3 at -95.6 and -96.3 dBc.
+
 ## OTAs
 
 **Load flicker noise.** With 4 µm long NMOS loads, OTA1's noise from 100 Hz to 40 kHz was
@@ -242,6 +294,30 @@ one n-well and guard ring, adds tied-off end dummies to the load and CMFB rows, 
 the resistor array and OTA1. The core is 382.6 x 341.9 µm (130,810 µm²), and the extracted loop
 margin moved from 65.8 to 65.9 degrees at ff_cold (integrator1 bench). cap_mim_m3_1 units over
 30 µm need `wmax 40 lmax 40` in `magic::gencell`, or the generator clamps them to 30 µm.
+
+**Unbalanced virtual grounds.** The C1 array's row buses ran SUMN, SUMP, SUMN, SUMP, SUMN, so
+SUMN carried 7.2 % more wiring capacitance than SUMP (MIM plate overlap taken out), OUTP 16 %
+more than OUTN and DAC1P 23 % more than DAC1N (`benches/balance.py` on the extraction before
+the change). A moving input common mode turns such an imbalance into a differential error. The
+C1 array, the spines, the lanes and the switch rows are now mirror-symmetric with supply shields
+between pairs, and every pair balances within 0.09 % (the balance bench, integrator1 sign-off
+run on the layout branch). Magic here paints `obsm5` as real metal5, so no keep-out can be drawn
+over C1. A metal5 VSS shield is drawn instead, which adds about 0.4 pF from each virtual ground
+to VSS and lowers OTA1's crossover by about 4 %.
+
+**CMFB margin fell with clean routing.** The old OUT lanes ran beside the SENSE lanes and put
+about 27 fF across each sense capacitor, a phase lead that the CMFB loop had relied on. With the
+lanes apart, loop1's common-mode margin fell to 48.3 degrees at tt and 44.5 degrees at ff_cold,
+under the 45 degree limit (loop1 bench, extracted). The metal5 shield was not the cause (44.7
+degrees without it). The sense capacitors grew from 7 µm to 10 µm squares in the schematic and
+the layout, which gives 51.9 degrees at ff_cold (8 µm gave 47.4, 9 µm 49.8).
+
+**Plate overlap of one MIM unit.** `make mim-unit` draws one cap_mim_m3_1 unit of each drawn
+size and extracts it as the core is extracted. A 33.8 µm unit extracts as the kit device (2.307
+pF at tt) plus 99.8 fF between its plates, 4.3 % high, and a 33.65 µm unit adds 98.9 fF. Every
+extracted stage-1 figure is therefore a little pessimistic (C1 high, so the RC product and the
+loop delay in periods read high), and the sign-off keeps the extraction as it is. The balance
+bench takes the overlap out of each pair's wiring capacitance.
 
 **Schematic pictures.** The render recipe of xschem's SVG through ImageMagick stopped with
 "vector graphics nested too deeply" after about 400 style references and drew no text without
