@@ -114,16 +114,23 @@ The values below are the ones `make allocation` prints.
 |---|---|---|
 | Rin (with the 1 kΩ source and the switch) | 46.54 kΩ | 4 units a side, 5.73 µm × 199.40 µm |
 | Rdac1 (with the DAC switch) | 46.54 kΩ | 4 units a side, 5.73 µm × 203.71 µm |
-| C1 | 9.14 pF | 4 MIM units a side, 33.80 µm square |
+| C1 | 9.14 pF | 4 MIM units a side, 33.65 µm square |
 | R2 | 195.7 kΩ | 10 sections, 0.35 µm × 18.68 µm |
 | Rdac2 | 580.6 kΩ | 10 sections, 0.35 µm × 57.29 µm |
 | Rz2 | 21.77 kΩ | 0.35 µm × 20.88 µm |
-| C2 | 1.37 pF | 2 MIM units a side, 18.54 µm square |
+| C2 | 1.37 pF | 2 MIM units a side, 18.39 µm square |
 
-The coefficients are k2 = 1.775 and k3 = 0.45 (k1 = 1). The search gives a worst SQNR of
-82.6 dB at -6 dBFS, at RC 1.34 of nominal (`make coefficients`). C2 is set by the delay of the
-narrow stage-2 resistors, not by noise. Their body capacitance would otherwise delay the current
-they deliver by RC/6, so C2 is raised until Rdac2 stays within 0.02 T.
+The coefficients are k2 = 1.775 and k3 = 0.45 (k1 = 1), chosen on the kit's RC spread with a
+0.1 T loop delay, where they gave a worst SQNR of 82.6 dB at -6 dBFS. `make coefficients` now
+searches the grid of the extracted core's RC (0.72 to 1.40) and its measured loop delay (0.13 T
+at nominal RC, growing with the RC product). There the coefficients read 81.3 dB at worst, and
+the search prefers k2 = 2.0 and k3 = 0.35 (81.9 dB). The loop model on each corner's measured
+parameters reads the new pair no better at the worst corner and up to 0.9 dB lower elsewhere,
+so the coefficients stay. The design notes give the comparison, and `signoff/pending` lists
+the ideal loop's swing and SQNR misses on that grid. C2 is set by the delay of the narrow
+stage-2 resistors, not by noise. Their body capacitance would otherwise delay the current they
+deliver by RC/6, so C2 is raised until Rdac2 stays within 0.02 T. Each MIM unit's drawn side
+allows for the 0.15 µm that the kit adds to every side.
 
 ## Blocks
 
@@ -200,7 +207,8 @@ capacitance and runs the dc bench about four times faster.
 `model/model.py` runs the loop clock by clock from its state equations with each corner's block
 figures: every OTA's DC gain against its output voltage, its in-place crossover as a first-order
 lag, both integrators' offsets and RC products, the input path's ratio error and the series
-switch's Ron against voltage, the comparator's delay and offset, the retiming delay, the
+switch's Ron against voltage (every 0.1 V over the whole input range, as a cubic spline), the
+comparator's delay and offset, the retiming delay, the
 stage-2 resistors' distributed delay, the DAC's charge per bit change, and each stage's white
 and 1/f noise as seeded sequences. SNDR at -6 dBFS uses 2^16 clocks and a Hann window over the
 40 kHz band. One record's SNDR moves by about a decibel with the noise seed, so the model takes
