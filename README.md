@@ -102,7 +102,7 @@ ADC* (Sections II to IV). Each integrator's resistor noise is weighted by its tr
 the input, stage 2 by 2πf/(a1·fs), and the budget is split for the smallest C1 + C2. The
 capacitor floor follows D. Strle, *Capacitor-Area and Power-Consumption Optimization of High
 Order Δ-Σ Modulators* (Section 2). `model/loop.py` chooses the loop coefficients for the best
-worst-case SQNR over the kit's RC spread (0.72 to 1.34 of nominal), the delay spread and both
+worst-case SQNR over the RC spread (0.72 to 1.40 of nominal), the delay spread and both
 OTA speeds, with each OTA's in-place loop crossover as a first-order lag. Stage 1 and R2 C2 are
 held, so the search moves only Rdac2 and Rz2. `model/allocate.py` turns the coefficients into
 component values, and picks each matched resistor's width from the widths that the layout
