@@ -8,7 +8,7 @@ PYTHON ?= python3
 comma := ,
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists schematics convert allocation coefficients sine crossings layout extracted layout-png flow logic selftest-cases model-parameters plots test pytest signoff signoff-runs clean
+.PHONY: all netlists schematics convert leave-test allocation coefficients sine crossings layout extracted layout-png flow logic selftest-cases model-parameters plots test pytest signoff signoff-runs clean
 
 all: convert
 
@@ -60,6 +60,26 @@ convert: netlists extracted
 		for vin in -0.2 0.2; do log=build/signoff/convert/spec/dc/tt_mode_0_vin_$$vin/run.log; \
 			test -f $$log && awk -v vin=$$vin -v file=$$log $(CONVERSION_FIGURES) $$log || status=1; done; \
 		if [ $$status != 0 ]; then awk $(CONVERSION_MISSES) build/convert.log; fi; exit $$status
+
+# Convert -0.2 V and +0.2 V at tt and ff_cold after leaving test mode at clock 100, and
+# print each run's figures, then signoff's failed checks on a miss
+LEAVE_TEST_CORNERS := tt ff_cold
+LEAVE_TEST_FIGURES := 'BEGIN { count = split("ones density error_signed_mv decision_errors", names, " ") } ; \
+	$$2 == "=" && $$3 ~ /^[-+0-9.eE]+$$/ { value[$$1] = $$3 } ; \
+	END { for (i = 1; i <= count; i++) if (!(names[i] in value)) { print "no " names[i] " in " file; exit 1 } ; \
+	printf "%s vin %+.1f V: %d ones of 512 (density %.4f), error %+.2f mV, decision errors %d\n", \
+	corner, vin, value["ones"], value["density"], value["error_signed_mv"], value["decision_errors"] }'
+
+leave-test: netlists extracted
+	@mkdir -p build
+	@echo "converting -0.2 V and +0.2 V after test mode at tt and ff_cold, about 25 minutes"
+	@status=0; signoff run sweeps/leave_test.toml -j 2 > build/leave_test.log 2>&1 || status=$$?; \
+		for corner in $(LEAVE_TEST_CORNERS); do for vin in -0.2 0.2; do \
+			log=build/signoff/leave_test/spec/dc/$${corner}_mode_3_vin_$$vin/run.log; \
+			test -f $$log && awk -v corner=$$corner -v vin=$$vin -v file=$$log $(LEAVE_TEST_FIGURES) $$log || status=1; \
+		done; done; \
+		if [ $$status != 0 ]; then awk $(CONVERSION_MISSES) build/leave_test.log; fi; \
+		tail -n 1 build/leave_test.log; exit $$status
 
 # print the resistor and capacitor allocation
 allocation:

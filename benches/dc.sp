@@ -2,7 +2,8 @@
 .include ../spice/modulator.spice
 
 * mode 0 converts vin, mode 1 is test mode from the ramp, mode 2 switches to
-* test mode after 100 clocks
+* test mode after 100 clocks, and mode 3 leaves test mode after 100 clocks and
+* converts vin
 .param vin=0.2
 .param mode=0
 .param vcm_source=0.4
@@ -32,7 +33,9 @@ VCLOCK CLKRAW 0 PULSE(0 {vdd} {tramp} 1n 1n {tclk/2-1n} {tclk})
 RCLOCK CLKRAW CLK 50
 
 * test input, 1 ns edge through 1 kohm
-VTEST TESTRAW 0 PWL(0 0 {tramp} {vdd*(mode>0.5)*(mode<1.5)} {tswitch} {vdd*(mode>0.5)*(mode<1.5)} {tswitch+1n} {vdd*(mode>0.5)})
+.param test_first={vdd*((mode>0.5)*(mode<1.5)+(mode>2.5))}
+.param test_last={vdd*(mode>0.5)*(mode<2.5)}
+VTEST TESTRAW 0 PWL(0 0 {tramp} {test_first} {tswitch} {test_first} {tswitch+1n} {test_last})
 RTEST TESTRAW TEST 1k
 
 XMOD VDD 0 INP INN VREF VCM IBIAS CLK TEST BIT modulator
@@ -116,7 +119,8 @@ let converted_mv = (2*density-1)*800
 print ones density decision_errors
 
 * converted input against the source, or the offset in test mode
-if mode < 0.5
+let converting = (mode lt 0.5)+(mode gt 2.5)
+if converting > 0.5
   let error_signed_mv = converted_mv-vin*1000
   let error_mv = abs(error_signed_mv)
   print error_signed_mv error_mv

@@ -53,7 +53,8 @@ LHOLD2N HOLD2N SUM2P 1e9
 
 * A count reads the DAC1 level times R1/Rdac1, the full scale of a normal-mode
 * conversion. R1 holds the drawn Rin, the 1 kohm source and the series switch (46.542
-* kohm), and Rdac1 the drawn Rdac1 and the DAC switch (46.517 + 0.025 kohm).
+* kohm), and Rdac1 the drawn Rdac1 and the DAC switch (46.517 + 0.025 kohm). The bench's
+* 50 ohm drive, as in offset1, reads the test-mode offset 0.05 % high.
 .csparam count_ratio={(45.538+1+0.0037)/(46.517+0.025)}
 
 .control
@@ -80,8 +81,10 @@ print test_out1_diff test_sum1_level
 let test_null = (abs(test_out1_diff) lt 1e-3)*(abs(test_sum1_level-v(vcm)) lt 0.02)
 let both_null = test_null*$normal_null
 
-* Both offsets are the input that nulls the output, with its sign reversed. A sample
-* whose servo missed its null in either mode prints no offset, so the run fails.
+* The normal-mode offset is the input that nulls the output, with its sign reversed. The
+* test-mode offset is the DAC1 drive that nulls it, referred to the input, and keeps its
+* sign because DAC1P ends at the sum that INN feeds. A sample whose servo missed its null
+* in either mode prints no offset, so the run fails.
 if both_null > 0.5
   let normal_offset_mv = $normal_mv
   let test_offset_mv = (v(drivep)-v(driven))*count_ratio*1000
