@@ -72,7 +72,7 @@ LEAVE_TEST_FIGURES := 'BEGIN { count = split("ones density error_signed_mv decis
 
 leave-test: netlists extracted
 	@mkdir -p build
-	@echo "converting -0.2 V and +0.2 V after test mode at tt and ff_cold, about 25 minutes"
+	@echo "converting -0.2 V and +0.2 V after test mode at tt and ff_cold, about 17 minutes"
 	@status=0; signoff run sweeps/leave_test.toml -j 2 > build/leave_test.log 2>&1 || status=$$?; \
 		for corner in $(LEAVE_TEST_CORNERS); do for vin in -0.2 0.2; do \
 			log=build/signoff/leave_test/spec/dc/$${corner}_mode_3_vin_$$vin/run.log; \

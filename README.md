@@ -258,7 +258,7 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 | `make schematics`, `make layout-png` | render the schematics and the layout to the PNGs in `doc/` |
 | `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
 | `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (one and a half to two hours a corner) |
-| `make leave-test` | runs `sweeps/leave_test.toml`, which converts ±0.2 V at tt and ff_cold after test mode is left at clock 100 (about 25 minutes) |
+| `make leave-test` | runs `sweeps/leave_test.toml`, which converts ±0.2 V at tt and ff_cold after test mode is left at clock 100 (about 17 minutes) |
 | `make logic` | compiles the self-test logic's Icarus benches |
 | `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` from the model at tt |
 | `make model-parameters` | runs the model bench at tt and copies its parameters to `tests/cases/model_parameters_tt.txt` |
