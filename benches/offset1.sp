@@ -21,8 +21,9 @@ VDAC2 DAC2MID 0 {0.5*vref}
 RDAC2P DAC2MID DAC2P 500
 RDAC2N DAC2MID DAC2N 500
 
-* bench servo: nulls stage 1's differential output through the input pins
-ESERVO SERVO 0 X1N X1P 1e4
+* bench servo: nulls stage 1's differential output through the input pins, negative
+* feedback at DC (INP ends at SUMN, whose output is X1P)
+ESERVO SERVO 0 X1P X1N 1e4
 VSOURCEP SRCP SERVOMID {0.5*vref}
 ESPLITP SERVOMID 0 SERVO 0 0.5
 VSOURCEN SRCN SERVOMIDN {0.5*vref}

@@ -19,8 +19,8 @@ XBIAS VDD 0 IBIAS VREF VCM VOCM1 IB1 IB2 bias
 * DAC1 nodes at VCM through the switch resistance, with the test-mode servo in series.
 * DAC2 nodes sit at the DAC's mean level from the bench, because their current would pull
 * the VCM ladder.
-EDRIVEP DRIVEP VCM SERVO 0 {0.5*testmode}
-EDRIVEN DRIVEN VCM SERVO 0 {-0.5*testmode}
+EDRIVEP DRIVEP VCM SERVO 0 {-0.5*testmode}
+EDRIVEN DRIVEN VCM SERVO 0 {0.5*testmode}
 RDAC1P DRIVEP DAC1P 50
 RDAC1N DRIVEN DAC1N 50
 VDAC2 DAC2MID 0 {0.5*vref}
@@ -28,10 +28,10 @@ RDAC2P DAC2MID DAC2P 500
 RDAC2N DAC2MID DAC2N 500
 
 * bench servo: nulls stage 1's differential output through the input pins in normal mode.
-* In test mode the series switches are open, so it drives DAC1P and DAC1N instead, wired
-* for negative feedback at DC. With the input pins' sign, 13 of 40 samples settled with
-* OTA1's outputs at the rails.
-ESERVO SERVO 0 X1N X1P 1e4
+* In test mode the series switches are open, so it drives DAC1P and DAC1N instead. Both
+* paths are wired for negative feedback at DC: with the DAC path positive, 13 of 40 samples
+* settled with OTA1's outputs at the rails.
+ESERVO SERVO 0 X1P X1N 1e4
 VSOURCEP SRCP SERVOMID {0.5*vref}
 ESPLITP SERVOMID 0 SERVO 0 {0.5*(1-testmode)}
 VSOURCEN SRCN SERVOMIDN {0.5*vref}
