@@ -3,6 +3,7 @@
 .include ../spice/integrator2.spice
 .include ../spice/wires/comparator.spice
 .include ../spice/wires/dac.spice
+.include reference.spice
 
 .param tclk={1/10.24e6}
 .param tfirst=20n
@@ -45,8 +46,7 @@ BCLAMPN SUM2HN 0 I={0.01*pow(max(v(SUM2HN)-sum2_design-0.08,0),2)}
 
 * supplies and clock, 1 ns edges through 50 ohm
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 VCLOCK CLKRAW 0 PULSE(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
 RCLOCK CLKRAW CLK 50
 

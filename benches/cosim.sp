@@ -1,5 +1,6 @@
 * Molvex self-test counter co-simulated with the modulator
 .include ../spice/modulator.spice
+.include reference.spice
 
 * The modulator converts vin in normal mode while the counter runs its own test
 * sequence with COUNT_LENGTH 512. Clock edge n after reset release is the
@@ -13,11 +14,10 @@
 .param tend={tramp+592*tclk+20n}
 .param tstep=1n
 
-* supply, reference and bias ramps
+* supply and bias ramps, the board reference already up
 VSUPPLY VDDRAW 0 PWL(0 0 {tramp} {vdd})
 RSUPPLY VDDRAW VDD 0.5
-VREFERENCE VREFRAW 0 PWL(0 0 {tramp} {vref})
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS PWL(0 0 {tramp} {ibias})
 
 * bridge and gain source, 1 kohm a side

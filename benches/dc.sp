@@ -1,5 +1,6 @@
 * Molvex DC conversion, start-up and supply current
 .include ../spice/modulator.spice
+.include reference.spice
 
 * mode 0 converts vin, mode 1 is test mode from the ramp, mode 2 switches to
 * test mode after 100 clocks
@@ -14,11 +15,10 @@
 .param tend={tcount+512*tclk}
 .param tsample={tramp+tshift+65*tclk-0.5n}
 
-* supply, reference and bias ramps
+* supply and bias ramps, the board reference already up
 VSUPPLY VDDRAW 0 PWL(0 0 {tramp} {vdd})
 RSUPPLY VDDRAW VDD 0.5
-VREFERENCE VREFRAW 0 PWL(0 0 {tramp} {vref})
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS PWL(0 0 {tramp} {ibias})
 
 * bridge and gain source, 1 kohm a side
@@ -58,10 +58,17 @@ CVCM VCM 0 2p
 .option method=gear reltol=1e-4
 .save v(bit) v(vdd) i(vsupply) v(cmerror1) v(cmerror2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 + v(xmod.vocm1) v(vref) v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) v(xmod.q)
++ i(v.xreference.vpin)
 
 * supply current over the counted clocks
 .meas tran supply_signed_ma avg i(vsupply) from={tcount} to={tend}
 .meas tran supply_ma param='abs(supply_signed_ma)*1000'
+
+* VREF pin current over the counted clocks
+.meas tran vref_mean avg i(v.xreference.vpin) from={tcount} to={tend}
+.meas tran vref_peak max i(v.xreference.vpin) from={tcount} to={tend}
+.meas tran vref_mean_ua param='vref_mean*1e6'
+.meas tran vref_peak_ua param='vref_peak*1e6'
 
 * start-up, output common modes within 20 mV for good
 .meas tran settle1 when v(cmerror1)=0.02 fall=last

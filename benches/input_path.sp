@@ -1,12 +1,12 @@
 * Molvex input path ratio and series switch resistance
 .include ../spice/integrator1.spice
 .include ../spice/wires/dac.spice
+.include reference.spice
 
 .param source_p={vref} source_n=0 drive=0
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 RVCM1 VREF VCM 10k
 RVCM2 VCM 0 10k
 VOCM VOCM1 0 {0.75*vref}

@@ -1,4 +1,5 @@
 * Molvex first-integrator core loop stability
+.include reference.spice
 
 * running levels: VOCM1 and VCM from the VREF ladder, stage 2's virtual ground
 * from VOCM1 and the DAC mid level weighted by R2/Rdac2 = 0.3443
@@ -22,11 +23,13 @@ VSOURCEN SRCN 0 {vcm_level}
 RSOURCEP SRCP INP 1k
 RSOURCEN SRCN INN 1k
 
-* DAC1 outputs at the levels of one bit, through the switch resistance
-VDACP DACPRAW 0 {dacbit*vref}
-RDACP DACPRAW DAC1P 25
-VDACN DACNRAW 0 {(1-dacbit)*vref}
-RDACN DACNRAW DAC1N 25
+* DAC1 outputs at the levels of one bit, each through the switch resistance to the
+* board reference or to ground, the other path open
+XREFERENCE VREF 0 board_reference
+RDACPH VREF DAC1P {dacbit > 0.5 ? 25 : 1e12}
+RDACPL DAC1P 0 {dacbit > 0.5 ? 1e12 : 25}
+RDACNH VREF DAC1N {dacbit > 0.5 ? 1e12 : 25}
+RDACNL DAC1N 0 {dacbit > 0.5 ? 25 : 1e12}
 
 XDUT VDD 0 INP INN DAC1P DAC1N OUTP OUTN VOCM VCM TEST IB OTAP OTAN SUMP SUMN integrator1
 

@@ -1,5 +1,6 @@
 * Molvex integrator noise densities, .noise estimate
 .include held_filter.spice
+.include reference.spice
 
 * running virtual-ground levels: VCM for stage 1; for stage 2, VOCM1 and the
 * DAC's mid level weighted by the conductances of R2 and Rdac2 (R2/Rdac2 = 0.3371)
@@ -10,8 +11,7 @@ VSUPPLY VDD 0 {vdd}
 BLEVELS LEVELS 0 V={sum2_design}
 
 * Stage 1: the held filter as in the noise bench, the signal on the INP side
-VREFERENCEA VREFRAWA 0 {vref}
-RREFERENCEA VREFRAWA VREFA 10
+XREFERENCEA VREFA 0 board_reference
 IBIASA 0 IBIASA {ibias}
 VSOURCEPA SRCPDCA 0 {0.5*vref}
 VSIGNAL1 SRCPA SRCPDCA DC 0 AC 1
@@ -23,8 +23,7 @@ XF VDD 0 VREFA IBIASA INPA INNA X1PA X1NA X1PA X1NA X2PA X2NA X2PA X2NA held_fil
 
 * Stage 2 alone, its input held at VOCM1 by the bench so that only its own
 * noise reaches its output, the signal on the INP side
-VREFERENCEB VREFRAWB 0 {vref}
-RREFERENCEB VREFRAWB VREFB 10
+XREFERENCEB VREFB 0 board_reference
 IBIASB 0 IBIASB {ibias}
 XBIASB VDD 0 IBIASB VREFB VCMB VOCM1B IB1B IB2B bias
 VINPB INPDCB 0 {0.75*vref}

@@ -3,13 +3,13 @@
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/wires/comparator.spice
+.include reference.spice
 
 * stage 2's running virtual-ground level (R2/Rdac2 = 0.3371)
 .param sum2_design={vref*(0.75+0.5*0.3371)/(1+0.3371)}
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 
 * Stage 1 as in offset1: DAC1 nodes at VCM, stage 2 held, and a bench servo
 * that nulls stage 1's differential output through the input pins

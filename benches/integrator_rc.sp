@@ -3,14 +3,14 @@
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/wires/dac.spice
+.include reference.spice
 
 * stage 2's running virtual-ground level (R2/Rdac2 = 0.3371)
 .param sum2_design={vref*(0.75+0.5*0.3371)/(1+0.3371)}
 .param drive1=0 drive2=0
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS {ibias}
 XBIAS VDD 0 IBIAS VREF VCM VOCM1 IB1 IB2 bias
 

@@ -1,5 +1,6 @@
 * Molvex input-referred noise, .noise estimate
 .include held_filter.spice
+.include reference.spice
 
 * running virtual-ground levels: VCM for stage 1; for stage 2, VOCM1 and the
 * DAC's mid level weighted by the conductances of R2 and Rdac2 (R2/Rdac2 = 0.3371)
@@ -7,8 +8,7 @@
 .param hold1={0.75*vref-sum1_design} hold2={vref-sum2_design} dacbit=1
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 BLEVELS LEVELS 0 V={sum2_design}
 IBIAS 0 IBIAS {ibias}
 

@@ -2,10 +2,10 @@
 .include ../spice/bias.spice
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
+.include reference.spice
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS {ibias}
 
 XBIAS VDD 0 IBIAS VREF VCM VOCM1 IB1 IB2 bias

@@ -1,10 +1,10 @@
 * Molvex first-integrator resistor ratio
 .include ../spice/integrator1.spice
 .include ../spice/wires/dac.spice
+.include reference.spice
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 RVCM1 VREF VCM 10k
 RVCM2 VCM 0 10k
 VOCM VOCM1 0 {0.75*vref}

@@ -1,5 +1,6 @@
 * Molvex sine conversion at -6 dBFS
 .include ../spice/modulator.spice
+.include reference.spice
 
 .param clocks=4096
 .param signal_bin=5
@@ -12,11 +13,10 @@
 .param tend={tstart+clocks*tclk}
 .param fsignal={signal_bin/(clocks*tclk)}
 
-* supply, reference and bias ramps
+* supply and bias ramps, the board reference already up
 VSUPPLY VDDRAW 0 PWL(0 0 {tramp} {vdd})
 RSUPPLY VDDRAW VDD 0.5
-VREFERENCE VREFRAW 0 PWL(0 0 {tramp} {vref})
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS PWL(0 0 {tramp} {ibias})
 
 * bridge and gain source, 1 kohm a side, tone from the end of the ramp
