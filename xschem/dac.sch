@@ -11,7 +11,7 @@ leave the same gap in which a side floats. The first node of the latch to move a
 C {iopin.sym} 40 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 400 0 0 {name=p2 lab=VSS}
 N 40 -400 6220 -400 {lab=VDD}
-N 40 400 7260 400 {lab=VSS}
+N 40 400 7800 400 {lab=VSS}
 C {ipin.sym} 40 0 0 0 {name=p3 lab=CLK}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -120 0 0 {name=MPCK1
 W=1
@@ -1098,11 +1098,11 @@ MNBO} 6010 190 0 0 0.2 0.2 {}
 N 5860 0 6060 0 {lab=spare_b}
 N 6100 0 6140 0 {lab=spare}
 C {iopin.sym} 6260 -330 0 0 {name=p44 lab=VREF}
-N 6260 -330 7260 -330 {lab=VREF}
+N 6260 -330 7800 -330 {lab=VREF}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6400 -200 0 0 {name=MR1P
-W=160
+W=20
 L=0.15
-nf=32
+nf=4
 mult=1
 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1112,6 +1112,21 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 6620 -200 0 1 {name=MRP1P
+W=280
+L=0.35
+nf=40
+mult=1
+body=VREF
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 6400 200 0 0 {name=MS1P
@@ -1129,18 +1144,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 6420 -230 6420 -330 {}
-N 6420 -170 6420 0 {lab=DAC1P}
+N 6420 -230 6420 -330 {lab=VREF}
+N 6600 -230 6600 -330 {lab=VREF}
+N 6420 -170 6420 -100 {lab=DAC1P}
+N 6420 -100 6420 0 {lab=DAC1P}
+N 6600 -170 6600 -100 {lab=DAC1P}
+N 6600 -100 6420 -100 {lab=DAC1P}
 N 6420 0 6420 170 {lab=DAC1P}
-N 6420 230 6420 400 {}
-N 6420 0 6460 0 {}
+N 6420 230 6420 400 {lab=VSS}
+N 6420 0 6460 0 {lab=DAC1P}
 C {opin.sym} 6460 0 0 0 {name=p45 lab=DAC1P}
-C {lab_pin.sym} 6380 -200 0 0 {name=l46 sig_type=std_logic lab=sel}
-C {lab_pin.sym} 6380 200 0 0 {name=l47 sig_type=std_logic lab=selb}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6650 -200 0 0 {name=MR1N
-W=160
+C {lab_pin.sym} 6380 -200 0 0 {name=l100 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 6640 -200 0 1 {name=l101 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 6380 200 0 0 {name=l102 sig_type=std_logic lab=selb}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6800 -200 0 0 {name=MR1N
+W=20
 L=0.15
-nf=32
+nf=4
 mult=1
 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1152,7 +1172,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 6650 200 0 0 {name=MS1N
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7020 -200 0 1 {name=MRP1N
+W=280
+L=0.35
+nf=40
+mult=1
+body=VREF
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 6800 200 0 0 {name=MS1N
 W=24
 L=0.15
 nf=5
@@ -1167,18 +1202,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 6670 -230 6670 -330 {}
-N 6670 -170 6670 0 {lab=DAC1N}
-N 6670 0 6670 170 {lab=DAC1N}
-N 6670 230 6670 400 {}
-N 6670 0 6710 0 {}
-C {opin.sym} 6710 0 0 0 {name=p48 lab=DAC1N}
-C {lab_pin.sym} 6630 -200 0 0 {name=l49 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 6630 200 0 0 {name=l50 sig_type=std_logic lab=sel}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 6900 -200 0 0 {name=MR2P
-W=24
+N 6820 -230 6820 -330 {lab=VREF}
+N 7000 -230 7000 -330 {lab=VREF}
+N 6820 -170 6820 -100 {lab=DAC1N}
+N 6820 -100 6820 0 {lab=DAC1N}
+N 7000 -170 7000 -100 {lab=DAC1N}
+N 7000 -100 6820 -100 {lab=DAC1N}
+N 6820 0 6820 170 {lab=DAC1N}
+N 6820 230 6820 400 {lab=VSS}
+N 6820 0 6860 0 {lab=DAC1N}
+C {opin.sym} 6860 0 0 0 {name=p48 lab=DAC1N}
+C {lab_pin.sym} 6780 -200 0 0 {name=l103 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 7040 -200 0 1 {name=l104 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 6780 200 0 0 {name=l105 sig_type=std_logic lab=sel}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 7200 -200 0 0 {name=MR2P
+W=3
 L=0.15
-nf=5
+nf=1
 mult=1
 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1190,7 +1230,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 6900 200 0 0 {name=MS2P
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7420 -200 0 1 {name=MRP2P
+W=42
+L=0.35
+nf=6
+mult=1
+body=VREF
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 7200 200 0 0 {name=MS2P
 W=4
 L=0.15
 nf=1
@@ -1205,18 +1260,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 6920 -230 6920 -330 {}
-N 6920 -170 6920 0 {lab=DAC2P}
-N 6920 0 6920 170 {lab=DAC2P}
-N 6920 230 6920 400 {}
-N 6920 0 6960 0 {}
-C {opin.sym} 6960 0 0 0 {name=p51 lab=DAC2P}
-C {lab_pin.sym} 6880 -200 0 0 {name=l52 sig_type=std_logic lab=sel}
-C {lab_pin.sym} 6880 200 0 0 {name=l53 sig_type=std_logic lab=selb}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 7150 -200 0 0 {name=MR2N
-W=24
+N 7220 -230 7220 -330 {lab=VREF}
+N 7400 -230 7400 -330 {lab=VREF}
+N 7220 -170 7220 -100 {lab=DAC2P}
+N 7220 -100 7220 0 {lab=DAC2P}
+N 7400 -170 7400 -100 {lab=DAC2P}
+N 7400 -100 7220 -100 {lab=DAC2P}
+N 7220 0 7220 170 {lab=DAC2P}
+N 7220 230 7220 400 {lab=VSS}
+N 7220 0 7260 0 {lab=DAC2P}
+C {opin.sym} 7260 0 0 0 {name=p51 lab=DAC2P}
+C {lab_pin.sym} 7180 -200 0 0 {name=l106 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 7440 -200 0 1 {name=l107 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 7180 200 0 0 {name=l108 sig_type=std_logic lab=selb}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 7600 -200 0 0 {name=MR2N
+W=3
 L=0.15
-nf=5
+nf=1
 mult=1
 body=VSS
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1228,7 +1288,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 7150 200 0 0 {name=MS2N
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7820 -200 0 1 {name=MRP2N
+W=42
+L=0.35
+nf=6
+mult=1
+body=VREF
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 7600 200 0 0 {name=MS2N
 W=4
 L=0.15
 nf=1
@@ -1243,14 +1318,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 7170 -230 7170 -330 {}
-N 7170 -170 7170 0 {lab=DAC2N}
-N 7170 0 7170 170 {lab=DAC2N}
-N 7170 230 7170 400 {}
-N 7170 0 7210 0 {}
-C {opin.sym} 7210 0 0 0 {name=p54 lab=DAC2N}
-C {lab_pin.sym} 7130 -200 0 0 {name=l55 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 7130 200 0 0 {name=l56 sig_type=std_logic lab=sel}
-T {Stage-1 switches: lvt for VREF, since its Vgs is only VDD - 0.8 V. Under 100 ohm at ss_cold, 0.25 % of Rdac1.
-VSS switches 24 um keep the VREF and VSS paths within 31 ohm of each other over corners.
-Stage-2 switches are the same ratio, under 750 ohm against the 581 kohm Rdac2.} 6380 -520 0 0 0.2 0.2 {}
+N 7620 -230 7620 -330 {lab=VREF}
+N 7800 -230 7800 -330 {lab=VREF}
+N 7620 -170 7620 -100 {lab=DAC2N}
+N 7620 -100 7620 0 {lab=DAC2N}
+N 7800 -170 7800 -100 {lab=DAC2N}
+N 7800 -100 7620 -100 {lab=DAC2N}
+N 7620 0 7620 170 {lab=DAC2N}
+N 7620 230 7620 400 {lab=VSS}
+N 7620 0 7660 0 {lab=DAC2N}
+C {opin.sym} 7660 0 0 0 {name=p54 lab=DAC2N}
+C {lab_pin.sym} 7580 -200 0 0 {name=l109 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 7840 -200 0 1 {name=l110 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 7580 200 0 0 {name=l111 sig_type=std_logic lab=sel}
+T {MR1P, MR1N: lvt NMOS 20/0.15,
+low resistance at high VDD. A wider
+one makes full scale follow VDD
+near 1.62 V (3 %/V at 160 um)} 6380 -500 0 0 0.2 0.2 {}
+T {MRP1P, MRP1N: lvt PMOS 280/0.35,
+n-well at VREF, so Vsg is VREF at
+any VDD. 81 ohm at ss_cold. 0.35 um
+is the kit's shortest lvt PMOS} 6780 -500 0 0 0.2 0.2 {}
+T {MS1P, MS1N: 24/0.15,
+within 44 ohm of the
+VREF path at every corner} 6440 260 0 0 0.2 0.2 {}
+T {MR2x, MRP2x, MS2x: stage 2,
+each 0.15 of its stage-1
+switch, under 600 ohm against
+the 581 kohm Rdac2} 7180 -500 0 0 0.2 0.2 {}
+T {VREF switches: an lvt PMOS with its n-well at VREF beside a small lvt NMOS. The PMOS sees Vsg = VREF at any supply,
+so the DAC's full scale no longer follows VDD near 1.62 V. Each select drives the NMOS of one side and the PMOS of the
+other, so both chains carry the same load and both bit directions leave the same gaps.} 6380 -640 0 0 0.2 0.2 {}
