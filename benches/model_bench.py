@@ -28,8 +28,12 @@ BLOCK_DECKS = {
     "comparator": ["comparator_delay_ns", "comparator_offset_mv", "retiming_delay_ns"],
 }
 
-# rename dac.sp's signed error, printed under a name of its own
-DAC_DECK = ("dac", {"bit_change_signed_mv": "bit_change_mv"})
+# dac.sp's figures: its signed error, printed under a name of its own, then the VREF
+# pin's charge and current and the board reference that feeds it
+DAC_DECK = ("dac", {"bit_change_signed_mv": "bit_change_mv",
+                    **{name: name for name in ("vref_charge_pc", "vref_current_ua",
+                                               "reference_pin_pf", "reference_ohm",
+                                               "reference_board_nf", "package_ohm")}})
 
 DC_DECK = "dc"
 DC_SETTINGS = {"vin": "0.2", "mode": "0"}

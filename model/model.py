@@ -22,6 +22,9 @@ DC_CLOCKS = 2**17
 DC_INPUT = 0.2
 FLICKER_REFERENCE_HZ = 1e3
 
+# supply ripple run: the ripple's frequency, which puts both sidebands in the band
+RIPPLE_HZ = 1e3
+
 # the dc bench's count
 WINDOW_SETTLE = 64
 WINDOW_CLOCKS = 512
@@ -94,6 +97,12 @@ def _parameter_table():
         "retiming_delay_ns": ("ns", "clock edge to the DAC1 current's half-way change"),
         "stage2_delay_ns": ("ns", "excess delay of R2's current against an ideal resistor"),
         "bit_change_mv": ("mV", "input-referred DAC error per bit change, signed"),
+        "reference_ohm": ("ohm", "board reference's source resistance to its decoupled node"),
+        "reference_board_nf": ("nF", "board decoupling at the reference's node"),
+        "package_ohm": ("ohm", "package resistance from the board node to the VREF pin"),
+        "reference_pin_pf": ("pF", "VREF pin capacitance on chip"),
+        "vref_charge_pc": ("pC", "charge the DAC draws from VREF at each bit change"),
+        "vref_current_ua": ("uA", "VREF pin current with no bit change"),
     })
     return table
 
@@ -169,6 +178,12 @@ def check_parameters(mapping):
                          f"not within one clock period ({PERIOD_NS} ns)")
     if values["ratio_error_pct"] <= -100.0:
         raise ModelError(f"parameter ratio_error_pct is {values['ratio_error_pct']} %")
+    for name in ("reference_ohm", "reference_board_nf", "package_ohm", "reference_pin_pf"):
+        if values[name] <= 0.0:
+            raise ModelError(f"parameter {name} must be positive, got {values[name]}")
+    for name in ("vref_charge_pc", "vref_current_ua"):
+        if values[name] < 0.0:
+            raise ModelError(f"parameter {name} must not be negative, got {values[name]}")
     return values
 
 
@@ -184,6 +199,10 @@ def ideal_parameters():
         "rc1_ns": loop.TAU1 * PERIOD_NS,
         "rc2_ns": loop.TAU2 * PERIOD_NS,
         "retiming_delay_ns": loop.NOMINAL_DELAY * PERIOD_NS,
+        "reference_ohm": 1.0,
+        "reference_board_nf": 1.0,
+        "package_ohm": 1.0,
+        "reference_pin_pf": 1.0,
     })
     return values
 
@@ -292,6 +311,44 @@ def substep_edges(delay, substeps=SUBSTEPS):
     return before, after, edges
 
 
+class Reference:
+    """The VREF pin fed from the board reference, moved by the DAC's charge and current.
+
+    The board node (reference_board_nf, fed through reference_ohm) and the pin
+    (reference_pin_pf, fed through package_ohm) form a linear network loaded by a
+    conductance that draws vref_current_ua at the nominal reference. Each bit change takes
+    vref_charge_pc from the pin at once. Between changes the network moves by its exact
+    exponential, so the pin's fast recovery through the package needs no small steps.
+    """
+
+    def __init__(self, parameters):
+        p = parameters
+        source = p["reference_ohm"]
+        board = p["reference_board_nf"] * 1e-9
+        package = p["package_ohm"]
+        pin = p["reference_pin_pf"] * 1e-12
+        load = p["vref_current_ua"] * 1e-6 / loop.VREF
+        self.matrix = np.array([[-(1.0 / source + 1.0 / package) / board, 1.0 / (package * board)],
+                                [1.0 / (package * pin), -(1.0 / package + load) / pin]])
+        drive = np.array([loop.VREF / (source * board), 0.0])
+        self.steady = np.linalg.solve(self.matrix, -drive)
+        self.drop = p["vref_charge_pc"] * 1e-12 / pin
+        rates, vectors = np.linalg.eig(self.matrix)
+        self.rates = rates.real
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+
+    def step(self, seconds):
+        """Transition matrix over an interval, and the row that gives the pin's mean over it."""
+        if seconds == 0.0:
+            return np.eye(2), np.array([0.0, 1.0])
+        decay = np.exp(self.rates * seconds)
+        mean = -np.expm1(self.rates * seconds) / (-self.rates * seconds)
+        transition = self.vectors @ np.diag(decay) @ self.inverse
+        average = (self.vectors @ np.diag(mean) @ self.inverse)[1]
+        return transition, average
+
+
 class LoopSetup:
     """Normalised loop constants for one set of parameters (time in clock periods)."""
 
@@ -319,6 +376,7 @@ class LoopSetup:
         # The bit-change error is signed as extra DAC1 current (P side minus N side),
         # which adds to the feedback and so lowers the density.
         self.bit_charge = p["bit_change_mv"] * 1e-3
+        self.reference = Reference(p)
         self.gains1 = [p[f"ota1_gain_db_{_suffix(v)}"] for v in GAIN_OUTPUTS]
         self.gains2 = [p[f"ota2_gain_db_{_suffix(v)}"] for v in GAIN_OUTPUTS]
 
@@ -354,21 +412,28 @@ def _drive(setup, signal, offset1, noise1, total):
 
 
 def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_SEED,
-             offset1=None, forced=None):
+             offset1=None, forced=None, scale=None):
     """Run the loop from empty integrators and return its bits, OTA peaks and edge samples.
 
     States, in volts: q1 the voltage on C1, y1 OTA1's differential output with its sign
     reversed (X1N - X1P), z the voltage that drives R2's current after the line's delay,
     w the voltage on C2, y2 OTA2's differential output (X2P - X2N). Each OTA's virtual
     ground is e(y), from its gain table. With forced (levels of +/-1, one a clock), the
-    DAC follows them instead of the comparator.
+    DAC follows them instead of the comparator. The DAC's level is its sign times the
+    VREF pin's mean over each substep, times scale (one factor a clock) where given.
     """
     p = setup.parameters
     total = settle + clocks
     rng = np.random.default_rng(seed)
-    scale = 1.0 if noise else 0.0
-    noise1 = scale * noise_sequence(p["noise1_white_nv"], p["noise1_flicker_nv"], total, rng)
-    noise2 = scale * noise_sequence(p["noise2_white_nv"], p["noise2_flicker_nv"], total, rng)
+    weight = 1.0 if noise else 0.0
+    noise1 = weight * noise_sequence(p["noise1_white_nv"], p["noise1_flicker_nv"], total, rng)
+    noise2 = weight * noise_sequence(p["noise2_white_nv"], p["noise2_flicker_nv"], total, rng)
+    if scale is None:
+        factors = [1.0] * total
+    else:
+        factors = [float(f) for f in scale]
+        if len(factors) != total or not all(math.isfinite(f) and f > 0.0 for f in factors):
+            raise ModelError(f"the DAC scale needs {total} positive finite factors")
     offset1 = setup.offset1 if offset1 is None else offset1
     drive = _drive(setup, signal, offset1, noise1, total)
 
@@ -387,8 +452,10 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
         decay1, ramp1 = _lag_coefficients(setup.lag1, h)
         decay_line, ramp_line = _lag_coefficients(setup.stage2_rate, h)
         decay2, ramp2 = _lag_coefficients(setup.lag2, h)
+        transition, average = setup.reference.step(h * PERIOD_NS * 1e-9)
         segments.append((count, h / setup.tau1, h / (2.0 * setup.tau2), decay1, ramp1,
-                         decay_line, ramp_line, decay2, ramp2))
+                         decay_line, ramp_line, decay2, ramp2,
+                         *transition.ravel().tolist(), *average.tolist()))
 
     leak1 = 1.0 + setup.input_gain
     dac2 = DAC2_RATIO
@@ -398,9 +465,14 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
     late = setup.late
     forced_levels = None if forced is None else [float(f) for f in forced]
 
+    # VREF network, as deviations from its steady state with no bit change
+    pin_steady = float(setup.reference.steady[1])
+    pin_drop = setup.reference.drop
+    board = pin = 0.0
+
     q1 = y1 = z = w = y2 = 0.0
-    v = -loop.VREF
-    pending = -loop.VREF
+    level = -1.0
+    pending = -1.0
     bits = np.empty(clocks, dtype=np.int8)
     sampled = np.empty(total) if forced is not None else None
     peak1 = peak2 = 0.0
@@ -410,10 +482,10 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
         # decide at the clock edge
         if forced_levels is not None:
             sampled[n] = y2
-            decided = forced_levels[n] * loop.VREF
+            decided = forced_levels[n]
         else:
             # y2 is X2P - X2N, and the offset adds to it as offset1 signs its own
-            decided = loop.VREF if y2 + comparator_offset >= 0.0 else -loop.VREF
+            decided = 1.0 if y2 + comparator_offset >= 0.0 else -1.0
         if late:
             new, pending = pending, decided
         else:
@@ -422,17 +494,25 @@ def simulate(setup, signal, clocks, settle=SETTLE, noise=True, seed=SNDR_NOISE_S
             bits[n - settle] = 1 if new > 0.0 else 0
         tracking = n >= settle
         extra = stage2_extra[n]
+        factor = factors[n]
 
         for segment, (count, step1, step2, decay1, ramp1, decay_line, ramp_line, decay2,
-                      ramp2) in enumerate(segments):
+                      ramp2, board_board, board_pin, pin_board, pin_pin, mean_board,
+                      mean_pin) in enumerate(segments):
             if segment == 1:
-                # move the DAC, losing its fixed charge if the bit changed
-                if new != v:
+                # move the DAC, losing its fixed charge and drawing VREF's if the bit changed
+                if new != level:
                     q1 -= charge
-                v = new
+                    pin -= pin_drop
+                level = new
             for _ in range(count):
                 u = drive[index]
                 index += 1
+
+                # DAC level from the VREF pin's mean over the substep
+                v = level * factor * (pin_steady + mean_board * board + mean_pin * pin)
+                board, pin = (board_board * board + board_pin * pin,
+                              pin_board * board + pin_pin * pin)
 
                 # integrate stage 1, predicted then corrected with the end's virtual ground
                 s1 = error1(y1)
@@ -487,6 +567,48 @@ def harmonic_dbc(levels, signal_bin, order):
     power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
     tone = power[signal_bin - 1: signal_bin + 2].sum()
     return float(10.0 * np.log10(power[harmonic - 1: harmonic + 2].sum() / tone))
+
+
+def sideband_dbc(levels, signal_bin, offset):
+    """Higher of the two sidebands offset bins either side of the tone, Hann window, three bins each."""
+    x = np.asarray(levels, dtype=float)
+    count = x.size
+    edge = int(np.floor(loop.BANDWIDTH * count / loop.FS))
+    if offset < 3 or signal_bin - offset < 3 or signal_bin + offset + 1 > edge:
+        raise ModelError(f"sidebands {offset} bins from bin {signal_bin} are not resolved in the band")
+    window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    tone = power[signal_bin - 1: signal_bin + 2].sum()
+    sides = [power[b - 1: b + 2].sum() for b in (signal_bin - offset, signal_bin + offset)]
+    return float(10.0 * np.log10(max(sides) / tone))
+
+
+def supply_sideband(parameters, ripple_mv, sensitivity_pct_per_v, ripple_hz=RIPPLE_HZ,
+                    clocks=SNDR_CLOCKS, substeps=SUBSTEPS):
+    """Sideband of a -6 dBFS tone when supply ripple moves the DAC's full scale.
+
+    The full scale follows VDD by sensitivity_pct_per_v, so a ripple of ripple_mv at
+    ripple_hz scales the DAC's level by 1 + s v(t). No device noise, so the sidebands
+    stand above the quantisation floor. The same record without ripple is run beside it.
+    """
+    for name, value in (("ripple_mv", ripple_mv), ("sensitivity_pct_per_v", sensitivity_pct_per_v),
+                        ("ripple_hz", ripple_hz)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} is not a finite number: {value!r}")
+    setup = LoopSetup(parameters, substeps=substeps)
+    signal_bin = loop.coherent_bin(clocks)
+    offset = int(round(ripple_hz * clocks / loop.FS))
+    omega = 2.0 * math.pi * signal_bin / clocks
+    total = SETTLE + clocks
+    depth = sensitivity_pct_per_v / 100.0 * ripple_mv * 1e-3
+    clock = np.arange(total)
+    scale = 1.0 + depth * np.sin(2.0 * math.pi * offset * (clock - SETTLE) / clocks)
+    figures = {}
+    for name, factors in (("supply_sideband_dbc", scale), ("supply_floor_dbc", None)):
+        run = simulate(setup, (loop.AMPLITUDE, omega), clocks, noise=False, scale=factors)
+        figures[name] = sideband_dbc(2.0 * run["bits"] - 1.0, signal_bin, offset)
+    figures["supply_expected_dbc"] = float(20.0 * np.log10(abs(depth) / 2.0)) if depth else -math.inf
+    return figures
 
 
 def sndr(parameters, amplitude=loop.AMPLITUDE, clocks=SNDR_CLOCKS, noise=True,
@@ -663,13 +785,16 @@ def main(argv):
                       help="SNDR at -6 dBFS at every named noise seed, the lowest as sndr_db")
     mode.add_argument("--agreement", type=float, metavar="TRANSISTOR_MV",
                       help="DC error over the dc bench's window against the transistors' error")
+    mode.add_argument("--supply-ripple", type=float, nargs=2, metavar=("MV", "PCT_PER_V"),
+                      help="sideband of a -6 dBFS tone from supply ripple of MV at "
+                           f"{RIPPLE_HZ:.0f} Hz, the full scale moving PCT_PER_V with VDD")
     parser.add_argument("--no-noise", action="store_true")
     parser.add_argument("--clocks", type=int, default=None,
                         help="sine record length, to match a transistor run")
     parser.add_argument("--signal-bin", type=int, default=None)
     args = parser.parse_args(argv)
     single = args.no_noise or args.clocks is not None or args.signal_bin is not None
-    if single and (args.seeds or args.agreement is not None):
+    if single and (args.seeds or args.agreement is not None or args.supply_ripple is not None):
         parser.error("--no-noise, --clocks and --signal-bin apply to the single sine run only")
 
     try:
@@ -680,6 +805,11 @@ def main(argv):
             figures = run_seeds(parameters)
         elif args.agreement is not None:
             figures = run_agreement(parameters, args.agreement)
+        elif args.supply_ripple is not None:
+            ripple_mv, sensitivity = args.supply_ripple
+            say(f"sine at -6 dBFS with {ripple_mv} mV of supply ripple at {RIPPLE_HZ:.0f} Hz, "
+                f"full scale {sensitivity} %/V, no noise")
+            figures = supply_sideband(parameters, ripple_mv, sensitivity)
         else:
             clocks = SNDR_CLOCKS if args.clocks is None else args.clocks
             figures = run_sine(parameters, not args.no_noise, clocks, args.signal_bin)

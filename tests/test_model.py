@@ -38,7 +38,9 @@ def corner_parameters(**values):
                       rc2_ns=0.72 * loop.TAU2 * model.PERIOD_NS, ratio_error_pct=0.42,
                       switch_ron_ohm_0p2=6.0, switch_ron_ohm_0p4=7.0, switch_ron_ohm_0p6=9.0,
                       comparator_delay_ns=3.0, comparator_offset_mv=1.5, retiming_delay_ns=6.74,
-                      stage2_delay_ns=0.3, bit_change_mv=0.0055)
+                      stage2_delay_ns=0.3, bit_change_mv=0.0055, reference_ohm=100.0,
+                      reference_board_nf=100.0, package_ohm=1.0, reference_pin_pf=11.5,
+                      vref_charge_pc=0.2, vref_current_ua=13.0)
     parameters.update(values)
     return parameters
 
@@ -395,6 +397,133 @@ def test_density_difference_is_a_magnitude_in_both_orders():
         model.density_difference_signed_mv(1.0, float("inf"))
 
 
+# VREF reference
+
+def test_reference_static_current_lowers_the_pin():
+    # a load drawing current at VREF sets the pin at VREF / (1 + G (Rs + Rp))
+    parameters = with_values(reference_ohm=100.0, package_ohm=1.0, vref_current_ua=100.0)
+    reference = model.Reference(model.check_parameters(parameters))
+    conductance = 100e-6 / loop.VREF
+    expected = loop.VREF / (1.0 + conductance * 101.0)
+    print(f"\npin {reference.steady[1]:.6f} V, expected {expected:.6f} V")
+    assert reference.steady[1] == pytest.approx(expected, rel=1e-9)
+    assert reference.steady[0] == pytest.approx(expected + 100e-6 * expected / loop.VREF, rel=1e-9)
+
+
+def test_reference_charge_settles_over_board_and_pin():
+    # 0.2 pC taken from the pin spreads over the pin and board capacitors within the
+    # package's time constant, then recovers through the source
+    parameters = with_values(reference_ohm=100.0, reference_board_nf=1.0, package_ohm=1.0,
+                             reference_pin_pf=11.5, vref_charge_pc=0.2)
+    reference = model.Reference(model.check_parameters(parameters))
+    transition, _ = reference.step(2e-9)
+    pin = transition @ np.array([0.0, -reference.drop])
+    shared = -0.2e-12 / (1e-9 + 11.5e-12) * math.exp(-2e-9 / (100.0 * 1.0115e-9))
+    print(f"\nafter 2 ns: board {pin[0] * 1e6:.2f} uV, pin {pin[1] * 1e6:.2f} uV, "
+          f"expected {shared * 1e6:.2f} uV")
+    assert reference.drop == pytest.approx(0.2e-12 / 11.5e-12)
+    assert pin[1] == pytest.approx(shared, rel=0.01)
+    assert pin[0] == pytest.approx(shared, rel=0.01)
+    later, average = reference.step(1e-6)
+    assert abs((later @ pin)[1]) < abs(shared) * 1e-4
+    assert average[0] + average[1] == pytest.approx(
+        (1.0 - math.exp(-1e-6 / 101.15e-9)) / (1e-6 / 101.15e-9), rel=0.02)
+
+
+def test_static_reference_current_scales_the_feedback():
+    # the DAC's level falls with the pin, so the density rises by VREF over the pin
+    parameters = with_values(reference_ohm=100.0, package_ohm=1.0, vref_current_ua=100.0)
+    value = model.dc_error_mv(parameters, noise=False)
+    pin = loop.VREF / (1.0 + 100e-6 / loop.VREF * 101.0)
+    expected = model.DC_INPUT * (loop.VREF / pin - 1.0) * 1e3
+    print(f"\n100 uA through 101 ohm: {value:.4f} mV, expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, abs=2.0 * COUNT_MV)
+
+
+def test_bit_change_charge_lowers_the_reference_by_its_mean_current():
+    # each change draws the charge, so the pin sits lower by charge x rate x fs x (Rs + Rp)
+    charge_pc = 20.0
+    parameters = with_values(reference_ohm=100.0, reference_board_nf=10.0, package_ohm=1.0,
+                             vref_charge_pc=charge_pc)
+    setup = model.LoopSetup(parameters)
+    run = model.simulate(setup, model.DC_INPUT, model.DC_CLOCKS, noise=False)
+    rate = float(np.mean(np.diff(run["bits"]) != 0))
+    pin = loop.VREF - charge_pc * 1e-12 * rate * loop.FS * 101.0
+    expected = model.DC_INPUT * (loop.VREF / pin - 1.0) * 1e3
+    value = (2.0 * np.mean(run["bits"]) - 1.0) * loop.VREF * 1e3 - model.DC_INPUT * 1e3
+    print(f"\n{charge_pc} pC a change, {rate:.3f} changes a clock: {value:.4f} mV, "
+          f"expected {expected:.4f} mV")
+    assert value == pytest.approx(expected, rel=0.05)
+
+
+def test_larger_reference_resistance_raises_hd3():
+    # The change rate follows the signal's square, so a reference with resistance
+    # modulates the DAC's level at twice the tone and gives HD3.
+    figures = {}
+    for ohms in (10.0, 1000.0):
+        parameters = with_values(reference_ohm=ohms, reference_board_nf=1.0, package_ohm=1.0,
+                                 reference_pin_pf=11.5, vref_charge_pc=0.2, vref_current_ua=13.0)
+        figures[ohms] = model.sndr(parameters, noise=False, clocks=2**14)
+        print(f"\n{ohms:.0f} ohm: SNDR {figures[ohms]['sndr_db']:.2f} dB, "
+              f"HD3 {figures[ohms]['hd3_dbc']:.2f} dBc")
+    assert figures[1000.0]["hd3_dbc"] > figures[10.0]["hd3_dbc"] + 10.0
+    assert figures[1000.0]["sndr_db"] < figures[10.0]["sndr_db"]
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("reference_ohm", 0.0, "must be positive"), ("reference_board_nf", -100.0, "must be positive"),
+    ("package_ohm", 0.0, "must be positive"), ("reference_pin_pf", 0.0, "must be positive"),
+    ("vref_charge_pc", -0.2, "must not be negative"), ("vref_current_ua", -13.0, "must not be negative"),
+    ("reference_ohm", "100 ohm", "not a number"), ("reference_pin_pf", "nan", "not finite")])
+def test_bad_reference_parameter_is_named(name, value, message):
+    with pytest.raises(model.ModelError, match=f"{name}.*{message}|{message}.*{name}"):
+        model.check_parameters(corner_parameters(**{name: value}))
+
+
+@pytest.mark.parametrize("name", ["reference_ohm", "reference_board_nf", "package_ohm",
+                                  "reference_pin_pf", "vref_charge_pc", "vref_current_ua"])
+def test_missing_reference_parameter_is_named(tmp_path, name):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(), skip=(name,))
+    with pytest.raises(model.ModelError, match=f"{name} is missing"):
+        model.check_parameters(model.read_parameters(path))
+
+
+# supply ripple
+
+@pytest.mark.parametrize("ripple_mv, sensitivity", [(100.0, 1.0), (200.0, 1.0), (100.0, -1.0)])
+def test_supply_ripple_sideband_is_half_the_modulation(ripple_mv, sensitivity):
+    # the feedback's level moves by s v(t), so the output carries sidebands of s v / 2
+    figures = model.supply_sideband(model.ideal_parameters(), ripple_mv, sensitivity,
+                                    ripple_hz=2e3, clocks=2**15)
+    expected = 20.0 * math.log10(abs(sensitivity) / 100.0 * ripple_mv * 1e-3 / 2.0)
+    print(f"\n{ripple_mv} mV at {sensitivity} %/V: sideband {figures['supply_sideband_dbc']:.2f} dBc, "
+          f"expected {expected:.2f} dBc, floor {figures['supply_floor_dbc']:.2f} dBc")
+    assert figures["supply_expected_dbc"] == pytest.approx(expected)
+    assert figures["supply_sideband_dbc"] == pytest.approx(expected, abs=1.0)
+    assert figures["supply_floor_dbc"] < expected - 15.0
+
+
+@pytest.mark.parametrize("ripple_mv, sensitivity", [(float("nan"), 1.0), (10.0, "0.3"),
+                                                    (10.0, float("inf")), (None, 0.3)])
+def test_supply_ripple_with_a_bad_value_fails(ripple_mv, sensitivity):
+    with pytest.raises(model.ModelError, match="not a finite number"):
+        model.supply_sideband(model.ideal_parameters(), ripple_mv, sensitivity, clocks=2**15)
+
+
+def test_sidebands_outside_the_band_fail():
+    levels = np.ones(2**14)
+    with pytest.raises(model.ModelError, match="not resolved"):
+        model.sideband_dbc(levels, 11, 1)
+    with pytest.raises(model.ModelError, match="not resolved"):
+        model.sideband_dbc(levels, 11, 60)
+
+
+def test_main_supply_ripple_fails_on_a_missing_parameter(tmp_path, capsys):
+    path = write_parameters(tmp_path / "parameters.txt", corner_parameters(), skip=("reference_ohm",))
+    assert model.main([str(path), "--supply-ripple", "10", "0.3"]) != 0
+    assert "reference_ohm" in capsys.readouterr().err
+
+
 # SNDR over the noise seeds
 
 def test_sndr_seeds_are_eight_and_distinct():
@@ -639,7 +768,7 @@ def test_missing_file_fails():
 
 
 def test_parameter_table_is_complete():
-    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 3 + 5
+    assert len(model.PARAMETERS) == 14 + 2 + 2 + 4 + 2 + 1 + 3 + 5 + 6
     for name, (unit, meaning) in model.PARAMETERS.items():
         assert unit and meaning, name
 
