@@ -57,6 +57,12 @@ XDAC VDD 0 VREF CLK Q BIT DAC1P DAC1N DAC2P DAC2N dac
 XDACW VDD 0 VREF CLK Q BIT DAC1P DAC1N DAC2P DAC2N dac_wires
 CBIT BIT 0 20f
 
+* Hold the DAC's latch at a zero for the operating point. With the clock low the op
+* can land on the latch's balance point, where both switches of each side conduct
+* and pull VREF to about 0.2 V behind the board reference's 100 ohm, and VREF then
+* takes the reference's 10 us time constant to recover.
+.ic v(xdac.q)=0 v(xdac.qb)={vdd}
+
 * Rdac1 arrays into virtual grounds held at VCM, Rdac2 lines at stage 2's level
 .subckt rdac1 DAC SUM VSS
 XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1

@@ -25,9 +25,12 @@ XREFERENCE3 VREF3 0 board_reference
 IBIAS1 0 IBIAS1 {ibias}
 IBIAS2 0 IBIAS2 {ibias}
 IBIAS3 0 IBIAS3 {ibias}
-XBIAS1 VDD 0 IBIAS1 VREF1 VCM1 VOCM1 VDD VDD bias
-XBIAS2 VDD 0 IBIAS2 VREF2 VCM2 VOCM2 VDD VDD bias
-XBIAS3 VDD 0 IBIAS3 VREF3 VCM3 VOCM3 VDD VDD bias
+VBIASREF1 VREF1 VREFBIAS1 0
+VBIASREF2 VREF2 VREFBIAS2 0
+VBIASREF3 VREF3 VREFBIAS3 0
+XBIAS1 VDD 0 IBIAS1 VREFBIAS1 VCM1 VOCM1 VDD VDD bias
+XBIAS2 VDD 0 IBIAS2 VREFBIAS2 VCM2 VOCM2 VDD VDD bias
+XBIAS3 VDD 0 IBIAS3 VREFBIAS3 VCM3 VOCM3 VDD VDD bias
 
 * clock, 1 ns edges through 50 ohm. The hold source is 0 V in the transient and
 * holds CLK high for the operating points at the end.
@@ -45,23 +48,26 @@ RD1 DRAW1 D1 2k
 RD2 DRAW2 D2 2k
 RD3 DRAW3 D3 2k
 
-* one DAC for each pattern: 1010, 1100 and 11110000
-XDAC1 VDD 0 VREF1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac
-XDAC2 VDD 0 VREF2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac
-XDAC3 VDD 0 VREF3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac
-XWIRES1 VDD 0 VREF1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac_wires
-XWIRES2 VDD 0 VREF2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac_wires
-XWIRES3 VDD 0 VREF3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac_wires
+* one DAC for each pattern: 1010, 1100 and 11110000, each drawing its VREF current
+* from the pin through its own ammeter
+VDACREF1 VREF1 VREFDAC1 0
+VDACREF2 VREF2 VREFDAC2 0
+VDACREF3 VREF3 VREFDAC3 0
+XDAC1 VDD 0 VREFDAC1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac
+XDAC2 VDD 0 VREFDAC2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac
+XDAC3 VDD 0 VREFDAC3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac
+XWIRES1 VDD 0 VREFDAC1 CLK D1 BIT1 DAC1P1 DAC1N1 DAC2P1 DAC2N1 dac_wires
+XWIRES2 VDD 0 VREFDAC2 CLK D2 BIT2 DAC1P2 DAC1N2 DAC2P2 DAC2N2 dac_wires
+XWIRES3 VDD 0 VREFDAC3 CLK D3 BIT3 DAC1P3 DAC1N3 DAC2P3 DAC2N3 dac_wires
 CBIT1 BIT1 0 20f
 CBIT2 BIT2 0 20f
 CBIT3 BIT3 0 20f
 
-* Start each latch at the first data bit. With the clock low the latch holds either
-* state, and an operating point in between would leave the board reference to
-* recover over its 10 us time constant through the whole run.
-.nodeset v(xdac1.q)=0 v(xdac1.qb)={vdd} v(xdac1.sel)=0 v(xdac1.selb)={vdd}
-.nodeset v(xdac2.q)=0 v(xdac2.qb)={vdd} v(xdac2.sel)=0 v(xdac2.selb)={vdd}
-.nodeset v(xdac3.q)=0 v(xdac3.qb)={vdd} v(xdac3.sel)=0 v(xdac3.selb)={vdd}
+* Hold each latch at the first data bit for the operating point. With the clock low
+* the op can land on the latch's balance point, where both switches of each side
+* conduct and drain VREF, which then takes the board reference's 10 us to recover.
+.ic v(xdac1.q)=0 v(xdac1.qb)={vdd} v(xdac2.q)=0 v(xdac2.qb)={vdd}
+.ic v(xdac3.q)=0 v(xdac3.qb)={vdd}
 
 * switch probes on the first DAC, off in the transient. Each draws its step from a
 * node on VREF or pushes it into a node on VSS.
@@ -120,7 +126,7 @@ VS2N3 SUM2N3 0 {sum2_level}
 .save v(bit1) v(bit2) v(bit3) v(d1) v(d2) v(d3)
 + i(vs1p1) i(vs1n1) i(vs1p2) i(vs1n2) i(vs1p3) i(vs1n3)
 + i(vs2p1) i(vs2n1) i(vs2p2) i(vs2n2) i(vs2p3) i(vs2n3)
-+ i(v.xreference1.vpin) i(v.xreference2.vpin) i(v.xreference3.vpin)
++ i(vdacref1) i(vdacref2) i(vdacref3) i(vbiasref1) i(v.xreference1.vpin)
 + v(vref1) v(dac1p1) v(dac1n1) v(dac2p1) v(dac2n1) v(xdac1.sel)
 
 * The fit is worked out in the control block, because ngspice drops long
@@ -156,14 +162,15 @@ meas tran stage2_1010_na avg stage2_1010 from=$&tsettle to=$&tend
 meas tran stage2_1100_na avg stage2_1100 from=$&tsettle to=$&tend
 meas tran stage2_11110000_na avg stage2_11110000 from=$&tsettle to=$&tend
 
-* VREF pin current of each pattern, and its peak
-let pin_1010 = i(v.xreference1.vpin)*1e6
-let pin_1100 = i(v.xreference2.vpin)*1e6
-let pin_11110000 = i(v.xreference3.vpin)*1e6
-meas tran pin_1010_ua avg pin_1010 from=$&tsettle to=$&tend
-meas tran pin_1100_ua avg pin_1100 from=$&tsettle to=$&tend
-meas tran pin_11110000_ua avg pin_11110000 from=$&tsettle to=$&tend
-meas tran vref_peak_ua max pin_1010 from=$&tsettle to=$&tend
+* DAC's VREF current of each pattern, and its peak. It is taken at the DAC, not
+* at the pin, whose 15 ps package time constant the step does not resolve.
+let dacref_1010 = i(vdacref1)*1e6
+let dacref_1100 = i(vdacref2)*1e6
+let dacref_11110000 = i(vdacref3)*1e6
+meas tran dacref_1010_ua avg dacref_1010 from=$&tsettle to=$&tend
+meas tran dacref_1100_ua avg dacref_1100 from=$&tsettle to=$&tend
+meas tran dacref_11110000_ua avg dacref_11110000 from=$&tsettle to=$&tend
+meas tran vref_peak_ua max dacref_1010 from=$&tsettle to=$&tend
 
 * Fit the current against 1, 1/2 and 1/4 changes a clock. The rates are
 * taken about their mean, so a static offset drops out of the slope.
@@ -188,14 +195,14 @@ let bit_change_signed_mv = stage1_slope_na*1e-9*runit*1e3
 let bit_change_mv = abs(bit_change_signed_mv)
 print stage1_slope_na stage2_slope_na bit_change_signed_mv bit_change_mv
 
-* VREF charge at each bit change, and the pin current with no change
-let current[0] = pin_1010_ua
-let current[1] = pin_1100_ua
-let current[2] = pin_11110000_ua
-let pin_slope_ua = mean(rate*current)/mean(rate*rate)
-let vref_charge_pc = pin_slope_ua*1e-6*tclk*1e12
-let vref_current_ua = mean(current)-pin_slope_ua*rate_mean
-print pin_1010_ua pin_1100_ua pin_11110000_ua vref_charge_pc vref_current_ua vref_peak_ua
+* VREF charge at each bit change, and the DAC's current with no change
+let current[0] = dacref_1010_ua
+let current[1] = dacref_1100_ua
+let current[2] = dacref_11110000_ua
+let dacref_slope_ua = mean(rate*current)/mean(rate*rate)
+let vref_charge_pc = dacref_slope_ua*1e-6*tclk*1e12
+let dac_static_ua = mean(current)-dacref_slope_ua*rate_mean
+print dacref_1010_ua dacref_1100_ua dacref_11110000_ua vref_charge_pc dac_static_ua vref_peak_ua
 
 * retimed bits against the data, both sampled 0.5 ns before each rising CLK
 setplot new
@@ -273,6 +280,11 @@ if state_low & state_high
   let dac1_supply_pct_per_v = 100*(full1_high-full1_low)/(2*supply_step*full1)
   let dac2_supply_pct_per_v = 100*(full2_high-full2_low)/(2*supply_step*full2)
   print dac1_supply_pct_per_v dac2_supply_pct_per_v
+
+  * pin current with no bit change: the DAC's and the bias ladder's
+  let ladder_ua = op1.i(vbiasref1)*1e6
+  let vref_current_ua = tran1.dac_static_ua+ladder_ua
+  print ladder_ua vref_current_ua
 else
   echo "dac: the first DAC did not hold its bit in the operating points"
 end
