@@ -3,6 +3,7 @@
 .include ../spice/integrator2.spice
 .include ../spice/wires/comparator.spice
 .include ../spice/wires/dac.spice
+.include reference.spice
 
 .param tclk={1/10.24e6}
 .param tfirst=20n
@@ -45,8 +46,7 @@ BCLAMPN SUM2HN 0 I={0.01*pow(max(v(SUM2HN)-sum2_design-0.08,0),2)}
 
 * supplies and clock, 1 ns edges through 50 ohm
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 VCLOCK CLKRAW 0 PULSE(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
 RCLOCK CLKRAW CLK 50
 
@@ -56,6 +56,12 @@ XCMPW VDD 0 INP INN CLK Q QB comparator_wires
 XDAC VDD 0 VREF CLK Q BIT DAC1P DAC1N DAC2P DAC2N dac
 XDACW VDD 0 VREF CLK Q BIT DAC1P DAC1N DAC2P DAC2N dac_wires
 CBIT BIT 0 20f
+
+* Hold the DAC's latch at a zero for the operating point. With the clock low the op
+* can land on the latch's balance point, where both switches of each side conduct
+* and pull VREF to about 0.2 V behind the board reference's 100 ohm, and VREF then
+* takes the reference's 10 us time constant to recover.
+.ic v(xdac.q)=0 v(xdac.qb)={vdd}
 
 * Rdac1 arrays into virtual grounds held at VCM, Rdac2 lines at stage 2's level
 .subckt rdac1 DAC SUM VSS
