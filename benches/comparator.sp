@@ -65,22 +65,22 @@ CBIT BIT 0 20f
 
 * Rdac1 arrays into virtual grounds held at VCM, Rdac2 lines at stage 2's level
 .subckt rdac1 DAC SUM VSS
-XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR4 R3 SUM VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XR1 DAC R1 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR4 R3 SUM VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 .ends rdac1
 .subckt rdac2 DAC SUM VSS
-XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR4 R3 R4 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR5 R4 R5 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR6 R5 R6 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR7 R6 R7 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR8 R7 R8 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR9 R8 R9 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR10 R9 SUM VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
+XR1 DAC R1 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR5 R4 R5 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR6 R5 R6 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR7 R6 R7 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR8 R7 R8 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR9 R8 R9 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR10 R9 SUM VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
 .ends rdac2
 XR1P DAC1P SUM1P 0 rdac1
 XR1N DAC1N SUM1N 0 rdac1

@@ -78,10 +78,10 @@ IPROBE2N DAC2N1 0 0
 
 * Rdac1 arrays into virtual grounds held at VCM
 .subckt rdac1 DAC SUM VSS
-XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
-XR4 R3 SUM VSS sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XR1 DAC R1 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
+XR4 R3 SUM VSS sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 .ends rdac1
 XR1P1 DAC1P1 SUM1P1 0 rdac1
 XR1N1 DAC1N1 SUM1N1 0 rdac1
@@ -98,16 +98,16 @@ VS1N3 SUM1N3 0 0.4
 
 * Rdac2 lines into virtual grounds held at the stage-2 level
 .subckt rdac2 DAC SUM VSS
-XR1 DAC R1 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR4 R3 R4 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR5 R4 R5 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR6 R5 R6 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR7 R6 R7 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR8 R7 R8 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR9 R8 R9 VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
-XR10 R9 SUM VSS sky130_fd_pr__res_high_po W=0.35 L=57.29 mult=1 m=1
+XR1 DAC R1 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR5 R4 R5 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR6 R5 R6 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR7 R6 R7 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR8 R7 R8 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR9 R8 R9 VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
+XR10 R9 SUM VSS sky130_fd_pr__res_high_po_0p35 L=57.29 mult=1 m=1
 .ends rdac2
 XR2P1 DAC2P1 SUM2P1 0 rdac2
 XR2N1 DAC2N1 SUM2N1 0 rdac2

@@ -54,7 +54,7 @@ BCLAMP2NB SUM2NB 0 I={0.01*pow(max(v(SUM2NB)-sum2_design-0.08,0),2)}
 
 * one Rdac1 unit alone, whose noise must be its thermal noise
 ICHECK 0 CHECK DC 1u AC 1
-XRCHECK CHECK 0 0 sky130_fd_pr__res_high_po W=5.73 L=203.71 mult=1 m=1
+XRCHECK CHECK 0 0 sky130_fd_pr__res_high_po_5p73 L=203.71 mult=1 m=1
 
 * KLU gives no resistor noise, so the deck runs the sparse solver. The
 * analyses' own operating points need more iterations than the op command.

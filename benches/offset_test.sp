@@ -2,13 +2,13 @@
 .include ../spice/bias.spice
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
+.include reference.spice
 
 * testmode 0 nulls through the input pins as offset1 does, 1 through the DAC1 nodes
 .param testmode=0
 
 VSUPPLY VDD 0 {vdd}
-VREFERENCE VREFRAW 0 {vref}
-RREFERENCE VREFRAW VREF 10
+XREFERENCE VREF 0 board_reference
 IBIAS 0 IBIAS {ibias}
 
 XBIAS VDD 0 IBIAS VREF VCM VOCM1 IB1 IB2 bias

@@ -92,10 +92,9 @@ T {drives the RC,
 under 1 kohm
 against RD} 370 190 0 0 0.2 0.2 {}
 N 220 0 420 0 {lab=clk_b}
-C {sky130_fd_pr/res_high_po.sym} 640 90 0 0 {name=RD
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 640 90 0 0 {name=RD
 L=102
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 N 460 0 640 0 {lab=clk_i}
