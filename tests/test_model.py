@@ -157,7 +157,8 @@ def test_step_halving_moves_loop_response_little():
 def test_step_halving_moves_sndr_under_0p2_db():
     # Noise well above the quantisation floor keeps the loop's chaotic
     # record-to-record spread (about 0.5 dB without noise) out of the comparison.
-    parameters = corner_parameters(noise1_white_nv=300.0)
+    # At 300 nV/rtHz the spread was still 0.3 to 0.4 dB once the reference moved.
+    parameters = corner_parameters(noise1_white_nv=600.0)
     coarse = model.sndr(parameters, substeps=model.SUBSTEPS)
     fine = model.sndr(parameters, substeps=2 * model.SUBSTEPS)
     print(f"\n{model.SUBSTEPS} substeps {coarse['sndr_db']:.3f} dB, "
