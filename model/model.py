@@ -807,7 +807,7 @@ def main(argv):
             figures = run_agreement(parameters, args.agreement)
         elif args.supply_ripple is not None:
             ripple_mv, sensitivity = args.supply_ripple
-            say(f"sine at -6 dBFS with {ripple_mv} mV of supply ripple at {RIPPLE_HZ:.0f} Hz, "
+            say(f"sine at -6 dBFS with {ripple_mv} mV of supply ripple at the bin nearest {RIPPLE_HZ:.0f} Hz, "
                 f"full scale {sensitivity} %/V, no noise")
             figures = supply_sideband(parameters, ripple_mv, sensitivity)
         else:

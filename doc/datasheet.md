@@ -37,7 +37,7 @@ of Rin.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | analog and DAC supply |
 | INP, INN | input | 0.4 V common mode, ±0.8 V differential full scale | signal input, to be driven through about 1 kΩ a side |
-| VREF | input | 0.8 V | DAC reference, also sets VCM = VREF/2 |
+| VREF | input | 0.8 V, about 15 µA | DAC reference, also sets VCM = VREF/2, see Reference input |
 | VCM | output | 0.4 V | input common mode for the front end, 50 kΩ source impedance (100 kΩ of the VREF ladder above it and 100 kΩ below), 2 pF load |
 | IBIAS | input | 10 µA into the pin | bias current |
 | CLK | input | 0 to VDD, 10.24 MHz, 50 % duty | modulator clock |
@@ -68,9 +68,51 @@ beside the modulator.
 | Temperature | -40 | 27 | 85 | °C |
 | Clock frequency | | 10.24 | | MHz |
 | Reference VREF | | 0.8 | | V |
+| Reference source impedance, DC to 80 kHz | | | 100 | Ω |
+| Reference decoupling at the board | 100 | | | nF |
 | Bias current IBIAS | | 10 | | µA |
 | Source impedance, each input | | 1 | | kΩ |
 | Signal band | | | 40 | kHz |
+
+## Reference input
+
+VREF sets the DAC's full scale and, through the bias ladder, VCM. With no bit change the pin
+draws about 13 µA at tt (9 µA through the DAC's resistors and 4 µA through the ladder), and
+each DAC bit change draws a further charge of about 0.3 pC within a nanosecond. Five MIM units on chip
+(11.5 pF, in the bias block) hold the pin through each change. Because the rate of bit changes
+follows the signal (about 0.78 changes a clock near zero input and 0.5 at ±0.4 V), so does the
+mean current, and a source impedance in the signal band turns it into distortion.
+
+Feed VREF from a source of at most 100 Ω from DC to 80 kHz, with at least 100 nF at the board.
+Every testbench feeds VREF this way: 0.8 V through 100 Ω to a board node with 100 nF to ground,
+then 1 Ω of package to the pin, with the board reference up before the supply ramps.
+
+| Figure | tt | ff_cold | Unit | Run, netlist |
+|---|---|---|---|---|
+| VREF pin current, mean | 15.5 | 17.7 | µA | dc at +0.2 V, 512 clocks after 64, extracted core |
+| VREF pin current, peak | 1.51 | 2.14 | mA | dc at +0.2 V, 1 ns step, extracted core |
+| Charge drawn at each bit change | 0.32 | 0.28 | pC | dac, 50 ps step, schematic |
+| SNDR with the stated source against a 10 Ω one | 82.0 against 82.3 | 83.0 against 83.3 | dB | model, lowest of eight seeds |
+
+The dc bench's 1 ns step does not resolve the 0.3 ns current spikes, so the peak is a lower
+bound. The dac bench at a 50 ps step reads 1.57 mA at tt and 2.25 mA at ff_cold.
+
+## Supply sensitivity
+
+The DAC switches that connect VREF are lvt PMOS devices with their n-well at VREF beside small
+lvt NMOS devices, so their resistance hardly depends on VDD. The table gives the change of each
+DAC's full scale with VDD, from operating points at VDD ± 50 mV with the DAC holding each bit
+(dac bench, schematic). A supply ripple modulates the full scale and puts sidebands around the
+signal. The sideband that 10 mV of ripple makes on a -6 dBFS tone is from the model with each corner's
+DAC1 sensitivity (`python3 model/model.py tests/cases/model_parameters_tt.txt --supply-ripple 10
+SENSITIVITY`, ripple at 937.5 Hz, no device noise), and follows 20 log(s × 10 mV / 2).
+
+| Corner | DAC1 full scale | DAC2 full scale | Sideband, 10 mV ripple at -6 dBFS |
+|---|---|---|---|
+| tt | 0.055 %/V | 0.024 %/V | -110.0 dBc |
+| ss_cold | 0.19 %/V | 0.066 %/V | -99.9 dBc |
+| ss_hot | 0.087 %/V | 0.039 %/V | -107.8 dBc |
+| ff_cold | 0.029 %/V | 0.009 %/V | -115.6 dBc |
 
 ## Electrical characteristics
 
@@ -101,7 +143,7 @@ parameters that the model or agreement bench measured on the extracted core at t
 | Second-integrator common-mode margin | both DAC states | 62.1 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
 | Lowest OTA1 output | converting ±0.2 V | 0.385 (ff_cold) | | | V | dc, extracted |
 | Lowest OTA1 output | -6 dBFS sine, no noise | 0.327 (ff_cold) | 0.402 | | V | `make sine` on commit e7121f6, extracted |
-| DAC error per bit change | input-referred | | 0.0004 | 0.0055 (ff_cold) | mV | dac, schematic |
+| DAC error per bit change | input-referred, 50 ps step | | 0.0036 | 0.0088 (ff_cold) | mV | dac, schematic, single-bench runs |
 | Clocks in which BIT differs from the decision | every corner, both modes | | 0 | 0 | clocks | dc, extracted |
 
 ## Gain error over the corners
