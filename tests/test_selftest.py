@@ -231,14 +231,14 @@ def test_testbench_refuses_a_window_it_cannot_reverse(simulation, tmp_path):
 
 
 def test_bench_figures_on_committed_cases(simulation, monkeypatch, tmp_path, capsys):
-    # -4.5 mV counts 2037 against 2036.48, the largest error of the seven
+    # +4.5 mV counts 2060 against 2059.52, the largest error of the seven
     monkeypatch.setattr(selftest, "SIMULATION", simulation)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert selftest.main() == 0
     output = capsys.readouterr().out
     assert "failures = 0\n" in output
     assert "unknown_outputs = 0\n" in output
-    assert "count_error = 0.52\n" in output
+    assert "count_error = 0.48\n" in output
 
 
 def test_missing_testbench_fails(tmp_path, monkeypatch):
