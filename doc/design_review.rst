@@ -201,9 +201,9 @@ Second and third landings
 
 The drawn first core, the model, the self-test logic, the flow and the datasheet were reviewed
 by reading the layout, the extraction, the five blocks, the model and the logic, and by rerunning
-the benches with more nodes saved. Findings M1 to M6, M10, M15 and M16 are mended. M7 to M9,
-M11 to M14 and M17 are the next repairs (reference, DAC switch, test mode and the first core's
-symmetry), and M18 waits for the C1 and C2 trim that follows the offset trim.
+the benches with more nodes saved. Findings M1 to M15 and M17 are mended, M16 in part (the DAC
+schematic is still one long row), and M18 waits for the C1 and C2 trim that follows the offset
+trim.
 
 .. list-table::
    :header-rows: 1
@@ -264,21 +264,27 @@ symmetry), and M18 waits for the C1 and C2 trim that follows the offset trim.
      - Each DAC bit change draws about 0.2 pC from VREF, and the mean current follows the signal.
        A 300 ohm reference with memory took a sine on transistors from 85.6 to 82.7 dB.
      - high
-     - Open. On-chip VREF decoupling, a stated source impedance, the reference in the model and
-       the benches.
-     - not yet covered
+     - 11.5 pF of MIM decoupling at the VREF pin in the bias block. The datasheet states the
+       source (at most 100 ohm from DC to 80 kHz, at least 100 nF at the board), every bench feeds
+       VREF through 100 ohm, 100 nF and 1 ohm of package, and the model takes the reference's
+       resistance and capacitances.
+     - every bench; model bench; `make sine` at ff_cold with the stated source and with 10 ohm
    * - M8
      - The DAC's VREF switch has 19 mV of overdrive at ss_cold, so full scale moves about 1.4 %/V
        with VDD.
      - medium
-     - Open. A switch with overdrive at 1.62 V and a supply-sensitivity figure.
-     - not yet covered
+     - An lvt PMOS with its n-well at VREF beside each lvt NMOS VREF switch, driven from the
+       opposite select so both chains carry the same load. The dac bench prints each switch's
+       resistance and the full scale's supply sensitivity at every corner.
+     - dac bench (bit_change, dac_retiming); the datasheet's supply figures
    * - M9
      - Nothing shows that test mode reads the offset of a mismatched part, and leaving test mode
        is never simulated.
      - medium
-     - Open. A test-mode servo on the offset samples and a run that leaves test mode.
-     - not yet covered
+     - The offset_test bench nulls each of offset1's 40 samples in normal mode and with TEST
+       high through the DAC1 nodes, and an own row holds the difference within ±0.3 mV. dc mode 3
+       leaves test mode after 100 clocks.
+     - offset_test (row test_offset_match); `make leave-test`, recorded
    * - M10
      - The model's SNDR row read one noise seed, which at ss_hot was the best of eight.
      - medium
@@ -294,21 +300,31 @@ symmetry), and M18 waits for the C1 and C2 trim that follows the offset trim.
        and the schematics use the generic resistor model while the extraction uses the
        fixed-width ones.
      - high
-     - Open. Fixed-width models in the schematics, the perimeter term in the allocation, and the
-       coefficient search over the extracted RC and measured delay.
-     - not yet covered
+     - Fixed-width models in every schematic and SPICE file (the sign-off's model set makes them
+       the generic model at that width). The allocation gives each MIM unit's drawn side with
+       the kit's 0.15 µm edge growth (C1 33.65 µm, C2 18.39 µm). The plate overlap stays in the
+       extraction as a pessimism, shown on one unit by `make mim-unit`. The coefficient search
+       covers RC 0.72 to 1.40 and a delay of 0.13 T times the RC ratio. It prefers k2 = 2.0 and
+       k3 = 0.35, which the model on the corners' parameters reads no better, so the
+       coefficients stay and the ideal loop's misses on that grid are listed.
+     - allocate tests; `make mim-unit`; `make coefficients`; signoff/pending (coefficients)
    * - M13
      - The virtual-ground routing of the C1 array is unbalanced (SUMN carries 7 % more wiring
        capacitance than SUMP).
      - medium
-     - Open. Mirror-symmetric routing and a pair-balance figure of the extracted core.
-     - not yet covered
+     - Mirror-symmetric C1 array, spines, lanes and switch rows with shields between pairs. The
+       balance bench prints each pair's imbalance (plate overlap taken out), every pair within
+       0.09 %.
+     - integrator1 balance rows (at most 2 %)
    * - M14
      - No substrate tap near the input pair, no shield over C1, the DAC1N pin beside the SUMP
        spine, and no dummies on the small resistors or the CMFB mirror row.
      - medium
-     - Open. Taps, shield, pin placement and dummies.
-     - not yet covered
+     - A tap ring round the input pair's well, a metal5 VSS shield over C1 and a metal4 shield
+       over the SUM spines (Magic here cannot draw a keep-out), the DAC1 spines 15 µm from the
+       SUM spines with shields between, and dummies on the sense and nulling resistors and the
+       CMFB mirror row.
+     - DRC, LVS and the extracted rows of integrator1 and molvex
    * - M15
      - ``layout/merge_fingers.py`` dropped any instance parameter other than W, L and the areas.
      - low
@@ -325,8 +341,11 @@ symmetry), and M18 waits for the C1 and C2 trim that follows the offset trim.
      - The model's Ron table stops at 0.6 V, and the series switch reads 39 ohm at 0.8 V a pin at
        ss_cold.
      - low
-     - Open. A Ron table over the whole input range and SNDR against level up to 0 dBFS.
-     - not yet covered
+     - The input_path deck measures the switch every 0.1 V from 0 to 0.8 V a pin (256 ohm at
+       0.8 V at ss_cold, where its NMOS is nearly off), the model takes a cubic spline through
+       the nine points, and `make plots` draws SNDR against level to 0 dBFS at tt and the worst
+       corner.
+     - model bench; `make plots`
    * - M18
      - The stretch SNDR row is missed at every corner. At ss_hot the model is limited by
        quantisation noise, because the RC product is 1.31 of typical.
