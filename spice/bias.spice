@@ -24,7 +24,7 @@ XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 XCVOCM VOCM1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * VREF pin decoupling, five 33.8 um MIM units: 11.5 pF at tt, 10.2 pF at the low cap corner.
-* Each DAC bit change draws about 0.2 pC from VREF within a nanosecond, which these hold
+* Each DAC bit change draws about 0.3 pC from VREF within a nanosecond, which these hold
 * while the package refills them.
 XCVREF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8 MF=1 m=1
 XCVREF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8 MF=1 m=1

@@ -1334,7 +1334,7 @@ C {lab_pin.sym} 7580 200 0 0 {name=l111 sig_type=std_logic lab=sel}
 T {MR1P, MR1N: lvt NMOS 20/0.15,
 low resistance at high VDD. A wider
 one makes full scale follow VDD
-near 1.62 V (3 %/V at 160 um)} 6380 -500 0 0 0.2 0.2 {}
+near 1.62 V (1.5 %/V at 160 um)} 6380 -500 0 0 0.2 0.2 {}
 T {MRP1P, MRP1N: lvt PMOS 280/0.35,
 n-well at VREF, so Vsg is VREF at
 any VDD. 81 ohm at ss_cold. 0.35 um
