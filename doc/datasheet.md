@@ -97,6 +97,11 @@ then 1 Ω of package to the pin, with the board reference up before the supply r
 The dc bench's 1 ns step does not resolve the 0.3 ns current spikes, so the peak is a lower
 bound. The dac bench at a 50 ps step reads 1.57 mA at tt and 2.25 mA at ff_cold.
 
+The dac bench's 50 ps step reads the charge about a third low. At ss_cold it reads 0.35 pC at
+50 ps, and 0.52 pC at both 25 ps and 10 ps (0.28 and 0.40 pC at ff_cold at 50 and 25 ps). With
+the charge raised to 0.46 pC, the model at tt gives 82.2 dB and HD3 of -88.7 dBc with the
+stated source, still within 1 dB of the 10 Ω reference.
+
 ## Supply sensitivity
 
 The DAC switches that connect VREF are lvt PMOS devices with their n-well at VREF beside small
