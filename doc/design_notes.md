@@ -180,6 +180,37 @@ with the same resistance. The retiming delay is 9.53 ns at tt and 6.74 ns at ff_
 **Kit model fault.** nfet_01v8_lvt with W = 4 µm in two fingers stops ngspice at ff with
 "Pclm is not positive" (bin 24, comparator block bench). The comparator uses single fingers of 2 µm there.
 
+**VREF switch nearly off at ss_cold.** The DAC's VREF switches were lvt NMOS with their body at
+VSS, which have about 19 mV of overdrive at 1.62 V and -40 C, so DAC1's full scale moved 1.50 %/V
+with VDD at ss_cold (dac bench on the old schematic). A PMOS beside the full 160 µm NMOS only
+halved that, because the NMOS's conductance change still dominated. Each VREF switch is now an
+lvt PMOS with its n-well at VREF (280/0.35 µm for DAC1, 42/0.35 µm for DAC2), whose Vsg is VREF
+at any supply, beside a smaller lvt NMOS (20/0.15 and 3/0.15 µm). The PMOS gate takes the
+opposite select, so sel and selb each drive one side's NMOS and the other side's PMOS. DAC1's
+full scale now moves 0.19 %/V at ss_cold, and 10 mV of supply ripple gives a -99.9 dBc sideband
+at -6 dBFS there, against -82.5 dBc before (model, `--supply-ripple`). pfet_01v8_lvt has no
+model bin at 0.15 µm, so the PMOS is 0.35 µm long. The PMOS gates raise the charge that each bit
+change draws from VREF from about 0.2 to 0.32 pC, and the model's HD3 at tt from -96.6 to
+-91.3 dBc.
+
+**Benches latched behind the board reference.** With VREF fed through 100 Ω, 100 nF and 1 Ω,
+the comparator and dac benches whose operating point has the DAC clock low could settle at the
+latch's balance point, with sel and selb both high, 5.8 mA through both switches and VREF at
+0.22 V, from which the 10 µs reference never recovered within the run. `.nodeset` did not
+prevent it. Those benches now set the latch nodes with `.ic`.
+
+**The dac bench reads the VREF charge low.** At its 50 ps step the dac bench reads 0.35 pC per
+bit change at ss_cold, but 0.517 pC at both 25 ps and 10 ps, and 0.28 against 0.40 pC at
+ff_cold. bit_change also moves with the step (0.0088 mV at 50 ps against 0.017 mV at 25 ps at
+ff_cold), well inside its 0.08 mV row. A 25 ps step would double every dac run in CI, so the
+figure stands in `signoff/pending`. The loop model with 0.46 pC at tt reads 82.2 dB and HD3 at
+-88.7 dBc, within 1 dB of a 10 Ω reference.
+
+**Allocation inputs behind the new switches.** `model/allocation.toml` still takes 25 Ω for the
+DAC1 switch and 160 Ω for DAC2, while the new switches average 36.9 Ω and 237 Ω at tt. That is
+0.026 % of Rdac1 (the ratio error at tt moved from +0.005 % to -0.019 %), so the drawn lengths
+were not changed.
+
 ## Benches
 
 **Latched operating point.** The inductor holds of the loop and noise benches also allow a
@@ -284,6 +315,19 @@ its rerun of the old model bench carried a whole-modulator conversion at each co
 dac deck beside the other block decks, so it takes about 2 minutes a corner (125 to 132 s at
 tt). On a patched copy of commit 2272e53 it read 62.1 dB at tt and 56.1 dB at ss_cold, against
 the 78 dB limit.
+
+**Offset servo at positive feedback.** offset1's servo drove the input pins from X1N - X1P, which
+is positive feedback at DC because INP ends at SUMN, whose output is X1P. An operating point
+does not care, and every sample converged, but the first test-mode servo built the same way
+through the DAC1 nodes left 13 of 40 samples with OTA1's outputs at the rails. Both servos now
+close with negative feedback. offset1 gives the same 40 offsets within a microvolt (`signoff
+sim` at tt before and after), and the test-mode difference is -0.024 to +0.025 mV, mean ± 3σ.
+
+**Offset samples moved with the layout.** The offset row read -1.89 to 1.98 mV on the first
+layout and -2.31 to 2.46 mV on the balanced one (offset1, 40 samples, tt), with the same 32
+merged devices and sizes. Each seed draws every device's mismatch in the extracted netlist's
+device order, and the new layout orders them differently, so the 40 samples are a different
+draw of the same spread. Both are inside the ±3 mV stretch row.
 
 ## Layout
 
