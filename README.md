@@ -27,6 +27,14 @@ rising and on a falling bit. Rz2 in series with C2 is the direct
 path that compensates that delay. Input, first virtual ground and DAC all sit at
 VCM = VREF/2 = 0.4 V, so resistor mismatch adds no offset through common-mode current.
 
+VREF needs a source of at most 100 Ω from DC to 80 kHz with at least 100 nF at the board,
+because each DAC bit change draws about 0.3 pC from it and the mean current follows the signal.
+The bias block holds 11.5 pF of MIM decoupling at the pin, and every testbench feeds VREF through
+100 Ω to a 100 nF board node and 1 Ω of package (`benches/reference.spice`). The DAC's VREF
+switches are lvt PMOS devices with their n-well at VREF beside small lvt NMOS devices, so the
+full scale barely moves with the supply (0.19 %/V at ss_cold). The datasheet gives the pin's
+current and the supply sensitivity.
+
 ## Results
 
 All figures below come from `bash .ci/run` on a clean clone of commit 800e804 with an empty
@@ -297,6 +305,7 @@ is signed off. A run that ends `SIGNOFF OPEN` has failed only on the rows listed
 | `make schematics`, `make layout-png` | render the schematics and the layout to the PNGs in `doc/` |
 | `make crossings` | runs `sweeps/crossings.toml`, the shortest benches at the crossings of the ranges (about 20 minutes) |
 | `make sine` | converts a -6 dBFS sine on transistors at tt and ff_cold (one and a half to two hours a corner) |
+| `make mim-unit` | extracts one MIM unit of each drawn size and prints the plate overlap that the balance bench takes out |
 | `make leave-test` | runs `sweeps/leave_test.toml`, which converts ±0.2 V at tt and ff_cold after test mode is left at clock 100 (about 17 minutes) |
 | `make logic` | compiles the self-test logic's Icarus benches |
 | `make selftest-cases` | writes the test-mode bitstreams into `tests/cases/` from the model at tt |
