@@ -38,7 +38,7 @@ XINT1 VDD 0 INP INN DAC1P DAC1N X1P X1N VOCM1 VCM TEST IB X1P X1N SUMP SUMN inte
 
 .control
 set num_threads=1
-save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit)
+save i(vsourcep) i(vsourcen) i(vsump) i(vsumn) v(bit) v(vref) v(srcp) v(srcn)
 op
 print v(bit)
 * input path (source, switch and Rin) over DAC path (switch and Rdac1), designed as 1.
@@ -47,7 +47,11 @@ print v(bit)
 * current. Their sum would cancel any error that both sides share.
 let input_current = i(vsourcep)-i(vsourcen)
 let feedback_current = i(vsump)-i(vsumn)-input_current
-let ratio = abs(feedback_current/input_current)
+
+* Compare conductances, each path's current over its own drive. The bench's VCM divider
+* draws 40 uA through the board reference's 100 ohm, which lowers the VREF pin by about
+* 0.7 % and is no part of the resistor ratio.
+let ratio = abs(feedback_current/input_current)*(v(srcp)-v(srcn))/v(vref)
 let error_pct = (ratio-1)*100
 print ratio error_pct
 .endc

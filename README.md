@@ -317,9 +317,8 @@ One `signoff sim signoff/molvex.toml BENCH --corner tt` runs a single bench at o
 
 `bash .ci/run` is the continuous-integration job. It installs the test packages, builds the
 netlists, the layout, the extraction and the logic, and then runs `make` and `make test`. On a
-machine with 8 cores or more `make` runs beside the sign-off at the lowest priority, so its two
-conversions use the cores that the sign-off's last runs leave idle. On fewer cores it runs
-first, because beside the sign-off every transient would slow past its bench's time-out. The
+machine with 8 cores or more `make` runs beside the sign-off. On fewer cores it runs first,
+because beside the sign-off every transient would slow towards its bench's time-out. The
 job prints its job count, each configuration's time, the time of `make`, and at the end its
 wall time with the CPU time of every process it ran.
 

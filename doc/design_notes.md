@@ -323,6 +323,14 @@ through the DAC1 nodes left 13 of 40 samples with OTA1's outputs at the rails. B
 close with negative feedback. offset1 gives the same 40 offsets within a microvolt (`signoff
 sim` at tt before and after), and the test-mode difference is -0.024 to +0.025 mV, mean ± 3σ.
 
+**ratio1 read the reference's droop.** Once every bench fed VREF through the board reference's
+100 Ω, the resistor_ratio row read -0.73 to -0.53 %, mean ± 3σ, against its ±0.5 % limit (clean
+clone CI run of b4ec00f). The bench's own 10 kΩ VCM divider draws 40 µA through that 100 Ω and
+lowers the VREF pin by about 0.7 %, while its input source stays at 0.8 V, so the bench took the
+droop for a resistor ratio. ratio1 now compares conductances, each path's current over its own
+drive, and reads -0.116 to +0.089 % (`signoff sim` at tt, 40 samples). The reference's droop
+itself is the model's, from the reference's resistance and the pin's current.
+
 **Offset samples moved with the layout.** The offset row read -1.89 to 1.98 mV on the first
 layout and -2.31 to 2.46 mV on the balanced one (offset1, 40 samples, tt), with the same 32
 merged devices and sizes. Each seed draws every device's mismatch in the extracted netlist's
@@ -524,6 +532,31 @@ idle cores, and no row, corner, input point or tolerance was given up in any of 
 
 The spec check's runs need about 24 minutes of the 8 cores even if every core were busy to the
 end, and the faults about four more, so the CI time stays listed in signoff/pending.
+
+**The main command in CI, and two cores.** `make` on a clean clone converted both inputs and then
+exited 2, because `signoff sim` of the whole configuration fails the test-mode rows that a
+normal-mode conversion does not measure. `make` now runs `sweeps/convert.toml`, which holds only
+the conversion's rows. A clean clone's `make` exited 0 in 6.2 minutes and printed both
+conversions (192 and 320 ones), and a scratch copy with the supply row's limit set to 0.1 mA
+exited 2 and printed `fail supply_current: 0.478945 mA (at most 0.1)` with the verdict. CI now
+runs `make` itself, and takes its job count from `nproc`, which follows the CPU affinity. On 8
+cores or more `make` runs beside the sign-off, and on fewer it runs first. It first ran beside
+at nice 19, to take only the cores that the spec check's last runs leave idle, but in a clean
+clone run of b4ec00f with two sine runs on the same machine its conversions got no CPU and hit
+their 30-minute time-out, so it now runs at normal priority. Two clean-clone runs of commit
+2a69930 were measured:
+
+| Cores | Wall time | CPU time | Spec check | `make` |
+|---|---|---|---|---|
+| 8 (with this session's own model and test runs beside it for part of the time) | 1990 s | 12,452 s | 1746 s | 1688 s, beside, ending inside the spec check's tail |
+| 2 (`taskset -c 0,1`, nothing else on those cores) | 6844 s | 13,185 s | 5914 s | 439 s, first |
+
+The two-core run landed inside the 120 minutes that CI allows, with 6 minutes to spare, and its
+CPU time is over the plan's 13,000 CPU-seconds, so every block added to the whole-modulator
+transients must be paid for elsewhere. The eight test-mode dc runs of the project's own rows
+take about a third of the CPU time, and the agreement bench's four conversions repeat the dc
+bench's +0.2 V point. The test that compared the model bench's child processes by file stamps
+failed under load. It now reads the order from the bench's own progress lines.
 
 **Earlier measurements.** The dc bench (the whole modulator from the supply ramp to 64 settling and 512 counted clocks)
 ran gear at a 1 ns maximum step with trtol=0.5 then, on the extracted core with merged fingers. Most
