@@ -423,6 +423,20 @@ single records of the same loop spread by a few dB. At ff_cold the transistors g
 record without noise the model gives 86.5 dB at tt and 85.3 dB at ff_cold. The two runs took 98
 and 117 minutes on a machine loaded with about eight other simulations.
 
+**The transistor sine fell 12 dB under the model.** `make sine` at ff_cold on the circuit of
+commit eed8196 (the PMOS VREF switches, the balanced first core, C1 and C2 at their new sides and
+the stated board reference), run with `signoff sim sweeps/sine.toml sine --corner ff_cold`, read
+72.5 dB (HD2 -81.2 dBc, HD3 -78.6 dBc), and a scratch copy with a 10 Ω reference read 71.3 dB.
+The loop model on the same record, with the ff_cold parameters of the clean-clone CI run of
+2897ad4 and no noise, reads 84.8 dB, and before this work the transistors read 82.7 dB at
+ff_cold. The two references read alike, so the reference source is not the cause. The in-band
+floor rose by about 10 dB in every bin rather than in a few tones. The dac bench at the
+modulator's 1 ns step reads 0.0032 mV a bit change (0.00065 mV with the old switches), too little
+to explain it. The cause is not found. The candidates are the new VREF switches, the first
+core's shields and 10 µm sense capacitors, and the transient step, and a run at a finer step
+and runs with each change taken back separately will tell them apart. `signoff/pending` lists
+it, and the model's SNDR rows hold.
+
 ## Self-test logic
 
 **Reset test hidden by test low.** The selftest bench ran its reset test with test low, and the
