@@ -428,8 +428,8 @@ commit eed8196 (the PMOS VREF switches, the balanced first core, C1 and C2 at th
 the stated board reference), run with `signoff sim sweeps/sine.toml sine --corner ff_cold`, read
 72.5 dB (HD2 -81.2 dBc, HD3 -78.6 dBc), and a scratch copy with a 10 Ω reference read 71.3 dB.
 The loop model on the same record, with the ff_cold parameters of the clean-clone CI run of
-2897ad4 and no noise, reads 84.8 dB, and before this work the transistors read 82.7 dB at
-ff_cold. The two references read alike, so the reference source is not the cause. The in-band
+2897ad4 and no noise, reads 84.8 dB, and the transistors read 81.0 dB on the same record at
+commit e7121f6. The two references read alike, so the reference source is not the cause. The in-band
 floor rose by about 10 dB in every bin rather than in a few tones. The dac bench at the
 modulator's 1 ns step reads 0.0032 mV a bit change (0.00065 mV with the old switches), too little
 to explain it. The cause is not found. The candidates are the new VREF switches, the first
