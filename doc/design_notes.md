@@ -557,16 +557,17 @@ runs `make` itself, and takes its job count from `nproc`, which follows the CPU 
 cores or more `make` runs beside the sign-off, and on fewer it runs first. It first ran beside
 at nice 19, to take only the cores that the spec check's last runs leave idle, but in a clean
 clone run of b4ec00f with two sine runs on the same machine its conversions got no CPU and hit
-their 30-minute time-out, so it now runs at normal priority. Two clean-clone runs of commit
-2a69930 were measured:
+their 30-minute time-out, so it now runs at normal priority. Clean-clone runs of commit
+2a69930 and of the final commit 2897ad4 were measured:
 
 | Cores | Wall time | CPU time | Spec check | `make` |
 |---|---|---|---|---|
 | 8 (with this session's own model and test runs beside it for part of the time) | 1990 s | 12,452 s | 1746 s | 1688 s, beside, ending inside the spec check's tail |
 | 2 (`taskset -c 0,1`, nothing else on those cores) | 6844 s | 13,185 s | 5914 s | 439 s, first |
+| 8, commit 2897ad4, the final circuit of this work | 2163 s | 13,909 s | 1898 s | 609 s, beside |
 
 The two-core run landed inside the 120 minutes that CI allows, with 6 minutes to spare, and its
-CPU time is over the plan's 13,000 CPU-seconds, so every block added to the whole-modulator
+CPU time is over the 13,000 CPU-seconds that keep a 2-core CI inside its 120 minutes, so every block added to the whole-modulator
 transients must be paid for elsewhere. The eight test-mode dc runs of the project's own rows
 take about a third of the CPU time, and the agreement bench's four conversions repeat the dc
 bench's +0.2 V point. The test that compared the model bench's child processes by file stamps
