@@ -37,8 +37,8 @@ current and the supply sensitivity.
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 800e804 with an empty
-HOME, on 8 otherwise idle cores, which runs `signoff run` on both configurations. Both ended
+All figures below come from `bash .ci/run` on a clean clone of commit 2897ad4 with an empty
+HOME, on 8 cores, which runs `make` and `signoff run` on both configurations. Both ended
 `SIGNOFF PASS`. Each figure is the worst over the four sign-off corners, tt (1.8 V, 27 °C),
 ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives
 at their matching corners, and over the row's inputs. The mismatch rows use 40 fixed-seed
@@ -47,60 +47,67 @@ layout (Magic's extraction, capacitance only, fingers merged) with the other blo
 schematics, which signoff reports as "met on the schematic" because those blocks are not drawn.
 "Model" means `model/model.py` on the block parameters that the model or agreement bench
 measured on that netlist at the same corner. The noise figure is a .noise estimate of the loop
-filter with its DC points held, because ngspice has no periodic noise analysis.
+filter with its DC points held, because ngspice has no periodic noise analysis. Every bench
+feeds VREF from the stated board reference.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
 | Ones-density error at ±0.2 V, typical | at most 16 mV | 0 mV | tt | extracted |
-| Ones-density error at ±0.2 V, every corner | at most 16 mV | 3.1 mV (one count) | ss_cold ±0.2 V, ff_cold +0.2 V | extracted |
-| Start-up from the supply ramp | at most 6.25 µs | 2.18 µs | ss_hot, +0.2 V | extracted |
-| Supply current | at most 1.0 mA | 0.479 mA | tt | extracted |
-| First-integrator loop phase margin | at least 55° | 66.1° | ff_cold | extracted |
-| First-integrator common-mode phase margin | at least 45° | 50.9° | ff_cold | extracted |
-| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.9° | ff_cold | extracted |
-| Second-integrator loop phase margin | at least 55° | 60.9° | ff_cold | extracted stage 1, OTA2 schematic |
+| Ones-density error at ±0.2 V, every corner | at most 16 mV | 0 mV | every corner | extracted |
+| Start-up from the supply ramp | at most 6.25 µs | 2.12 µs | ss_hot, +0.2 V | extracted |
+| Supply current | at most 1.0 mA | 0.483 mA | tt | extracted |
+| First-integrator loop phase margin | at least 55° | 65.6° | ff_cold | extracted |
+| First-integrator common-mode phase margin | at least 45° | 51.8° | ff_cold | extracted |
+| First-integrator loop phase margin, core alone (integrator1) | at least 55° | 65.4° | ff_cold | extracted |
+| Second-integrator loop phase margin | at least 55° | 61.0° | ff_cold | extracted stage 1, OTA2 schematic |
 | Second-integrator common-mode phase margin | at least 45° | 62.1° | ff_cold | extracted stage 1, OTA2 schematic |
-| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -1.89 to 1.98 mV | tt, 40 samples | extracted |
-| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.16 to 0.03 % | tt, 40 samples | extracted |
+| First-integrator input offset, 3σ | at most ±4.5 mV (stretch ±3 mV) | -2.80 to 2.49 mV | tt, 40 samples | extracted |
+| Rin/Rdac1 ratio error, 3σ | at most ±0.5 % | -0.12 to 0.09 % | tt, 40 samples | extracted |
 | Input-referred noise, 100 Hz to 40 kHz (estimate) | at most 25 µVrms | 16.6 µVrms | ss_hot | extracted |
-| SNDR at -6 dBFS in 40 kHz, lowest of eight noise seeds | at least 78 dB (stretch 84 dB) | 80.3 dB | ss_hot | model |
-| Model against transistors, DC error at +0.2 V over the same 512 clocks | at most 12 mV | 3.1 mV (one count) | ss_cold, ff_cold | model and extracted |
+| SNDR at -6 dBFS in 40 kHz, lowest of eight noise seeds | at least 78 dB (stretch 84 dB) | 80.2 dB | ss_hot | model |
+| Model against transistors, DC error at +0.2 V over the same 512 clocks | at most 12 mV | 0 mV | every corner | model and extracted |
 | Self-test bench failures, unknown outputs | 0 | 0, 0 | Icarus | logic |
 | Self-test count against the model's offset | at most 3 counts | 0.48 counts | Icarus | logic |
 | Co-simulated count against a software count and the expected 298 (512 clocks) | 0 | 0 | tt, 0.13 V | extracted and logic |
 | Self-test flow: violations, setup and hold slack | 0, at least 0 ns | 0, 68.5 ns, 0.13 ns | slow and fast, 5 % derate | routed |
-| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.385 V | ff_cold, -0.2 V | extracted |
-| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.656 V | ff_cold, +0.2 V | extracted |
-| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.406 V and 0.659 V | ff_cold | extracted |
-| Offset read in test mode (own row) | at most 4.5 mV | 0 mV | every corner, both cases | extracted |
+| Lowest OTA1 output while converting (own row) | at least 0.25 V | 0.387 V | ff_cold, +0.2 V | extracted |
+| Lowest OTA2 output while converting (own row) | at least 0.25 V | 0.650 V | ff_cold, -0.2 V | extracted |
+| Lowest OTA1 and OTA2 outputs in test mode (own rows) | at least 0.25 V | 0.418 V and 0.667 V | ff_cold | extracted |
+| Offset read in test mode (own row) | at most 4.5 mV | 3.1 mV (one count) | tt, switched into test mode | extracted |
+| Test-mode offset against the normal-mode offset, 3σ (own row) | at most ±0.3 mV | -0.029 to 0.026 mV | tt, 40 samples | extracted |
+| Wiring imbalance of each integrator1 net pair (own rows) | at most 2 % | 0.086 % (INP/INN) | extraction | extracted |
 | Clocks in which BIT differs from the decision (own rows) | 0 | 0 | every corner, both modes | extracted |
 | Retimed bits that differ from the data, DAC alone (own row) | 0 | 0 | every corner | schematic |
-| DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0055 mV | ff_cold | schematic |
+| DAC error per bit change, input-referred (own row) | at most 0.08 mV | 0.0088 mV | ff_cold | schematic |
 
 The dc bench counts 512 clocks, so its density and test-mode offsets resolve one count, 3.125
 mV, and so does the model's count over the same window. The model's SNDR over the eight seeds
-is 80.3 dB at ss_hot, 81.3 dB at ss_cold, 82.4 dB at tt and 83.0 dB at ff_cold, so the stretch
+is 80.2 dB at ss_hot, 80.9 dB at ss_cold, 82.5 dB at tt and 83.0 dB at ff_cold, so the stretch
 row (84 dB) is missed at every corner. The stretch offset row (±3 mV) is met. The rows marked
 as own are the project's. They keep each OTA's output devices out of triode, show that the
-bitstream equals the comparator's decisions, and hold the DAC's charge per bit change small
-enough for HD2 under -90 dBc.
+bitstream equals the comparator's decisions, that test mode reads the offset that the
+conversion carries, that the drawn core's differential nets balance, and hold the DAC's charge
+per bit change small.
+
+A -6 dBFS sine on transistors at ff_cold (`make sine`, 4096 clocks, no device noise) reads
+72.5 dB with the stated reference, far under the model's 84.8 dB on the same record and the
+81.0 dB that the transistors read before the VREF switch, the balanced core and the board
+reference went in. The cause is not yet found, and `signoff/pending` lists it.
 
 Five planted faults are caught. One C1 unit on the wrong side of the drawn core fails LVS, and
-OTA2's Miller capacitors at a quarter take loop2's margin to 17.0° (ff_cold). The DAC's selb
-driver sized as an ordinary inverter takes the model's SNDR to 56.1 to 63.4 dB. A settle count
-of 63 in the self-test logic gives 108 selftest bench failures, and a reset that clears only
+OTA2's Miller capacitors at a quarter take loop2's margin to 17.1° (ff_cold). The DAC's selb
+driver sized as an ordinary inverter takes the model's SNDR to 52.7 to 57.1 dB. A settle count
+of 63 in the self-test logic gives 61 selftest bench failures, and a reset that clears only
 done and pass gives 29,232 unknown outputs. The drawn core passes DRC in Magic and KLayout and
-LVS. `signoff/pending` lists the second integrator, which is not drawn yet.
+LVS. `signoff/pending` lists the second integrator and the clocked core, which are not drawn yet.
 
-The whole `.ci/run` took 1851 s (30.9 minutes), just over the 30 minutes that the
-specification aims at. The molvex spec check took 1610 s and its four faults 233 s, the
-integrator1 configuration ran beside it (65 s, with its LVS fault), and the Python tests (139 s)
-ran beside the sign-off. The spec check holds 21 whole-modulator transients of 364 to 683 s
-each (16 dc runs, four agreement conversions and the co-simulation). All its runs add up to
-11,128 s, and the model and agreement benches run a second simulation beside their first, so on
-8 cores the spec check cannot end much before 24 minutes. No row, corner, input point or
-tolerance was given up to shorten it, and `signoff/pending` keeps the CI time as open. The
-design notes give the profile of one transient and where the time goes.
+The whole `.ci/run` took 2163 s (36.1 minutes) and 13,909 CPU-seconds, over the 30 minutes that
+the specification aims at. The molvex spec check took 1898 s and its four faults 256 s, the
+integrator1 configuration ran beside it (57 s, with its LVS fault), and `make` (609 s) and the
+Python tests (177 s) ran beside the sign-off. On two cores a clean clone of the earlier commit
+2a69930 took 114 minutes. No row, corner, input point or tolerance was given up to shorten it,
+and `signoff/pending` keeps the CI time as open. The design notes give the profile of one
+transient and where the time goes.
 
 ## Sizing
 
