@@ -201,13 +201,13 @@ extraction and prints |Cp − Cn| over their mean, which must be at most 2 %. Ma
 metal4 over metal3 overlap inside every cap_mim_m3_1 unit as a capacitor between its plates, on
 top of the kit's model (99.8 fF for a 33.8 µm unit, whose model is 2.307 pF), so the bench takes
 that overlap out of both plate nets first. It holds the overlap of each drawn unit size and fails
-on any other size. The balance bench read these imbalances in `signoff run
-signoff/integrator1.toml`:
+on any other size. The balance bench read these imbalances in the integrator1 sign-off of the
+clean-clone CI run of 2897ad4, with C1 at its 33.65 µm units:
 
 | Pair | Imbalance, extracted |
 |---|---|
-| SUMP, SUMN | 0.049 % |
-| OUTP, OUTN | 0.056 % |
+| SUMP, SUMN | 0.051 % |
+| OUTP, OUTN | 0.060 % |
 | OTAP, OTAN | 0.008 % |
 | DAC1P, DAC1N | 0.057 % |
 | INP, INN | 0.086 % |

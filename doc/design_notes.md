@@ -352,8 +352,8 @@ SUMN carried 7.2 % more wiring capacitance than SUMP (MIM plate overlap taken ou
 more than OUTN and DAC1P 23 % more than DAC1N (`benches/balance.py` on the extraction before
 the change). A moving input common mode turns such an imbalance into a differential error. The
 C1 array, the spines, the lanes and the switch rows are now mirror-symmetric with supply shields
-between pairs, and every pair balances within 0.09 % (the balance bench, integrator1 sign-off
-run on the layout branch). Magic here paints `obsm5` as real metal5, so no keep-out can be drawn
+between pairs, and every pair balances within 0.09 % (the balance bench in the integrator1
+sign-off of the clean-clone CI run of 2897ad4). Magic here paints `obsm5` as real metal5, so no keep-out can be drawn
 over C1. A metal5 VSS shield is drawn instead, which adds about 0.4 pF from each virtual ground
 to VSS and lowers OTA1's crossover by about 4 %.
 
