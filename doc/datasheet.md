@@ -122,7 +122,7 @@ SENSITIVITY`, ripple at 937.5 Hz, no device noise), and follows 20 log(s × 10 m
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from `bash .ci/run` on a clean clone of commit
-800e804, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
+2897ad4, which runs the sign-off over four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
 -40 °C), ss_hot (1.62 V, 85 °C) and ff_cold (1.98 V, -40 °C), with the passives at their
 matching corners. "Extracted" means the first-integrator core simulated from its drawn layout
 with the other blocks on their schematics. "Model" means `model/model.py` run on the block
@@ -130,23 +130,25 @@ parameters that the model or agreement bench measured on the extracted core at t
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks, lowest of eight noise seeds | 80.3 (ss_hot) | 82.4 | 83.0 (ff_cold) | dB | model bench, model |
-| SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
-| HD3 at -6 dBFS | with device noise, highest over the eight seeds | | -96.6 | -92.4 (ff_cold) | dBc | model bench, model |
-| HD2 at -6 dBFS | with device noise, highest over the eight seeds | | -100.4 | -98.8 (ss_hot) | dBc | model bench, model |
-| Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 3.1 (ss_cold, ff_cold) | mV | dc, extracted |
-| Model against transistors, DC error | +0.2 V, both counted over 512 clocks after 64 | | 0 | 3.1 (ss_cold, ff_cold) | mV | agreement, model and extracted |
+| SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks, lowest of eight noise seeds | 80.2 (ss_hot) | 82.5 | 83.0 (ff_cold) | dB | model bench, model |
+| SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, stated reference | 72.5 (ff_cold, under investigation) | | | dB | `make sine` on the circuit of commit eed8196, extracted |
+| SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, before the VREF switch and the balanced core | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
+| HD3 at -6 dBFS | with device noise, lowest-SNDR seed | | -91.5 | -87.2 (ss_hot) | dBc | model bench, model |
+| HD2 at -6 dBFS | with device noise, lowest-SNDR seed | | -99.6 | -99.2 (ff_cold) | dBc | model bench, model |
+| Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 0 | mV | dc, extracted |
+| Model against transistors, DC error | +0.2 V, both counted over 512 clocks after 64 | | 0 | 0 | mV | agreement, model and extracted |
 | Input-referred noise, 100 Hz to 40 kHz | .noise estimate | 12.3 (ff_cold) | 14.6 | 16.6 (ss_hot) | µVrms | noise, extracted |
-| Input offset before trim | mean ± 3σ, 40 samples | -1.89 | | 1.98 | mV | offset1, extracted |
-| Offset read in test mode | from the ramp and switched after 100 clocks | | 0 | 0 | mV | dc, extracted (one count is 3.1 mV) |
-| Input-to-feedback ratio error | mean ± 3σ, 40 samples | -0.16 | | 0.03 | % | ratio1, extracted |
-| Supply current | reference and input excluded | | 0.479 | | mA | dc, extracted |
-| Start-up from the supply ramp | output common modes within 20 mV | | | 2.18 (ss_hot) | µs | dc, extracted |
-| First-integrator loop phase margin | both DAC states | 66.1 (ff_cold) | | | deg | loop1, extracted |
-| First-integrator common-mode margin | both DAC states | 50.9 (ff_cold) | | | deg | loop1, extracted |
-| Second-integrator loop phase margin | both DAC states | 60.9 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
+| Input offset before trim | mean ± 3σ, 40 samples | -2.80 | | 2.49 | mV | offset1, extracted |
+| Test-mode offset against normal-mode offset | mean ± 3σ, 40 samples | -0.029 | | 0.026 | mV | offset_test, extracted |
+| Offset read in test mode | from the ramp and switched after 100 clocks | | 0 | 3.1 (tt, switched) | mV | dc, extracted (one count is 3.1 mV) |
+| Input-to-feedback ratio error | mean ± 3σ, 40 samples | -0.12 | | 0.09 | % | ratio1, extracted |
+| Supply current | reference and input excluded | | 0.483 | | mA | dc, extracted |
+| Start-up from the supply ramp | output common modes within 20 mV | | | 2.12 (ss_hot) | µs | dc, extracted |
+| First-integrator loop phase margin | both DAC states | 65.6 (ff_cold) | | | deg | loop1, extracted |
+| First-integrator common-mode margin | both DAC states | 51.8 (ff_cold) | | | deg | loop1, extracted |
+| Second-integrator loop phase margin | both DAC states | 61.0 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
 | Second-integrator common-mode margin | both DAC states | 62.1 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |
-| Lowest OTA1 output | converting ±0.2 V | 0.385 (ff_cold) | | | V | dc, extracted |
+| Lowest OTA1 output | converting ±0.2 V | 0.387 (ff_cold) | | | V | dc, extracted |
 | Lowest OTA1 output | -6 dBFS sine, no noise | 0.327 (ff_cold) | 0.402 | | V | `make sine` on commit e7121f6, extracted |
 | DAC error per bit change | input-referred, 50 ps step | | 0.0036 | 0.0088 (ff_cold) | mV | dac, schematic, single-bench runs |
 | Clocks in which BIT differs from the decision | every corner, both modes | | 0 | 0 | clocks | dc, extracted |
