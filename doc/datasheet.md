@@ -133,8 +133,8 @@ parameters that the model or agreement bench measured on the extracted core at t
 | SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks, lowest of eight noise seeds | 80.2 (ss_hot) | 82.5 | 83.0 (ff_cold) | dB | model bench, model |
 | SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, stated reference | 72.5 (ff_cold, under investigation) | | | dB | `make sine` on the circuit of commit eed8196, extracted |
 | SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, before the VREF switch and the balanced core | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
-| HD3 at -6 dBFS | with device noise, lowest-SNDR seed | | -91.5 | -87.2 (ss_hot) | dBc | model bench, model |
-| HD2 at -6 dBFS | with device noise, lowest-SNDR seed | | -99.6 | -99.2 (ff_cold) | dBc | model bench, model |
+| HD3 at -6 dBFS | with device noise, highest over the eight seeds | | -91.5 | -87.2 (ss_hot) | dBc | model bench, model |
+| HD2 at -6 dBFS | with device noise, highest over the eight seeds | | -99.6 | -99.2 (ff_cold) | dBc | model bench, model |
 | Ones-density error | ±0.2 V DC, 512 clocks after 64 | | 0 | 0 | mV | dc, extracted |
 | Model against transistors, DC error | +0.2 V, both counted over 512 clocks after 64 | | 0 | 0 | mV | agreement, model and extracted |
 | Input-referred noise, 100 Hz to 40 kHz | .noise estimate | 12.3 (ff_cold) | 14.6 | 16.6 (ss_hot) | µVrms | noise, extracted |
