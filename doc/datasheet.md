@@ -206,11 +206,11 @@ caption.
 ![Output spectrum](plots/model_spectrum.png)
 
 Output spectrum at -6 dBFS from the model with the block parameters of tt and of the corner
-with the lowest SNDR (parameters from the model bench in the sign-off run of commit 83d2830).
+with the lowest SNDR (parameters from the model bench in the clean-clone CI run of commit 2897ad4).
 
 ![SNDR against input level](plots/model_sndr_level.png)
 
-SNDR against input level from the model at tt (parameters from the model bench in the sign-off run of commit 83d2830).
+SNDR against input level up to full scale from the model at tt and at the corner with the lowest SNDR (parameters from the model bench in the clean-clone CI run of commit 2897ad4). A single-bit loop overloads near full scale, so the SNDR falls to 43 dB at 0 dBFS.
 
 ![Input-referred noise density](plots/noise_density.png)
 
