@@ -321,14 +321,18 @@ is positive feedback at DC because INP ends at SUMN, whose output is X1P. An ope
 does not care, and every sample converged, but the first test-mode servo built the same way
 through the DAC1 nodes left 13 of 40 samples with OTA1's outputs at the rails. Both servos now
 close with negative feedback. offset1 gives the same 40 offsets within a microvolt (`signoff
-sim` at tt before and after), and the test-mode difference is -0.024 to +0.025 mV, mean ± 3σ.
+sim` at tt before and after), and the test-mode difference is -0.024 to +0.025 mV, mean ± 3σ. In a
+scratch copy with a resistor between the INP-side shunt switch and VCM in the extracted netlist,
+the row read -0.075 to +0.071 mV with 10 kΩ and -0.399 to +0.380 mV with 100 kΩ, a miss.
 
 **ratio1 read the reference's droop.** Once every bench fed VREF through the board reference's
 100 Ω, the resistor_ratio row read -0.73 to -0.53 %, mean ± 3σ, against its ±0.5 % limit (clean
 clone CI run of b4ec00f). The bench's own 10 kΩ VCM divider draws 40 µA through that 100 Ω and
 lowers the VREF pin by about 0.7 %, while its input source stays at 0.8 V, so the bench took the
 droop for a resistor ratio. ratio1 now compares conductances, each path's current over its own
-drive, and reads -0.116 to +0.089 % (`signoff sim` at tt, 40 samples). The reference's droop
+drive, and reads -0.116 to +0.089 % (`signoff sim` at tt, 40 samples). In a scratch copy with
+200 Ω more source resistance on the INP side the nominal run read +0.195 % against -0.019 %,
+the 0.215 % that half of 200 Ω in 46.5 kΩ gives. The reference's droop
 itself is the model's, from the reference's resistance and the pin's current.
 
 **Offset samples moved with the layout.** The offset row read -1.89 to 1.98 mV on the first
