@@ -87,6 +87,10 @@ Feed VREF from a source of at most 100 Ω from DC to 80 kHz, with at least 100 n
 Every testbench feeds VREF this way: 0.8 V through 100 Ω to a board node with 100 nF to ground,
 then 1 Ω of package to the pin, with the board reference up before the supply ramps.
 
+The figures of this section and the next come from single-bench runs (`signoff sim`) on the
+circuit of commit d71e882, whose first core still had its earlier layout, and from the model on
+their parameters.
+
 | Figure | tt | ff_cold | Unit | Run, netlist |
 |---|---|---|---|---|
 | VREF pin current, mean | 15.5 | 17.7 | µA | dc at +0.2 V, 512 clocks after 64, extracted core |
