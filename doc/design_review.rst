@@ -457,6 +457,12 @@ H1 came from held-out -6 dBFS sines on the extracted core.
      - The model bench prints a line as each block deck starts and ends, and the test judges the
        order from those lines.
      - the test itself
+   * - N6
+     - Start-up omitted that VREF must settle first, the dac bench's VREF charge was called a
+       third low, and an unconverged 1 ns sine stood for ff_cold.
+     - medium
+     - The condition is stated; both other claims are withdrawn.
+     - the datasheet
    * - H1
      - Held-out sines at ss_cold read 0.1 to 2.7 dB below the model on the same records (1.7 dB
        on average over three tones), while tt, ss_hot and ff_cold read at or above it.

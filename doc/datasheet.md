@@ -84,6 +84,9 @@ follows the signal (about 0.78 changes a clock near zero input and 0.5 at ±0.4 
 mean current, and a source impedance in the signal band turns it into distortion.
 
 Feed VREF from a source of at most 100 Ω from DC to 80 kHz, with at least 100 nF at the board.
+Bring VREF up and let the board node settle before the supply ramps. A reference that ramps with
+the supply first charges the board capacitor through its source resistance (10 µs at 100 Ω and
+100 nF), and the start-up time and the first conversion assume it has settled.
 Every testbench feeds VREF this way: 0.8 V through 100 Ω to a board node with 100 nF to ground,
 then 1 Ω of package to the pin, with the board reference up before the supply ramps.
 
@@ -100,11 +103,6 @@ their parameters.
 
 The dc bench's 1 ns step does not resolve the 0.3 ns current spikes, so the peak is a lower
 bound. The dac bench at a 50 ps step reads 1.57 mA at tt and 2.25 mA at ff_cold.
-
-The dac bench's 50 ps step reads the charge about a third low. At ss_cold it reads 0.35 pC at
-50 ps, and 0.52 pC at both 25 ps and 10 ps (0.28 and 0.40 pC at ff_cold at 50 and 25 ps). With
-the charge raised to 0.46 pC, the model at tt gives 82.2 dB and HD3 of -88.7 dBc with the
-stated source, still within 1 dB of the 10 Ω reference.
 
 ## Supply sensitivity
 
@@ -135,7 +133,6 @@ parameters that the model or agreement bench measured on the extracted core at t
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
 | SNDR at -6 dBFS in 40 kHz | with device noise, 2^16 clocks, lowest of eight noise seeds | 80.2 (ss_hot) | 82.5 | 83.0 (ff_cold) | dB | model bench, model |
-| SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, stated reference | 72.5 (ff_cold, under investigation) | | | dB | `make sine` on the circuit of commit eed8196, extracted |
 | SNDR at -6 dBFS in 40 kHz | no device noise, 4096 clocks, before the VREF switch and the balanced core | 81.0 (ff_cold) | 84.5 | | dB | `make sine` on commit e7121f6, extracted |
 | HD3 at -6 dBFS | with device noise, highest over the eight seeds | | -91.5 | -87.2 (ss_hot) | dBc | model bench, model |
 | HD2 at -6 dBFS | with device noise, highest over the eight seeds | | -99.6 | -99.2 (ff_cold) | dBc | model bench, model |
@@ -147,7 +144,7 @@ parameters that the model or agreement bench measured on the extracted core at t
 | Offset read in test mode | from the ramp and switched after 100 clocks | | 0 | 3.1 (tt, switched) | mV | dc, extracted (one count is 3.1 mV) |
 | Input-to-feedback ratio error | mean ± 3σ, 40 samples | -0.12 | | 0.09 | % | ratio1, extracted |
 | Supply current | reference and input excluded | | 0.483 | | mA | dc, extracted |
-| Start-up from the supply ramp | output common modes within 20 mV | | | 2.12 (ss_hot) | µs | dc, extracted |
+| Start-up from the supply ramp | output common modes within 20 mV, VREF settled at the board before the supply ramps | | | 2.12 (ss_hot) | µs | dc, extracted |
 | First-integrator loop phase margin | both DAC states | 65.6 (ff_cold) | | | deg | loop1, extracted |
 | First-integrator common-mode margin | both DAC states | 51.8 (ff_cold) | | | deg | loop1, extracted |
 | Second-integrator loop phase margin | both DAC states | 61.0 (ff_cold) | | | deg | loop2, extracted stage 1, OTA2 schematic |

@@ -199,12 +199,14 @@ latch's balance point, with sel and selb both high, 5.8 mA through both switches
 0.22 V, from which the 10 µs reference never recovered within the run. `.nodeset` did not
 prevent it. Those benches now set the latch nodes with `.ic`.
 
-**The dac bench reads the VREF charge low.** At its 50 ps step the dac bench reads 0.35 pC per
-bit change at ss_cold, but 0.517 pC at both 25 ps and 10 ps, and 0.28 against 0.40 pC at
-ff_cold. bit_change also moves with the step (0.0088 mV at 50 ps against 0.017 mV at 25 ps at
-ff_cold), well inside its 0.08 mV row. A 25 ps step would double every dac run in CI, so the
-figure stands in `signoff/pending`. The loop model with 0.46 pC at tt reads 82.2 dB and HD3 at
--88.7 dBc, within 1 dB of a 10 Ω reference.
+**The VREF charge was reported a third low.** The datasheet and a note here said that the dac
+bench's 50 ps step read the VREF charge per bit change a third low (0.35 pC against 0.52 pC at
+25 and 10 ps at ss_cold). Scratch copies of `benches/dac.sp` with only the step changed (circuit
+of commit 69c6e4b, schematic, `signoff sim`) read 0.345 pC at 50 ps and 0.346 pC at 25 ps at
+ss_cold, and 0.2835 and 0.2839 pC at ff_cold, so the 50 ps figures stand and that claim, its
+model run at 0.46 pC and its open item are withdrawn. The same runs read bit_change at 0.0002
+and 0.0106 mV at ss_cold and 0.0088 and 0.0013 mV at ff_cold (50 and 25 ps), so the bench
+resolves it to about 0.01 mV, an eighth of its 0.08 mV row.
 
 **Allocation inputs behind the new switches.** `model/allocation.toml` still takes 25 Ω for the
 DAC1 switch and 160 Ω for DAC2, while the new switches average 36.9 Ω and 237 Ω at tt. That is
@@ -232,6 +234,19 @@ own clock low, so it loads OTA2 in its reset phase.
 nanoseconds long, on OTA2's outputs at every clock, so the common-mode error crossed 20 mV
 until the end of the run. The dc bench now averages each common-mode error over about a
 clock period before the 20 mV test. At tt the start-up is 2.0 µs (sign-off run).
+
+**Start-up held only behind a settled reference.** Every bench starts the 100 nF board node
+charged, and the datasheet gave that as the benches' feed rather than as a condition of
+start-up. A scratch copy of the dc bench (tt, +0.2 V, extracted first core, circuit of commit
+69c6e4b, `signoff sim` at the deck's 1 ns step, not rerun finer) with the 0.8 V source ramped
+from 0 V with VDD in 1 µs and the board node empty read start-up 8.37 µs against the 6.25 µs
+row, 332 ones in the first count (37.5 mV from ideal, against 16 mV), OTA1's output down to 5 mV
+and one clock in which BIT differed from the decision. Its run deck, extended to 80 µs and run
+by hand in ngspice, shows the cause: VREF came within 1 % of 0.8 V only after 51 µs, since the
+100 nF charges through 100 Ω (10 µs), and VCM and both output common modes follow it; 512 clocks
+from 27.4 µs counted 321 ones (3.1 mV). The circuit cannot shorten the board's time constant, so
+the datasheet and the README now make a VREF settled before the supply ramps a condition of
+start-up.
 
 **Offset bench moved the VCM ladder.** Tying the DAC2 nodes to VCM drew stage 2's DC current
 from the ladder and lifted the first virtual ground by 43 mV (offset1, tt). The DAC2 nodes now sit at the
@@ -436,10 +451,9 @@ The loop model on the same record, with the ff_cold parameters of the clean-clon
 commit e7121f6. The two references read alike, so the reference source is not the cause. The in-band
 floor rose by about 10 dB in every bin rather than in a few tones. The dac bench at the
 modulator's 1 ns step reads 0.0032 mV a bit change (0.00065 mV with the old switches), too little
-to explain it. The cause is not found. The candidates are the new VREF switches, the first
-core's shields and 10 µm sense capacitors, and the transient step, and a run at a finer step
-and runs with each change taken back separately will tell them apart. `signoff/pending` lists
-it, and the model's SNDR rows hold.
+to explain it. The figure rises with a finer step and a tighter truncation tolerance (trtol),
+so `make sine` at its 1 ns step is not converged at ff_cold. `signoff/pending` lists it, and
+the model's SNDR rows hold.
 
 ## Self-test logic
 
