@@ -240,7 +240,7 @@ charged, and the datasheet gave that as the benches' feed rather than as a condi
 start-up. A scratch copy of the dc bench (tt, +0.2 V, extracted first core, circuit of commit
 69c6e4b, `signoff sim` at the deck's 1 ns step, not rerun finer) with the 0.8 V source ramped
 from 0 V with VDD in 1 µs and the board node empty read start-up 8.37 µs against the 6.25 µs
-row, 332 ones in the first count (37.5 mV from ideal, against 16 mV), OTA1's output down to 5 mV
+row, 332 ones in the first count (37.5 mV from ideal, against 16 mV), OTA1's output down to 6 mV
 and one clock in which BIT differed from the decision. Its run deck, extended to 80 µs and run
 by hand in ngspice, shows the cause: VREF came within 1 % of 0.8 V only after 51 µs, since the
 100 nF charges through 100 Ω (10 µs), and VCM and both output common modes follow it; 512 clocks
@@ -452,7 +452,8 @@ commit e7121f6. The two references read alike, so the reference source is not th
 floor rose by about 10 dB in every bin rather than in a few tones. The dac bench at the
 modulator's 1 ns step reads 0.0032 mV a bit change (0.00065 mV with the old switches), too little
 to explain it. The figure rises with a finer step and a tighter truncation tolerance (trtol),
-so `make sine` at its 1 ns step is not converged at ff_cold. `signoff/pending` lists it, and
+so `make sine` at its 1 ns step is not converged at ff_cold. Those step and trtol runs were made
+outside the project's record and have not been repeated here. `signoff/pending` lists it, and
 the model's SNDR rows hold.
 
 ## Self-test logic
